@@ -1,0 +1,64 @@
+# ------------------------------------------------------------------------------
+# Makefile : stages of the co12t library flow
+# ------------------------------------------------------------------------------
+
+VENV    := .venv
+PYTHON  ?= $(VENV)/bin/python
+SIGNOFF ?= signoff
+PYTHON3 ?= python3
+CONFIG  := signoff/cotune.toml
+STAGE   := tools/stage
+
+# Cells drawn so far. The others stand in signoff/pending.
+CELLS := co12t_inv_1 co12t_tap_1
+
+.PHONY: library check test netlists layouts extract views signoff pending \
+        leakage liberty sizing block gatesim routes clean
+
+library: extract
+
+check: $(VENV)/installed
+	@$(STAGE) total $(MAKE) --no-print-directory test library signoff
+
+# ------------------------------------------------------------------------------
+# Stages
+# ------------------------------------------------------------------------------
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON3) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -e ".[test]"
+	touch $@
+
+test: $(VENV)/installed
+	@$(STAGE) test $(PYTHON) -m pytest -q
+
+netlists: $(VENV)/installed
+	@$(STAGE) netlists $(PYTHON) -m cotune.netlist $(CELLS)
+
+layouts: $(VENV)/installed
+	@$(STAGE) layouts $(PYTHON) -m cotune.layout $(CELLS)
+
+extract: netlists layouts
+	@$(STAGE) extract $(SIGNOFF) extract $(CONFIG) $(CELLS)
+	@$(STAGE) inputs $(PYTHON) -m cotune.inputs $(CELLS)
+
+views: layouts
+	cp build/lef/*.lef lef/
+
+signoff: pending
+	@$(STAGE) signoff $(SIGNOFF) run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@grep -vE '^\s*(#|$$)' signoff/pending | sed 's/^/    /'
+
+# ------------------------------------------------------------------------------
+# Stages not built yet
+# ------------------------------------------------------------------------------
+
+leakage liberty sizing block gatesim routes:
+	@echo "make $@: this stage is not built yet (see signoff/pending)" >&2
+	@exit 1
+
+clean:
+	rm -rf build

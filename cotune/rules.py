@@ -1,0 +1,163 @@
+# ------------------------------------------------------------------------------
+# rules.py : rule table, cell table and model bins
+# ------------------------------------------------------------------------------
+
+import tomllib
+from dataclasses import dataclass
+from decimal import Decimal
+from pathlib import Path
+
+from cotune import ROOT
+
+RULES_PATH = ROOT / "tech" / "co12t.toml"
+CELLS_PATH = ROOT / "tech" / "cells.toml"
+BINS_PATH = ROOT / "tech" / "bins.toml"
+
+SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
+
+
+class RuleError(Exception):
+    pass
+
+
+def read_toml(path):
+    path = Path(path)
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError:
+        raise RuleError(f"{path}: file not found") from None
+    except tomllib.TOMLDecodeError as error:
+        raise RuleError(f"{path}: {error}") from None
+
+
+def require(table, keys, where):
+    for key in keys:
+        if key not in table:
+            raise RuleError(f"{where}: missing key '{key}'")
+
+
+def on_grid(value, grid):
+    steps = Decimal(str(value)) / Decimal(str(grid))
+    return steps == steps.to_integral_value()
+
+
+# ------------------------------------------------------------------------------
+# Rule table
+# ------------------------------------------------------------------------------
+
+RULE_KEYS = {
+    "row": ("site", "site_width", "height", "track_pitch", "tracks"),
+    "rails": ("metal_width", "local_width", "contact_pitch"),
+    "wells": ("nwell_bottom", "nwell_top", "nsdm_bottom", "nsdm_top",
+              "psdm_bottom", "psdm_top", "hvtp_bottom", "hvtp_top",
+              "rail_implant", "tap_psdm_top", "tap_nsdm_bottom"),
+    "devices": ("pull_up", "pull_down", "narrow_pull_down", "narrow_below",
+                "min_width_pull_up", "min_width_pull_down", "min_length",
+                "gate_pitch", "nfet_bottom", "nfet_top_limit", "pfet_top",
+                "pfet_bottom_limit"),
+    "taps": ("cell", "rules", "contact_offset", "margin"),
+    "layers": (),
+}
+
+
+def load_rules(path=RULES_PATH):
+    table = read_toml(path)
+    require(table, ("grid",) + tuple(RULE_KEYS), str(path))
+    for section, keys in RULE_KEYS.items():
+        require(table[section], keys, f"{path} [{section}]")
+    for section in ("row", "rails", "wells", "devices", "taps"):
+        for key, value in table[section].items():
+            if isinstance(value, float) and not on_grid(value, table["grid"]):
+                raise RuleError(f"{path} [{section}] {key} = {value} is off the "
+                                f"{table['grid']} um grid")
+    row = table["row"]
+    if abs(row["tracks"] * row["track_pitch"] - row["height"]) > 1e-9:
+        raise RuleError(f"{path} [row]: height is not tracks times track_pitch")
+    return table
+
+
+# ------------------------------------------------------------------------------
+# Cell table
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    function: tuple
+    ports: tuple
+    central: bool
+    kit: tuple
+
+    @property
+    def signals(self):
+        return tuple(port for port in self.ports if port not in SUPPLIES)
+
+    @property
+    def outputs(self):
+        return tuple(line.split("=")[0].strip() for line in self.function)
+
+    @property
+    def inputs(self):
+        return tuple(port for port in self.signals if port not in self.outputs)
+
+
+def load_cells(path=CELLS_PATH):
+    table = read_toml(path)
+    if not isinstance(table.get("cell"), list) or not table["cell"]:
+        raise RuleError(f"{path}: no [[cell]] entries")
+    cells = {}
+    for entry in table["cell"]:
+        where = f"{path} [[cell]] {entry.get('name', '?')}"
+        require(entry, ("name", "function", "ports", "central", "kit"), where)
+        ports = tuple(entry["ports"].split())
+        if ports[-4:] != SUPPLIES:
+            raise RuleError(f"{where}: ports must end with {' '.join(SUPPLIES)}")
+        if len(set(ports)) != len(ports):
+            raise RuleError(f"{where}: a port is listed twice")
+        cell = Cell(entry["name"], tuple(entry["function"]), ports,
+                    bool(entry["central"]), tuple(entry["kit"]))
+        for output in cell.outputs:
+            if output not in ports:
+                raise RuleError(f"{where}: output {output} is not a port")
+        if entry["name"] in cells:
+            raise RuleError(f"{where}: cell listed twice")
+        cells[entry["name"]] = cell
+    return cells
+
+
+def cell(name, path=CELLS_PATH):
+    cells = load_cells(path)
+    if name not in cells:
+        raise RuleError(f"{path}: no cell named {name}")
+    return cells[name]
+
+
+# ------------------------------------------------------------------------------
+# Model bins
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Bin:
+    model: str
+    w_min: float
+    w_max: float
+    l_min: float
+    l_max: float
+
+    def holds(self, width, length):
+        return (self.w_min <= width + 1e-9 and width < self.w_max - 1e-9
+                and self.l_min <= length + 1e-9 and length < self.l_max - 1e-9)
+
+
+def load_bins(path=BINS_PATH):
+    table = read_toml(path)
+    if not isinstance(table.get("bin"), list) or not table["bin"]:
+        raise RuleError(f"{path}: no [[bin]] entries")
+    bins = []
+    for index, entry in enumerate(table["bin"]):
+        require(entry, ("model", "w_min", "w_max", "l_min", "l_max"),
+                f"{path} [[bin]] {index + 1}")
+        bins.append(Bin(entry["model"], entry["w_min"], entry["w_max"],
+                        entry["l_min"], entry["l_max"]))
+    return bins

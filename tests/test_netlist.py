@@ -1,0 +1,91 @@
+# ------------------------------------------------------------------------------
+# test_netlist.py : schematic netlister tests
+# ------------------------------------------------------------------------------
+
+import pytest
+
+from cotune import ROOT
+from cotune.netlist import CELLS_DIR, NetlistError, main, netlist
+
+CASES = ROOT / "tests" / "cases" / "netlist"
+BINS = CASES / "bins.toml"
+SPECIAL = "sky130_fd_pr__special_nfet_01v8"
+
+
+def run(tmp_path, cell="co12t_inv_1", cells=CELLS_DIR, sizes=None):
+    sizes = CASES / "sizes" / f"{sizes}.toml" if sizes else None
+    path = netlist(cell, cells=cells, output=tmp_path, sizes=sizes, bins=BINS)
+    return path.read_text().splitlines()
+
+
+def devices(lines):
+    return [line.split() for line in lines if line.startswith("X")]
+
+
+# ------------------------------------------------------------------------------
+# Library cells
+# ------------------------------------------------------------------------------
+
+def test_inverter(tmp_path):
+    lines = run(tmp_path)
+    assert lines[0].startswith("* co12t_inv_1")
+    assert lines[1] == ".subckt co12t_inv_1 A Y VPWR VGND VPB VNB"
+    assert lines[-1] == ".ends"
+    assert {tuple(words[1:5]) for words in devices(lines)} == {
+        ("Y", "A", "VPWR", "VPB"), ("Y", "A", "VGND", "VNB")}
+
+
+def test_tap(tmp_path):
+    assert run(tmp_path, "co12t_tap_1")[1:] == [
+        ".subckt co12t_tap_1 VPWR VGND VPB VNB", ".ends"]
+
+
+# ------------------------------------------------------------------------------
+# Fingers and models
+# ------------------------------------------------------------------------------
+
+def test_folded_nfet(tmp_path):
+    fingers = [words for words in devices(run(tmp_path, sizes="folded"))
+               if words[3] == "VGND"]
+    assert [words[0] for words in fingers] == ["XMN_1", "XMN_2"]
+    assert all(words[5:] == [SPECIAL, "W=0.4", "L=0.15"] for words in fingers)
+
+
+@pytest.mark.parametrize("sizes, model, width", [
+    ("edge", "sky130_fd_pr__nfet_01v8", "W=0.42"),
+    ("narrow", SPECIAL, "W=0.415"),
+])
+def test_narrow_limit(tmp_path, sizes, model, width):
+    pull_down = [words for words in devices(run(tmp_path, sizes=sizes))
+                 if words[3] == "VGND"]
+    assert [words[5:7] for words in pull_down] == [[model, width]]
+
+
+# ------------------------------------------------------------------------------
+# Refused inputs
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell, cells, sizes, file, message", [
+    ("co12t_inv_1", CELLS_DIR, "long", "long.toml", f"no {SPECIAL} bin"),
+    ("co12t_inv_1", CELLS_DIR, "offgrid", "offgrid.toml", "off the 0.005 um grid"),
+    ("co12t_inv_1", CELLS_DIR, "missing", "missing.toml", "'wn' (W of XMN) has no value"),
+    ("co12t_inv_1", CELLS_DIR, "garbled", "garbled.toml", "garbled"),
+    ("co12t_inv_1", CELLS_DIR, "absent", "absent.toml", "file not found"),
+    ("swapped", CASES / "cells", None, "swapped.sch", "differs from"),
+    ("unordered", CASES / "cells", None, "unordered.sym", "not listed in pinnumber order"),
+    ("garbled", CASES / "cells", None, "garbled.sch", "not an xschem file"),
+    ("co12t_none_1", CELLS_DIR, None, "co12t_none_1.sch", "file not found"),
+])
+def test_refused(tmp_path, cell, cells, sizes, file, message):
+    stale = tmp_path / f"{cell}.spice"
+    stale.write_text("stale\n")
+    with pytest.raises(NetlistError) as error:
+        run(tmp_path, cell, cells, sizes)
+    assert str(error.value).startswith(f"{cell}: ")
+    assert file in str(error.value) and message in str(error.value)
+    assert not stale.exists()
+
+
+def test_command_line_fails(tmp_path, capsys):
+    assert main(["co12t_none_1", "-o", str(tmp_path)]) == 1
+    assert "co12t_none_1" in capsys.readouterr().err

@@ -1,0 +1,75 @@
+# cotune
+
+cotune is a standard-cell library for the SKY130 process, tuned for logic that
+sleeps most of the time, and the Python loop that sizes and lays out its cells.
+Leakage per held input state is the figure that matters most, and delay,
+switching energy and area are traded against it. The cells sit on an own
+12-track row (site co12t, 0.46 um by 4.08 um) with met1 rails 0.48 um wide,
+hvt pull-ups and separate tap cells.
+
+## 1. Commands
+
+On a fresh machine the library is built with
+
+    make library
+
+and the tests, the build and the sign-off run with
+
+    make check
+
+Both create the Python environment in `.venv` from `pyproject.toml` when it is
+missing. `bash .ci/run` is what CI runs: it installs the system packages that
+are missing, checks for the tools below and then calls `make check`.
+
+## 2. Tools
+
+The flow needs the tools in the following table on the path, and `PDK_ROOT`
+pointing at a folder that holds `sky130A`.
+
+| Tool | Used for |
+|---|---|
+| `signoff` | sign-off of the library, and the extraction that is characterised |
+| xschem | netlists of the cell schematics |
+| Magic, netgen | extraction and LVS, run by `signoff` |
+| KLayout | DRC, run by `signoff` |
+| ngspice | simulation |
+| Python 3.11 | the `cotune` package (gdstk, numpy, pytest) |
+
+Sign-off is the command `signoff`, configured in `signoff/cotune.toml`. Only
+its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every
+failing item is on the pending list `signoff/pending`, which `make check`
+prints, and no release is cut while that list holds a row.
+
+## 3. Flow
+
+Each stage is a make target and prints its wall time.
+
+| Target | Writes | Tool |
+|---|---|---|
+| `netlists` | build/spice/CELL.spice from cells/CELL/CELL.sch and sizes.toml | xschem, Python |
+| `layouts` | build/gds/CELL.gds and build/lef/CELL.lef | gdstk |
+| `extract` | build/extracted/CELL.spice, then the input-pin check | `signoff extract` |
+| `views` | copies of the built LEF files into lef/ | make |
+| `signoff` | build/signoff/cotune/report.json | `signoff run` |
+
+The targets `leakage`, `liberty`, `sizing`, `block`, `gatesim` and `routes`
+are not built yet and stop with a message. The cells drawn so far are listed
+in `CELLS` in the Makefile, and every other cell stands on the pending list.
+
+## 4. Folders
+
+The repository is laid out as follows.
+
+| Folder | Contents |
+|---|---|
+| cotune/ | the Python package |
+| tech/ | the rule table `co12t.toml`, the cell table `cells.toml` and the generated model bins `bins.toml` |
+| cells/CELL/ | xschem schematic and symbol, and `sizes.toml` |
+| lef/ | committed LEF views and the site, equal to the built ones |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | design review table |
+| tests/ | pytest tests, with inputs written here in cases/ and files taken from elsewhere in fixtures/ |
+| tools/ | the stage timer |
+
+Every layout is drawn by the project's own gdstk generator. The attempt
+through PDKMaster and c4m-flexcell is not built yet.
