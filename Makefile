@@ -47,6 +47,7 @@ views: layouts
 
 signoff: pending
 	@$(STAGE) signoff $(SIGNOFF) run $(CONFIG)
+	@$(STAGE) stale $(PYTHON) -m cotune.pending
 
 pending:
 	@echo "signoff/pending:"

@@ -5,7 +5,6 @@
 import argparse
 import math
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -193,8 +192,8 @@ def check_device(name, device, minimum, rules):
         raise RuleError(f"{name}: length {device.length} below the minimum")
 
 
-def load_sizes(cell):
-    path = ROOT / "cells" / cell / "sizes.toml"
+def load_sizes(cell, path=None):
+    path = path or ROOT / "cells" / cell / "sizes.toml"
     table = read_toml(path)
     if "size" not in table:
         raise RuleError(f"{path}: no [size] table")
@@ -249,14 +248,13 @@ def draw_inverter(canvas, sizes, gate_x):
 
     # gate
     canvas.box("poly.drawing", gate_x - nfet.length / 2, n_low - POLY_END,
-               gate_x + nfet.length / 2, n_high + POLY_DIFF_SPACE + 0.02)
-    canvas.box("poly.drawing", gate_x - pfet.length / 2, p_low - POLY_DIFF_SPACE - 0.02,
+               gate_x + nfet.length / 2, n_high + POLY_DIFF_SPACE)
+    canvas.box("poly.drawing", gate_x - pfet.length / 2, p_low - POLY_DIFF_SPACE,
                gate_x + pfet.length / 2, p_high + POLY_END)
     canvas.box("poly.drawing", gate_x - length / 2, n_high + POLY_DIFF_SPACE,
                gate_x + length / 2, p_low - POLY_DIFF_SPACE)
 
     # source straps to the rails
-    half_local = rules["rails"]["local_width"] / 2
     canvas.box("li1.drawing", source_x - LI_WIDTH / 2, 0,
                source_x + LI_WIDTH / 2, n_source[1] + LI_END, "VGND")
     canvas.box("li1.drawing", source_x - LI_WIDTH / 2, p_source[0] - LI_END,
@@ -288,10 +286,11 @@ def draw_inverter(canvas, sizes, gate_x):
                contact_high + LICON_POLY_END)
     canvas.box("npc.drawing", 0, contact_low - NPC_ENCLOSURE, canvas.width,
                contact_high + NPC_ENCLOSURE)
-    pin_low = max(n_source[1] + LI_END + LI_SPACE, n_high + 0.0)
+    pin_low = max(n_source[1] + LI_END + LI_SPACE, n_high)
     pin_high = min(p_source[0] - LI_END - LI_SPACE, p_low)
-    canvas.pin("A", input_x - LI_WIDTH / 2, min(pin_low, contact_low - LI_END),
-               input_x + LI_WIDTH / 2, max(pin_high, contact_high + LI_END))
+    if contact_low - LI_END < pin_low - 1e-9 or contact_high + LI_END > pin_high + 1e-9:
+        raise RuleError(f"{name}: no room for the input pin")
+    canvas.pin("A", input_x - LI_WIDTH / 2, pin_low, input_x + LI_WIDTH / 2, pin_high)
 
 
 def draw_inv_1(rules, sizes):

@@ -107,3 +107,13 @@ def test_missing_size_fails():
 def test_unknown_cell_fails():
     with pytest.raises(RuleError, match="no layout generator"):
         layout.draw("co12t_xor9_1", RULES)
+
+
+def test_garbled_sizes_file_fails(tmp_path):
+    path = tmp_path / "sizes.toml"
+    path.write_text("[size]\nwn = 0.52\nln = \n")
+    with pytest.raises(RuleError, match="sizes.toml"):
+        layout.load_sizes("co12t_inv_1", path)
+    path.write_text("wn = 0.52\n")
+    with pytest.raises(RuleError, match="no \\[size\\] table"):
+        layout.load_sizes("co12t_inv_1", path)

@@ -1,0 +1,199 @@
+..
+   ---------------------------------------------------------------------------
+   design_review.rst : findings of the plan reviews and their cover
+   ---------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1. Findings
+===========
+
+The plan was reviewed against the specification before any design work, and
+a second review added two cases later. Each finding below was raised with a
+failing case. The table gives the case, its severity, the fix in the design,
+and the test or run that covers it. Where the part that carries the fix is not
+built yet, the cover column says so and the part stands on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The parity and comparator block is mapped with ``abc -liberty``. ABC
+       drops the two-output cells (co12t_cmp1_1, co12t_conb_1) and the cells
+       left cannot form AND or OR, so Yosys stops.
+     - high
+     - Map to generic gates (ANDNOT, XOR, XNOR, NOT), then techmap them onto
+       the library and merge matched ANDNOT and XNOR pairs into co12t_cmp1_1.
+     - Not built yet. The block synthesis run with a cell count, and the
+       gate-level simulation of every vector.
+   * - DR2
+     - A small combinational block gives no reason to use co12t_conb_1,
+       co12t_inv_4, co12t_buf_2 or co12t_xor2_2, so the routed block misses
+       row cells and the routed check fails.
+     - high
+     - A structural part of the RTL places those cells on real paths, kept in
+       Yosys and set dont_touch in OpenROAD.
+     - Not built yet. The cell count after synthesis and after routing, and
+       the routed check of ``signoff run``.
+   * - DR3
+     - An inverter with a 0.42 um hvt pfet reads 2.36 fA at VPWR and 2.251 pA
+       at VPB, because the off pfet leaks by GIDL into its well. A drain-current
+       sum misses it, and a sum of every terminal current equals the rail
+       current by construction.
+     - high
+     - Leakage is I(VPWR) + I(VPB). The terminal sum stays as an accounting
+       check within 1 %, and one state per cell is compared within 10 % with
+       the leakage that sign-off simulates on its own.
+     - Not built yet. The leakage study and its tests (a bench without VPB
+       must fail the accounting check).
+   * - DR4
+     - With gmin 1e-15 S every reverse-biased junction adds 1.8 fA, against
+       states of a few fA, and abstol 1 pA hides the on-device current.
+     - high
+     - Leakage decks use gmin 1e-18 S, abstol 1e-20 A and vntol 1e-15 V.
+       Transient runs keep the default options.
+     - Not built yet. A test that a tenfold change of gmin and abstol moves
+       no state by more than 1 %.
+   * - DR5
+     - A pull-down of W 0.36 um and L 0.25 um is extracted as
+       special_nfet_01v8, which has no bin there, and ngspice stops the whole
+       batch. A folded 0.80 um nfet is two 0.40 um special devices, not one
+       nfet_01v8.
+     - high
+     - Every bin box of nfet_01v8, special_nfet_01v8 and pfet_01v8_hvt is read
+       from the kit's model files into ``tech/bins.toml``. The netlister names
+       the model per finger and refuses a W and L pair that no bin holds.
+     - ``tests/test_netlist.py`` (W 0.36 um at L 0.25 um refused, a folded
+       0.80 um nfet written as two special devices, 0.415 um and 0.42 um on
+       either side of the model change) and ``tests/test_kit.py`` (the bins
+       file equals a fresh read of the kit). The loop test is not built yet.
+   * - DR6
+     - ``tapcell -distance`` was fed the tap pitch of about 29 um. tapcell
+       places the first tap at that distance from the row start, so diffusion
+       there lies about 28 um from a tap.
+     - high
+     - The distance is the reach: the LU.2 and LU.3 value read from the
+       kit's Magic technology file (15.0 um from the tap contact) less the
+       contact offset of 0.23 um, rounded down to 32 sites (14.72 um).
+     - ``tests/test_taps.py`` (the derivation, and a model of tapcell's
+       placement that holds at D and fails at D plus one site) and
+       ``tests/test_rowend.py`` (Magic's full rules on a generated row find no
+       LU.2 or LU.3 error at D and two of each at D plus one site). The routed
+       block is not built yet.
+   * - DR7
+     - A patch swaps the pin numbers of A and B in co12t_cmp1_1. If the LEF
+       follows the schematic, netgen pairs pins by name and LVS passes. If the
+       netlister refuses the schematic, the fault crashes and is not caught.
+     - medium
+     - The port order is declared once in ``tech/cells.toml``. The LEF writer
+       takes its pin order from it, and the fault patches the schematic and
+       the symbol together.
+     - ``tests/test_signoff_config.py`` (every ``[[cell]]`` port list equals
+       the cell table, and a swapped pair fails) and ``tests/test_layout.py``
+       (LEF pin order). The fault itself comes with co12t_cmp1_1 and is not
+       built yet.
+   * - R2.1
+     - A static XOR holds a pull-down middle node m that never floats. While
+       cycling, m charges to about VDD less Vtn, and during a long idle it
+       creeps towards VDD, so the first edge after sleep is slower. A
+       characteriser that measures only after one full cycle misses it.
+     - medium
+     - The characteriser also measures each edge from its DC rest state and
+       writes the slower value. A cell is redrawn where the two differ by more
+       than 5 % and 2 ps.
+     - Not built yet (the characteriser). The probe of section 2 shows the
+       effect at 3.9 % to 4.0 %.
+   * - R2.2
+     - A transmission-gate XOR passes B to X. With A = 0 and B = 1 the off
+       nfet between X and Bn leaks from the B pin, which neither the study
+       nor the datasheet counts.
+     - low
+     - Input pins connect only to transistor gates. The rule is checked on
+       every extracted netlist.
+     - ``cotune/inputs.py`` in the ``extract`` stage, and
+       ``tests/test_inputs.py`` (a transmission-gate XOR fails). The probe of
+       section 2 puts the share at under 1 %.
+
+2. Probes of the second review
+==============================
+
+Both cases of the second review were simulated on plain transistor netlists at
+the tt corner (1.80 V, 25 C) with the decks in ``tests/cases/review/``, run by
+``tests/cases/review/run.sh``. The figures below come from that run. Neither
+cell is drawn yet, so the netlists are written by hand for the probe.
+
+The first probe uses a 12-transistor static XOR2 with input inverters (nfets
+0.52/0.15, pfets 0.84/0.15), a 50 ps input ramp and a 5 fF load. The node
+voltages and delays are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Node before the edge, cycled / at rest (V)
+     - Delay cycled (ps)
+     - Delay from rest (ps)
+     - Difference
+   * - X falling (A = 1, B rising)
+     - m = 1.136 / 1.505
+     - 70.48
+     - 73.20
+     - 2.72 ps, 3.9 %
+   * - X rising (A = 0, B rising)
+     - p = 0.781 / 0.376
+     - 185.63
+     - 193.02
+     - 7.39 ps, 4.0 %
+
+The effect is real, and a 1 ms idle gives the same delay as the DC rest state
+within 0.02 ps. It stays under the 5 % of sign-off's arc limit in this
+topology, so the case holds only in part, and the fix is kept because it is
+cheap and errs on the slow side.
+
+The second probe uses a transmission-gate XOR2 with inverters for An and Bn,
+every device 0.42/0.15, held in each state at a DC operating point with gmin
+1e-18 S, abstol 1e-20 A and vntol 1e-15 V. The currents drawn from each source
+are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - A B
+     - VPWR (fA)
+     - VPB (pA)
+     - B pin (fA)
+     - Input share of the leakage power
+   * - 0 0
+     - 94.5
+     - 2.250
+     - -2282
+     - 0
+   * - 0 1
+     - 33.1
+     - 4.498
+     - 34.1
+     - 0.75 %
+   * - 1 0
+     - 67.2
+     - 4.498
+     - -2282
+     - 0
+   * - 1 1
+     - 4.7
+     - 6.748
+     - 33.1
+     - 0.49 %
+
+The off nfet leaks about 31 fA, not 130 fA, and the off hvt pfets leak about
+2.25 pA each into VPB, so the power drawn through the B pin is under 1 % of the
+state's leakage. Note that with B = 0 the pfet leakage returns through X and
+the B pin, which sinks 2.28 pA. The rule of R2.2 is kept, because it keeps
+every cell's leakage on its own supplies and makes that current impossible.
