@@ -10,10 +10,10 @@ Design review
 1. Findings
 ===========
 
-The plan was reviewed against the specification before any design work, and
-a second review added two cases later. Each finding below was raised with a
-failing case. The table gives the case, its severity, the fix in the design,
-and the test or run that covers it. Where the part that carries the fix is not
+The findings below come from two reviews of the plan against the
+specification, the first before any design work and the second later. Each
+was raised with a failing case. The table gives the case, its severity, the
+fix in the design, and the test or run that covers it. Where the part that carries the fix is not
 built yet, the cover column says so and the part stands on the pending list.
 
 .. list-table::
