@@ -14,7 +14,7 @@ from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
 
-from cotune import ROOT
+from cotune import ROOT, shown
 from cotune.rules import BINS_PATH, RULES_PATH, RuleError, load_bins, load_rules
 
 CELLS_DIR = ROOT / "cells"
@@ -37,13 +37,6 @@ class Device:
     terminals: list
     model: str
     parameters: dict
-
-
-def shown(path):
-    try:
-        return str(Path(path).resolve().relative_to(ROOT))
-    except ValueError:
-        return str(path)
 
 
 def fail(cell, path, detail):

@@ -16,7 +16,7 @@ from pathlib import Path
 
 import gdstk
 
-from cotune import ROOT
+from cotune import ROOT, shown
 from cotune.kit import kit_path, latchup_reach
 from cotune.layout import Canvas, draw, row_template
 from cotune.rules import RuleError, load_rules
@@ -215,11 +215,6 @@ def run_magic(folder, kit):
     if process.returncode != 0:
         raise CheckError(f"Magic exited with status {process.returncode}, "
                          f"see {shown(log)}")
-
-
-def shown(path):
-    path = Path(path)
-    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
 
 
 # ------------------------------------------------------------------------------
