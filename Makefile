@@ -10,7 +10,7 @@ CONFIG  := signoff/cotune.toml
 STAGE   := tools/stage
 
 # Cells drawn so far. The others stand in signoff/pending.
-CELLS := co12t_inv_1 co12t_tap_1
+CELLS := co12t_inv_1 co12t_tap_1 co12t_xor2_1 co12t_xnor2_1 co12t_cmp1_1
 
 .PHONY: library check test netlists layouts extract views signoff pending \
         leakage liberty sizing block gatesim routes clean
@@ -34,6 +34,7 @@ test: $(VENV)/installed
 
 netlists: $(VENV)/installed
 	@$(STAGE) netlists $(PYTHON) -m cotune.netlist $(CELLS)
+	@$(STAGE) static $(PYTHON) -m cotune.static --netlists build/spice $(CELLS)
 
 layouts: $(VENV)/installed
 	@$(STAGE) layouts $(PYTHON) -m cotune.layout $(CELLS)
@@ -41,6 +42,7 @@ layouts: $(VENV)/installed
 extract: netlists layouts
 	@$(STAGE) extract $(SIGNOFF) extract $(CONFIG) $(CELLS)
 	@$(STAGE) inputs $(PYTHON) -m cotune.inputs $(CELLS)
+	@$(STAGE) static $(PYTHON) -m cotune.static $(CELLS)
 
 views: layouts
 	cp build/lef/*.lef lef/

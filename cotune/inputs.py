@@ -32,7 +32,8 @@ def logical_lines(path):
 
 
 def read_subcircuit(path, name):
-    """Ports, transistors and resistors of one flat subcircuit."""
+    """Ports, transistors (name, terminals, model) and resistors of one flat
+    subcircuit."""
     path = Path(path)
     if not path.is_file():
         raise RuleError(f"{path}: netlist not found")
@@ -54,8 +55,10 @@ def read_subcircuit(path, name):
             nodes = [word for word in words[1:] if "=" not in word]
             if len(nodes) != 5 or "fet" not in nodes[4]:
                 raise RuleError(f"{path}:{number}: not a transistor line: {text}")
-            transistors.append((words[0], nodes[:4]))
+            transistors.append((words[0], nodes[:4], nodes[4]))
         elif kind == "r":
+            if len(words) < 4:
+                raise RuleError(f"{path}:{number}: not a resistor line: {text}")
             resistors.append(words[1:3])
         elif kind == "c":
             continue
@@ -91,7 +94,7 @@ def check(path, cell):
     for port in cell.inputs:
         net = net_of(port, resistors)
         gates = 0
-        for device, nodes in transistors:
+        for device, nodes, _ in transistors:
             for terminal, node in zip(TERMINALS, nodes):
                 if node not in net:
                     continue

@@ -34,6 +34,7 @@ LI_WIDTH = 0.17
 MCON = 0.17
 POLY_END = 0.13
 POLY_DIFF_SPACE = 0.075
+DIFF_SPACE = 0.27
 NPC_ENCLOSURE = 0.1
 EDGE_DIFF = 0.135
 EDGE_POLY = 0.105
@@ -329,9 +330,379 @@ def draw_tap_1(rules, sizes):
     return canvas
 
 
+# ------------------------------------------------------------------------------
+# Channel cells
+# ------------------------------------------------------------------------------
+
+# A channel cell is a row of diffusion blocks under shared poly columns. Every
+# gate net owns one li1 track in the channel between the device rows, and each
+# column is contacted on the track of its gate. Diffusion straps stay in their
+# row unless a line of their net picks them up. Nets that join the two rows
+# (outputs, inverter outputs) cross the channel on met1, so no li1 strap ever
+# blocks a track.
+
+TRACKS = 6
+TRACK_PITCH = 0.34
+MET1_SPACE = 0.14
+MCON_SIDE = 0.06
+MCON_END = 0.03
+PAD_WIDTH = LICON + 2 * LICON_POLY_SIDE
+PAD_HEIGHT = LICON + 2 * LICON_POLY_END
+CHANNEL_CONTACT_SPACE = 0.335
+
+
+@dataclass
+class Block:
+    suffix: str
+    lower: list
+    upper: list
+    gates: list
+
+
+@dataclass
+class Plan:
+    blocks: list
+    gate_tracks: dict
+    lines: list = field(default_factory=list)
+    jumpers: list = field(default_factory=list)
+    verticals: list = field(default_factory=list)
+
+
+# Line references: Lk and Uk pick up the lower or upper strap at position k,
+# "pin" stretches the line over the next site centre to the right.
+PLANS = {
+    "co12t_xor2_1": Plan(
+        blocks=[Block("", ["X", "m", "VGND", "m", "X"], ["p", "VPWR", "p", "X", "p"],
+                      ["A", "B", "An", "Bn"]),
+                Block("_inv", ["An", "VGND", "Bn"], ["An", "VPWR", "Bn"], ["A", "B"])],
+        gate_tracks={"An": 2, "A": 3, "Bn": 4, "B": 5},
+        lines=[("m", 1, ["L1", "L3"]), ("X", 1, ["L4", "pin"]),
+               ("p", 6, ["U0", "U2", "U4"])],
+        jumpers=[("X", "lower", [0, 4])],
+        verticals=[("X", 3, []), ("An", 5, [2]), ("Bn", 7, [4])]),
+    "co12t_xnor2_1": Plan(
+        blocks=[Block("", ["m", "VGND", "m", "Y", "m"], ["Y", "p", "VPWR", "p", "Y"],
+                      ["A", "B", "An", "Bn"]),
+                Block("_inv", ["An", "VGND", "Bn"], ["An", "VPWR", "Bn"], ["A", "B"])],
+        gate_tracks={"An": 2, "A": 3, "Bn": 4, "B": 5},
+        lines=[("m", 1, ["L0", "L2", "L4"]), ("p", 6, ["U1", "U3"]),
+               ("Y", 6, ["U4", "pin"])],
+        jumpers=[("Y", "upper", [0, 4])],
+        verticals=[("Y", 3, []), ("An", 5, [2]), ("Bn", 7, [4])]),
+    "co12t_cmp1_1": Plan(
+        blocks=[Block("", ["m", "VGND", "m", "EQ", "m"], ["EQ", "p", "VPWR", "p", "EQ"],
+                      ["A", "B", "An", "Bn"]),
+                Block("_gt", ["GT", "VGND", "GT", None], ["VPWR", "q", "GT", "q"],
+                      ["An", "B", "A"]),
+                Block("_inv", ["An", "VGND", "Bn"], ["An", "VPWR", "Bn"], ["A", "B"])],
+        gate_tracks={"An": 2, "A": 3, "Bn": 4, "B": 5},
+        lines=[("m", 1, ["L0", "L2", "L4"]), ("p", 6, ["U1", "U3"]),
+               ("EQ", 6, ["U4", "pin"]), ("GT", 1, ["L5", "L7", "pin"]),
+               ("q", 6, ["U6", "U8"])],
+        jumpers=[("EQ", "upper", [0, 4])],
+        verticals=[("EQ", 3, []), ("GT", 7, []), ("An", 9, [2]), ("Bn", 11, [4])]),
+}
+
+
+@dataclass
+class Position:
+    x: float
+    lower: str
+    upper: str
+    block: int
+
+
+@dataclass
+class Column:
+    x: float
+    gate: str
+    lower: Device
+    upper: Device
+
+
+def place(name, plan, sizes, rules):
+    """Positions and columns of every block, left edge at zero."""
+    devices = rules["devices"]
+    positions, columns, blocks = [], [], []
+    x = 0.0
+    for index, block in enumerate(plan.blocks):
+        count = len(block.gates) + 1
+        if len(block.lower) != count or len(block.upper) != count:
+            raise RuleError(f"{name}: block {index + 1} needs {count} positions per row")
+        lower = Device(size(sizes, "wn" + block.suffix, name), size(sizes, "ln" + block.suffix, name))
+        upper = Device(size(sizes, "wp" + block.suffix, name), size(sizes, "lp" + block.suffix, name))
+        check_device(name, lower, devices["min_width_pull_down"], rules)
+        check_device(name, upper, devices["min_width_pull_up"], rules)
+        blocks.append((lower, upper))
+        if index:
+            x = snap(x + 2 * (LICON / 2 + LICON_DIFF_SIDE) + DIFF_SPACE)
+        for position in range(count):
+            if position:
+                gate = block.gates[position - 1]
+                length = max(lower.length, upper.length)
+                pitch = snap_up(length + 2 * LICON_GATE_SPACE + LICON)
+                has_lower = block.lower[position - 1] is not None and block.lower[position] is not None
+                has_upper = block.upper[position - 1] is not None and block.upper[position] is not None
+                columns.append(Column(snap(x + pitch / 2), gate,
+                                      lower if has_lower else None,
+                                      upper if has_upper else None))
+                x = snap(x + pitch)
+            positions.append(Position(x, block.lower[position], block.upper[position], index))
+    return positions, columns, blocks
+
+
+def channel_tracks(name, blocks, rules):
+    """Track heights, centred in the room the device rows leave."""
+    devices = rules["devices"]
+    n_low = devices["nfet_bottom"]
+    p_high = devices["pfet_top"]
+    n_high = max(snap(n_low + lower.width) for lower, _ in blocks)
+    p_low = min(snap(p_high - upper.width) for _, upper in blocks)
+    if n_high > devices["nfet_top_limit"] or p_low < devices["pfet_bottom_limit"]:
+        raise RuleError(f"{name}: devices do not fit the row")
+    span = (TRACKS - 1) * TRACK_PITCH
+    pad_reach = LICON / 2 + LICON_POLY_DIFF_SPACE
+    lowest = max(n_low + LICON_DIFF_END + LICON + CHANNEL_CONTACT_SPACE,
+                 n_high + pad_reach - TRACK_PITCH)
+    highest = min(p_high - LICON_DIFF_END - LICON - CHANNEL_CONTACT_SPACE - span,
+                  p_low - pad_reach - (TRACKS - 2) * TRACK_PITCH)
+    if lowest > highest + 1e-9:
+        raise RuleError(f"{name}: devices do not fit the row, the channel needs "
+                        f"{TRACKS} tracks")
+    first = snap((lowest + highest) / 2)
+    first = min(max(first, snap_up(lowest)), snap_down(highest))
+    return [None] + [snap(first + index * TRACK_PITCH) for index in range(TRACKS)]
+
+
+def covers_site_centre(left, right, site):
+    """True when a via on some site centre lies wholly on [left, right]."""
+    first = math.ceil((left + MCON / 2) / site - 0.5 - 1e-9)
+    return (first + 0.5) * site + MCON / 2 <= right + 1e-9
+
+
+def anchored_contacts(low, high, from_low):
+    """Centres of licons packed from one end of [low, high]."""
+    pitch = LICON + LICON_SPACE
+    count = int((high - low + LICON_SPACE) // pitch + 1e-9)
+    if count < 1:
+        raise RuleError(f"no room for a contact between {low} and {high}")
+    if from_low:
+        return [snap(low + LICON / 2 + index * pitch) for index in range(count)]
+    return [snap(high - LICON / 2 - index * pitch) for index in range(count)]
+
+
+def draw_plan(canvas, plan, sizes):
+    rules = canvas.rules
+    devices = rules["devices"]
+    site = rules["row"]["site_width"]
+    height = canvas.height
+    name = canvas.name
+    positions, columns, blocks = place(name, plan, sizes, rules)
+    tracks = channel_tracks(name, blocks, rules)
+
+    # cell width and left offset
+    content = positions[-1].x + LICON / 2 + LICON_DIFF_SIDE + EDGE_DIFF
+    first = LICON / 2 + LICON_DIFF_SIDE + EDGE_DIFF
+    sites = math.ceil((first + content) / site - 1e-9)
+    canvas.sites = sites
+    offset = snap((sites * site - content - first) / 2 + first)
+    for item in positions + columns:
+        item.x = snap(item.x + offset)
+
+    n_low = devices["nfet_bottom"]
+    p_high = devices["pfet_top"]
+    lower_limit = tracks[1] - LI_WIDTH / 2 - LI_SPACE - LI_END
+    upper_limit = tracks[TRACKS] + LI_WIDTH / 2 + LI_SPACE + LI_END
+    y_lower = snap(0.24 + MET1_SPACE + MCON / 2 + MCON_END)
+    y_upper = snap(height - 0.24 - MET1_SPACE - MCON / 2 - MCON_END)
+
+    # diffusion of each block row
+    edge = LICON / 2 + LICON_DIFF_SIDE
+    for index, (lower, upper) in enumerate(blocks):
+        members = [p for p in positions if p.block == index]
+        for row, device in (("lower", lower), ("upper", upper)):
+            runs, current = [], []
+            for member in members:
+                if getattr(member, row) is None:
+                    if current:
+                        runs.append(current)
+                    current = []
+                else:
+                    current.append(member)
+            if current:
+                runs.append(current)
+            for run in runs:
+                if len(run) < 2:
+                    raise RuleError(f"{name}: a diffusion run needs two positions")
+                if row == "lower":
+                    low, high = n_low, snap(n_low + device.width)
+                else:
+                    low, high = snap(p_high - device.width), p_high
+                canvas.box("diff.drawing", run[0].x - edge, low, run[-1].x + edge, high)
+
+    # straps and their contacts
+    strap_span = {}
+    for index, member in enumerate(positions):
+        lower, upper = blocks[member.block]
+        for row in ("lower", "upper"):
+            net = getattr(member, row)
+            if net is None:
+                continue
+            if row == "lower":
+                low = n_low + LICON_DIFF_END
+                high = min(snap(n_low + lower.width) - LICON_DIFF_END, lower_limit)
+                centres = anchored_contacts(low, high, True)
+            else:
+                low = max(snap(p_high - upper.width) + LICON_DIFF_END, upper_limit)
+                high = p_high - LICON_DIFF_END
+                centres = anchored_contacts(low, high, False)
+            for y in centres:
+                canvas.box("licon1.drawing", member.x - LICON / 2, y - LICON / 2,
+                           member.x + LICON / 2, y + LICON / 2, net)
+            bottom = min(centres) - LICON / 2 - LI_END
+            top = max(centres) + LICON / 2 + LI_END
+            if net == "VGND":
+                bottom = 0
+            if net == "VPWR":
+                top = height
+            strap_span[(row, index)] = [bottom, top]
+
+    # lines along the tracks
+    lines = []
+    for net, track, references in plan.lines:
+        xs, pin = [], False
+        for reference in references:
+            if reference == "pin":
+                pin = True
+                continue
+            row = "lower" if reference[0] == "L" else "upper"
+            index = int(reference[1:])
+            if getattr(positions[index], row) != net:
+                raise RuleError(f"{name}: line {net} picks up a {row} strap of "
+                                f"{getattr(positions[index], row)}")
+            span = strap_span[(row, index)]
+            if row == "lower":
+                span[1] = max(span[1], tracks[track] + LI_WIDTH / 2)
+            else:
+                span[0] = min(span[0], tracks[track] - LI_WIDTH / 2)
+            xs.append(positions[index].x)
+        left, right = min(xs) - LI_WIDTH / 2, max(xs) + LI_WIDTH / 2
+        if pin and not covers_site_centre(left, right, site):
+            centre = (math.floor(max(xs) / site) + 0.5) * site
+            if centre < max(xs):
+                centre += site
+            right = max(right, snap(centre + MCON / 2))
+        lines.append((net, track, left, right, pin))
+
+    # gate columns on their tracks
+    pads = {}
+    for column in columns:
+        if column.gate not in plan.gate_tracks:
+            raise RuleError(f"{name}: gate {column.gate} has no track")
+        track = plan.gate_tracks[column.gate]
+        y = tracks[track]
+        pads.setdefault(column.gate, []).append(column.x)
+        lower_length = column.lower.length if column.lower else 0
+        upper_length = column.upper.length if column.upper else 0
+        length = max(lower_length, upper_length)
+        bottom = y - PAD_HEIGHT / 2
+        top = y + PAD_HEIGHT / 2
+        if column.lower:
+            n_high = snap(n_low + column.lower.width)
+            canvas.box("poly.drawing", column.x - lower_length / 2, n_low - POLY_END,
+                       column.x + lower_length / 2, n_high + POLY_DIFF_SPACE)
+            bottom = n_high + POLY_DIFF_SPACE
+        if column.upper:
+            p_low = snap(p_high - column.upper.width)
+            canvas.box("poly.drawing", column.x - upper_length / 2, p_low - POLY_DIFF_SPACE,
+                       column.x + upper_length / 2, p_high + POLY_END)
+            top = p_low - POLY_DIFF_SPACE
+        canvas.box("poly.drawing", column.x - length / 2, bottom, column.x + length / 2, top)
+        canvas.box("poly.drawing", column.x - PAD_WIDTH / 2, y - PAD_HEIGHT / 2,
+                   column.x + PAD_WIDTH / 2, y + PAD_HEIGHT / 2)
+        canvas.box("licon1.drawing", column.x - LICON / 2, y - LICON / 2,
+                   column.x + LICON / 2, y + LICON / 2, column.gate)
+        canvas.box("npc.drawing", column.x - LICON / 2 - NPC_ENCLOSURE,
+                   y - LICON / 2 - NPC_ENCLOSURE, column.x + LICON / 2 + NPC_ENCLOSURE,
+                   y + LICON / 2 + NPC_ENCLOSURE)
+
+    # gate lines reach every pad and every landing of their net
+    landings = {}
+    for net, index, landed in plan.verticals:
+        for track in landed:
+            if plan.gate_tracks.get(net) != track:
+                raise RuleError(f"{name}: vertical {net} lands on track {track}, "
+                                f"which is not its own")
+            landings.setdefault(net, []).append(positions[index].x)
+    cell_inputs = {"A", "B", "C"}
+    for net, xs in pads.items():
+        xs = xs + landings.get(net, [])
+        reach = LICON / 2 + LI_END
+        lines.append((net, plan.gate_tracks[net], min(xs) - reach, max(xs) + reach,
+                      net in cell_inputs))
+
+    # no two lines share a stretch of track
+    for first_line in lines:
+        for second in lines:
+            if first_line is second or first_line[1] != second[1]:
+                continue
+            if first_line[2] < second[3] + LI_SPACE - 1e-9 and second[2] < first_line[3] + LI_SPACE - 1e-9:
+                raise RuleError(f"{name}: lines {first_line[0]} and {second[0]} "
+                                f"overlap on track {first_line[1]}")
+
+    for net, track, left, right, pin in lines:
+        y = tracks[track]
+        if pin:
+            canvas.pin(net, left, y - LI_WIDTH / 2, right, y + LI_WIDTH / 2)
+        else:
+            canvas.box("li1.drawing", left, y - LI_WIDTH / 2, right, y + LI_WIDTH / 2, net)
+
+    for (row, index), (bottom, top) in strap_span.items():
+        member = positions[index]
+        canvas.box("li1.drawing", member.x - LI_WIDTH / 2, bottom,
+                   member.x + LI_WIDTH / 2, top, getattr(member, row))
+
+    # met1 jumpers in the rows and verticals across the channel
+    def mcon(x, y, net):
+        canvas.box("mcon.drawing", x - MCON / 2, y - MCON / 2, x + MCON / 2, y + MCON / 2, net)
+
+    half_x = MCON / 2 + MCON_SIDE
+    half_y = MCON / 2 + MCON_END
+    for net, row, indices in plan.jumpers:
+        y = y_lower if row == "lower" else y_upper
+        xs = []
+        for index in indices:
+            if getattr(positions[index], row) != net:
+                raise RuleError(f"{name}: jumper {net} lands on a strap of "
+                                f"{getattr(positions[index], row)}")
+            mcon(positions[index].x, y, net)
+            xs.append(positions[index].x)
+        canvas.box("met1.drawing", min(xs) - half_x, y - half_y, max(xs) + half_x,
+                   y + half_y, net)
+    for net, index, landed in plan.verticals:
+        member = positions[index]
+        for row, y in (("lower", y_lower), ("upper", y_upper)):
+            if getattr(member, row) == net:
+                mcon(member.x, y, net)
+        for track in landed:
+            mcon(member.x, tracks[track], net)
+        canvas.box("met1.drawing", member.x - half_x, y_lower - half_y,
+                   member.x + half_x, y_upper + half_y, net)
+
+
+def plan_generator(cell):
+    def generate(rules, sizes):
+        canvas = Canvas(cell, 1, rules)
+        draw_plan(canvas, PLANS[cell], sizes)
+        row_template(canvas)
+        return canvas
+    return generate
+
+
 GENERATORS = {
     "co12t_inv_1": draw_inv_1,
     "co12t_tap_1": draw_tap_1,
+    **{cell: plan_generator(cell) for cell in PLANS},
 }
 
 

@@ -9,6 +9,7 @@ from cotune.rules import SUPPLIES
 HEADER = 'VERSION 5.7 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n'
 
 PIN_LAYERS = {"li1.pin": "li1", "met1.pin": "met1"}
+OBS_LAYERS = ("li1", "met1")
 USE = {"VPWR": "POWER", "VPB": "POWER", "VGND": "GROUND", "VNB": "GROUND"}
 
 
@@ -77,11 +78,15 @@ def macro_text(canvas, cell):
 
     # obstructions: drawn metal that no pin covers
     pinned = {shape.box for shape in canvas.shapes if shape.layer in PIN_LAYERS}
-    obstructions = [shape.box for shape in canvas.shapes
-                    if shape.layer == "li1.drawing" and shape.box not in pinned]
-    if obstructions:
-        lines += ["  OBS", "      LAYER li1 ;"]
-        lines += [f"        {rect(box)}" for box in obstructions]
+    obstructions = {layer: [shape.box for shape in canvas.shapes
+                            if shape.layer == f"{layer}.drawing" and shape.box not in pinned]
+                    for layer in OBS_LAYERS}
+    if any(obstructions.values()):
+        lines.append("  OBS")
+        for layer in OBS_LAYERS:
+            if obstructions[layer]:
+                lines.append(f"      LAYER {layer} ;")
+                lines += [f"        {rect(box)}" for box in obstructions[layer]]
         lines.append("  END")
     lines.append(f"END {cell.name}")
     return "\n".join(lines) + "\n"
