@@ -27,6 +27,7 @@ LICON_GATE_SPACE = 0.055
 LICON_POLY_END = 0.08
 LICON_POLY_SIDE = 0.05
 LICON_POLY_DIFF_SPACE = 0.19
+LICON_POLY_PDIFF_SPACE = 0.235
 LICON_TAP_END = 0.12
 LI_END = 0.08
 LI_SPACE = 0.17
@@ -461,16 +462,16 @@ def channel_tracks(name, blocks, rules):
     if n_high > devices["nfet_top_limit"] or p_low < devices["pfet_bottom_limit"]:
         raise RuleError(f"{name}: devices do not fit the row")
     span = (TRACKS - 1) * TRACK_PITCH
-    pad_reach = LICON / 2 + LICON_POLY_DIFF_SPACE
+    # A poly contact keeps 0.19 um to N-diffusion but 0.235 um to P-diffusion,
+    # because psdm around the pfets must also clear it.
     lowest = max(n_low + LICON_DIFF_END + LICON + CHANNEL_CONTACT_SPACE,
-                 n_high + pad_reach - TRACK_PITCH)
+                 n_high + LICON / 2 + LICON_POLY_DIFF_SPACE - TRACK_PITCH)
     highest = min(p_high - LICON_DIFF_END - LICON - CHANNEL_CONTACT_SPACE - span,
-                  p_low - pad_reach - (TRACKS - 2) * TRACK_PITCH)
+                  p_low - LICON / 2 - LICON_POLY_PDIFF_SPACE - (TRACKS - 2) * TRACK_PITCH)
     if lowest > highest + 1e-9:
         raise RuleError(f"{name}: devices do not fit the row, the channel needs "
                         f"{TRACKS} tracks")
-    first = snap((lowest + highest) / 2)
-    first = min(max(first, snap_up(lowest)), snap_down(highest))
+    first = max(snap_down((lowest + highest) / 2), snap_up(lowest))
     return [None] + [snap(first + index * TRACK_PITCH) for index in range(TRACKS)]
 
 
@@ -483,7 +484,7 @@ def covers_site_centre(left, right, site):
 def anchored_contacts(low, high, from_low):
     """Centres of licons packed from one end of [low, high]."""
     pitch = LICON + LICON_SPACE
-    count = int((high - low + LICON_SPACE) // pitch + 1e-9)
+    count = int((high - low + LICON_SPACE) / pitch + 1e-6)
     if count < 1:
         raise RuleError(f"no room for a contact between {low} and {high}")
     if from_low:

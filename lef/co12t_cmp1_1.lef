@@ -14,7 +14,7 @@ MACRO co12t_cmp1_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.355 1.680 4.735 1.850 ;
+        RECT 0.355 1.655 4.735 1.825 ;
     END
   END A
   PIN B
@@ -22,7 +22,7 @@ MACRO co12t_cmp1_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.785 2.360 5.165 2.530 ;
+        RECT 0.785 2.335 5.165 2.505 ;
     END
   END B
   PIN GT
@@ -30,7 +30,7 @@ MACRO co12t_cmp1_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.460 1.000 3.490 1.170 ;
+        RECT 2.460 0.975 3.490 1.145 ;
     END
   END GT
   PIN EQ
@@ -38,7 +38,7 @@ MACRO co12t_cmp1_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.940 2.700 2.155 2.870 ;
+        RECT 1.940 2.675 2.155 2.845 ;
     END
   END EQ
   PIN VPWR
@@ -77,28 +77,28 @@ MACRO co12t_cmp1_1
   END VNB
   OBS
       LAYER li1 ;
-        RECT 0.220 1.000 2.110 1.170 ;
-        RECT 0.650 2.700 1.680 2.870 ;
-        RECT 2.890 2.700 3.920 2.870 ;
-        RECT 1.215 1.340 4.520 1.510 ;
-        RECT 1.645 2.020 5.380 2.190 ;
-        RECT 0.220 0.380 0.390 1.170 ;
-        RECT 0.220 3.370 0.390 3.700 ;
+        RECT 0.220 0.975 2.110 1.145 ;
+        RECT 0.650 2.675 1.680 2.845 ;
+        RECT 2.890 2.675 3.920 2.845 ;
+        RECT 1.215 1.315 4.520 1.485 ;
+        RECT 1.645 1.995 5.380 2.165 ;
+        RECT 0.220 0.380 0.390 1.145 ;
+        RECT 0.220 3.030 0.390 3.700 ;
         RECT 0.650 0.000 0.820 0.710 ;
-        RECT 0.650 2.700 0.820 3.700 ;
-        RECT 1.080 0.380 1.250 1.170 ;
-        RECT 1.080 3.370 1.250 4.080 ;
+        RECT 0.650 2.675 0.820 3.700 ;
+        RECT 1.080 0.380 1.250 1.145 ;
+        RECT 1.080 3.030 1.250 4.080 ;
         RECT 1.510 0.380 1.680 0.710 ;
-        RECT 1.510 2.700 1.680 3.700 ;
-        RECT 1.940 0.380 2.110 1.170 ;
-        RECT 1.940 2.700 2.110 3.700 ;
-        RECT 2.460 0.380 2.630 1.170 ;
-        RECT 2.460 3.370 2.630 4.080 ;
+        RECT 1.510 2.675 1.680 3.700 ;
+        RECT 1.940 0.380 2.110 1.145 ;
+        RECT 1.940 2.675 2.110 3.700 ;
+        RECT 2.460 0.380 2.630 1.145 ;
+        RECT 2.460 3.030 2.630 4.080 ;
         RECT 2.890 0.000 3.060 0.710 ;
-        RECT 2.890 2.700 3.060 3.700 ;
-        RECT 3.320 0.380 3.490 1.170 ;
-        RECT 3.320 3.370 3.490 3.700 ;
-        RECT 3.750 2.700 3.920 3.700 ;
+        RECT 2.890 2.675 3.060 3.700 ;
+        RECT 3.320 0.380 3.490 1.145 ;
+        RECT 3.320 3.030 3.490 3.700 ;
+        RECT 3.750 2.675 3.920 3.700 ;
         RECT 4.270 0.380 4.440 0.710 ;
         RECT 4.270 3.370 4.440 3.700 ;
         RECT 4.700 0.000 4.870 0.710 ;

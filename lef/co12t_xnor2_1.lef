@@ -14,7 +14,7 @@ MACRO co12t_xnor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.340 1.680 2.910 1.850 ;
+        RECT 0.340 1.655 2.910 1.825 ;
     END
   END A
   PIN B
@@ -22,7 +22,7 @@ MACRO co12t_xnor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.770 2.360 3.340 2.530 ;
+        RECT 0.770 2.335 3.340 2.505 ;
     END
   END B
   PIN Y
@@ -30,7 +30,7 @@ MACRO co12t_xnor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.925 2.700 2.155 2.870 ;
+        RECT 1.925 2.675 2.155 2.845 ;
     END
   END Y
   PIN VPWR
@@ -69,20 +69,20 @@ MACRO co12t_xnor2_1
   END VNB
   OBS
       LAYER li1 ;
-        RECT 0.205 1.000 2.095 1.170 ;
-        RECT 0.635 2.700 1.665 2.870 ;
-        RECT 1.200 1.340 2.695 1.510 ;
-        RECT 1.630 2.020 3.555 2.190 ;
-        RECT 0.205 0.380 0.375 1.170 ;
-        RECT 0.205 3.370 0.375 3.700 ;
+        RECT 0.205 0.975 2.095 1.145 ;
+        RECT 0.635 2.675 1.665 2.845 ;
+        RECT 1.200 1.315 2.695 1.485 ;
+        RECT 1.630 1.995 3.555 2.165 ;
+        RECT 0.205 0.380 0.375 1.145 ;
+        RECT 0.205 3.030 0.375 3.700 ;
         RECT 0.635 0.000 0.805 0.710 ;
-        RECT 0.635 2.700 0.805 3.700 ;
-        RECT 1.065 0.380 1.235 1.170 ;
-        RECT 1.065 3.370 1.235 4.080 ;
+        RECT 0.635 2.675 0.805 3.700 ;
+        RECT 1.065 0.380 1.235 1.145 ;
+        RECT 1.065 3.030 1.235 4.080 ;
         RECT 1.495 0.380 1.665 0.710 ;
-        RECT 1.495 2.700 1.665 3.700 ;
-        RECT 1.925 0.380 2.095 1.170 ;
-        RECT 1.925 2.700 2.095 3.700 ;
+        RECT 1.495 2.675 1.665 3.700 ;
+        RECT 1.925 0.380 2.095 1.145 ;
+        RECT 1.925 2.675 2.095 3.700 ;
         RECT 2.445 0.380 2.615 0.710 ;
         RECT 2.445 3.370 2.615 3.700 ;
         RECT 2.875 0.000 3.045 0.710 ;

@@ -117,3 +117,115 @@ def test_garbled_sizes_file_fails(tmp_path):
     path.write_text("wn = 0.52\n")
     with pytest.raises(RuleError, match="no \\[size\\] table"):
         layout.load_sizes("co12t_inv_1", path)
+
+
+# ------------------------------------------------------------------------------
+# Channel cells
+# ------------------------------------------------------------------------------
+
+CHANNEL = sorted(layout.PLANS)
+XOR_SIZES = {"wn": 0.52, "ln": 0.15, "wp": 0.84, "lp": 0.15,
+             "wn_inv": 0.42, "ln_inv": 0.15, "wp_inv": 0.42, "lp_inv": 0.15}
+
+
+@pytest.mark.parametrize("name, sites", [
+    ("co12t_xor2_1", 8), ("co12t_xnor2_1", 8), ("co12t_cmp1_1", 12),
+])
+def test_channel_cell_width(name, sites):
+    assert layout.draw(name, RULES).sites == sites
+
+
+@pytest.mark.parametrize("name", CHANNEL)
+def test_signal_pins_hold_a_via_on_a_site_centre(name):
+    canvas = layout.draw(name, RULES)
+    half = layout.MCON / 2
+    for port in CELLS[name].signals:
+        pins = boxes(canvas, "li1.pin", port)
+        assert len(pins) == 1, port
+        left, _, right, _ = pins[0]
+        centres = [(site + 0.5) * SITE for site in range(canvas.sites)]
+        assert any(left <= centre - half + 1e-9 and centre + half <= right + 1e-9
+                   for centre in centres), port
+
+
+@pytest.mark.parametrize("name", CHANNEL)
+def test_met1_wiring_is_obstruction(name):
+    canvas = layout.draw(name, RULES)
+    text = lef.macro_text(canvas, CELLS[name])
+    obstruction = text.split("  OBS\n")[1]
+    assert "LAYER met1 ;" in obstruction
+    inner = [box for box in boxes(canvas, "met1.drawing") if box[1] > 0.24 and box[3] < HEIGHT - 0.24]
+    assert inner
+    for box in inner:
+        assert lef.rect(box) in obstruction
+
+
+# The track band of co12t_xor2_1 with a 0.52 um nfet starts at 0.965 um (one
+# contact below the first track), and the fifth track must keep a poly contact
+# 0.235 um from the pfet diffusion: 0.965 + 4 x 0.34 + 0.085 + 0.235 = 2.645 um,
+# so the pfet may reach down to 2.645 um, which is a width of 1.035 um.
+def test_widest_pfet_of_the_channel_fits_and_one_step_more_fails():
+    layout.draw("co12t_xor2_1", RULES, dict(XOR_SIZES, wp=1.035))
+    with pytest.raises(RuleError, match="do not fit"):
+        layout.draw("co12t_xor2_1", RULES, dict(XOR_SIZES, wp=1.04))
+
+
+# With a 0.84 um pfet the last track may sit at most at 2.84 - 0.32 - 0.34 =
+# 2.18 um, so the first at 1.16 um. The second track keeps its poly contact
+# 0.19 um above the nfet diffusion: 1.16 + 0.34 - 0.085 - 0.19 = 1.225 um, an
+# nfet of 0.825 um.
+def test_widest_nfet_of_the_channel_fits_and_one_step_more_fails():
+    layout.draw("co12t_xor2_1", RULES, dict(XOR_SIZES, wn=0.825))
+    with pytest.raises(RuleError, match="do not fit"):
+        layout.draw("co12t_xor2_1", RULES, dict(XOR_SIZES, wn=0.83))
+
+
+# With the default sizes the first track may lie from 0.965 um up to 1.16 um,
+# and the middle of that room, 1.0625 um, is rounded down to 1.06 um.
+def test_tracks_are_centred_in_the_room_left():
+    canvas = layout.draw("co12t_xor2_1", RULES, dict(XOR_SIZES))
+    pins = {port: boxes(canvas, "li1.pin", port)[0] for port in ("A", "B", "X")}
+    assert (pins["X"][1] + pins["X"][3]) / 2 == pytest.approx(1.06)
+    assert (pins["A"][1] + pins["A"][3]) / 2 == pytest.approx(1.06 + 2 * 0.34)
+    assert (pins["B"][1] + pins["B"][3]) / 2 == pytest.approx(1.06 + 4 * 0.34)
+
+
+def test_longer_gates_widen_the_pitch():
+    short = layout.draw("co12t_xor2_1", RULES, dict(XOR_SIZES))
+    long = layout.draw("co12t_xor2_1", RULES, dict(XOR_SIZES, lp=0.25))
+    gates = lambda canvas: sorted({(box[0] + box[2]) / 2 for box in boxes(canvas, "licon1.drawing", "A")})
+    assert gates(short)[0] < gates(short)[1]
+    assert long.sites >= short.sites
+
+
+def test_missing_core_size_names_the_cell():
+    sizes = dict(XOR_SIZES)
+    del sizes["wp_inv"]
+    with pytest.raises(RuleError, match="co12t_xor2_1: sizes.toml has no value for wp_inv"):
+        layout.draw("co12t_xor2_1", RULES, sizes)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda plan: plan.lines.append(("X", 1, ["L3"])), "picks up a lower strap of m"),
+    (lambda plan: plan.lines.append(("q", 1, ["L1"])), "picks up a lower strap of m"),
+    (lambda plan: plan.jumpers.append(("X", "lower", [1])), "jumper X lands on a strap of m"),
+    (lambda plan: plan.verticals.append(("An", 5, [3])), "not its own"),
+    (lambda plan: plan.gate_tracks.pop("Bn"), "gate Bn has no track"),
+    (lambda plan: plan.blocks[0].gates.pop(), "needs 4 positions per row"),
+])
+def test_broken_plans_fail(change, message, monkeypatch):
+    import copy
+    plan = copy.deepcopy(layout.PLANS["co12t_xor2_1"])
+    change(plan)
+    monkeypatch.setitem(layout.PLANS, "co12t_xor2_1", plan)
+    with pytest.raises(RuleError, match=message):
+        layout.draw("co12t_xor2_1", RULES, dict(XOR_SIZES))
+
+
+def test_lines_sharing_a_track_fail(monkeypatch):
+    import copy
+    plan = copy.deepcopy(layout.PLANS["co12t_xor2_1"])
+    plan.lines.append(("X", 1, ["L0", "L4"]))
+    monkeypatch.setitem(layout.PLANS, "co12t_xor2_1", plan)
+    with pytest.raises(RuleError, match="overlap on track 1"):
+        layout.draw("co12t_xor2_1", RULES, dict(XOR_SIZES))

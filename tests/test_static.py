@@ -37,6 +37,12 @@ def test_tap_has_nothing_to_check(tmp_path):
     assert static.check(path, CELLS["co12t_tap_1"]) == ([], 0)
 
 
+@pytest.mark.parametrize("name", ["co12t_xor2_1", "co12t_xnor2_1", "co12t_cmp1_1"])
+def test_library_schematics(name, tmp_path):
+    path = netlist(name, output=tmp_path)
+    assert static.check(path, CELLS[name]) == ([], 4)
+
+
 def test_twelve_transistor_xor():
     assert static.check(CASES / "xor2.spice", CELLS["co12t_xor2_1"]) == ([], 4)
 
