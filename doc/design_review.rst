@@ -96,10 +96,12 @@ built yet, the cover column says so and the part stands on the pending list.
      - The port order is declared once in ``tech/cells.toml``. The LEF writer
        takes its pin order from it, and the fault patches the schematic and
        the symbol together.
-     - ``tests/test_signoff_config.py`` (every ``[[cell]]`` port list equals
+     - The ``[[fault]]`` entry ``cmp1_port_swap`` of ``signoff run``, whose
+       patch edits the schematic and the symbol of co12t_cmp1_1 together and
+       which sign-off reports caught by ``lvs`` on the port order. Also
+       ``tests/test_signoff_config.py`` (every ``[[cell]]`` port list equals
        the cell table, and a swapped pair fails) and ``tests/test_layout.py``
-       (LEF pin order). The fault itself comes with co12t_cmp1_1 and is not
-       built yet.
+       (LEF pin order).
    * - R2.1
      - A static XOR holds a pull-down middle node m that never floats. While
        cycling, m charges to about VDD less Vtn, and during a long idle it
@@ -127,8 +129,9 @@ built yet, the cover column says so and the part stands on the pending list.
 
 Both cases of the second review were simulated on plain transistor netlists at
 the tt corner (1.80 V, 25 C) with the decks in ``tests/cases/review/``, run by
-``tests/cases/review/run.sh``. The figures below come from that run. Neither
-cell is drawn yet, so the netlists are written by hand for the probe.
+``tests/cases/review/run.sh``. The figures below come from that run. The
+netlists were written for the probe before any XOR cell was drawn, and they
+carry no parasitics.
 
 The first probe uses a 12-transistor static XOR2 with input inverters (nfets
 0.52/0.15, pfets 0.84/0.15), a 50 ps input ramp and a 5 fF load. The node
