@@ -56,10 +56,22 @@ pending:
 	@grep -vE '^\s*(#|$$)' signoff/pending | sed 's/^/    /'
 
 # ------------------------------------------------------------------------------
+# Route probe
+# ------------------------------------------------------------------------------
+
+# PDKMaster and c4m-flexcell are needed only here, so they stay out of CI.
+$(VENV)/routes: $(VENV)/installed pyproject.toml
+	$(VENV)/bin/pip install -q --disable-pip-version-check -e ".[routes]"
+	touch $@
+
+routes: $(VENV)/routes
+	@$(STAGE) routes $(PYTHON) -m cotune.routes --signoff $(SIGNOFF)
+
+# ------------------------------------------------------------------------------
 # Stages not built yet
 # ------------------------------------------------------------------------------
 
-leakage liberty sizing block gatesim routes:
+leakage liberty sizing block gatesim:
 	@echo "make $@: this stage is not built yet (see signoff/pending)" >&2
 	@exit 1
 

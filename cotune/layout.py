@@ -481,12 +481,12 @@ def covers_site_centre(left, right, site):
     return (first + 0.5) * site + MCON / 2 <= right + 1e-9
 
 
-def anchored_contacts(low, high, from_low):
+def anchored_contacts(name, low, high, from_low):
     """Centres of licons packed from one end of [low, high]."""
     pitch = LICON + LICON_SPACE
     count = int((high - low + LICON_SPACE) / pitch + 1e-6)
     if count < 1:
-        raise RuleError(f"no room for a contact between {low} and {high}")
+        raise RuleError(f"{name}: no room for a contact between {low} and {high} um")
     if from_low:
         return [snap(low + LICON / 2 + index * pitch) for index in range(count)]
     return [snap(high - LICON / 2 - index * pitch) for index in range(count)]
@@ -552,11 +552,11 @@ def draw_plan(canvas, plan, sizes):
             if row == "lower":
                 low = n_low + LICON_DIFF_END
                 high = min(snap(n_low + lower.width) - LICON_DIFF_END, lower_limit)
-                centres = anchored_contacts(low, high, True)
+                centres = anchored_contacts(name, low, high, True)
             else:
                 low = max(snap(p_high - upper.width) + LICON_DIFF_END, upper_limit)
                 high = p_high - LICON_DIFF_END
-                centres = anchored_contacts(low, high, False)
+                centres = anchored_contacts(name, low, high, False)
             for y in centres:
                 canvas.box("licon1.drawing", member.x - LICON / 2, y - LICON / 2,
                            member.x + LICON / 2, y + LICON / 2, net)

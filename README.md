@@ -46,15 +46,19 @@ Each stage is a make target and prints its wall time.
 
 | Target | Writes | Tool |
 |---|---|---|
-| `netlists` | build/spice/CELL.spice from cells/CELL/CELL.sch and sizes.toml | xschem, Python |
+| `netlists` | build/spice/CELL.spice from cells/CELL/CELL.sch and sizes.toml, then the static check | xschem, Python |
 | `layouts` | build/gds/CELL.gds and build/lef/CELL.lef | gdstk |
-| `extract` | build/extracted/CELL.spice, then the input-pin check | `signoff extract` |
+| `extract` | build/extracted/CELL.spice, then the input-pin and static checks | `signoff extract` |
 | `views` | copies of the built LEF files into lef/ | make |
 | `signoff` | build/signoff/cotune/report.json | `signoff run` |
+| `routes` | doc/routes.rst, from c4m-flexcell builds in build/routes/gds/ and their DRC | PDKMaster, c4m-flexcell, `signoff run --only drc` |
 
-The targets `leakage`, `liberty`, `sizing`, `block`, `gatesim` and `routes`
-are not built yet and stop with a message. The cells drawn so far are listed
-in `CELLS` in the Makefile, and every other cell stands on the pending list.
+The static check (`cotune.static`) holds every cell fully static: in every
+input state each node must reach exactly one rail through conducting
+transistors. It runs on the schematic netlists and again on the extracted
+ones. The targets `leakage`, `liberty`, `sizing`, `block` and `gatesim` are
+not built yet and stop with a message. The cells drawn so far are listed in
+`CELLS` in the Makefile, and every other cell stands on the pending list.
 
 ## 4. Folders
 
@@ -67,9 +71,23 @@ The repository is laid out as follows.
 | cells/CELL/ | xschem schematic and symbol, and `sizes.toml` |
 | lef/ | committed LEF views and the site, equal to the built ones |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table |
-| tests/ | pytest tests, with inputs written here in cases/ and files taken from elsewhere in fixtures/ |
+| doc/ | design review table and the route table (routes.rst) |
+| tests/ | pytest tests, with inputs written here in cases/, files taken from elsewhere in fixtures/ and deliberate test bugs in faults/ |
 | tools/ | the stage timer |
 
-Every layout is drawn by the project's own gdstk generator. The attempt
-through PDKMaster and c4m-flexcell is not built yet.
+## 5. Layout
+
+`make routes` builds every cell through PDKMaster with c4m-flexcell and
+c4m-pdk-sky130 on a canvas set to the co12t row, has `signoff` run DRC on each
+cell that builds, and writes doc/routes.rst with the route each cell took and
+the reason. No cell meets the row template that way, so every layout is drawn
+by the project's own gdstk generator. The three packages are pinned in the
+optional group `routes` of pyproject.toml, which `make routes` installs, and
+each is served at the version pinned there.
+
+The XOR, XNOR and comparator cells are channel cells. Their devices sit in
+diffusion blocks under shared poly columns, every gate net owns one li1 track
+in the channel between the nfet and pfet rows, and each column is contacted on
+the track of its gate. Nets that join the two rows cross the channel on met1,
+and the LEF lists that met1 as an obstruction. The placement of each cell is a
+plan in `cotune/layout.py`.
