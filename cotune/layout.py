@@ -492,7 +492,7 @@ def anchored_contacts(name, low, high, from_low):
     return [snap(high - LICON / 2 - index * pitch) for index in range(count)]
 
 
-def draw_plan(canvas, plan, sizes):
+def draw_plan(canvas, plan, sizes, inputs):
     rules = canvas.rules
     devices = rules["devices"]
     site = rules["row"]["site_width"]
@@ -635,12 +635,11 @@ def draw_plan(canvas, plan, sizes):
                 raise RuleError(f"{name}: vertical {net} lands on track {track}, "
                                 f"which is not its own")
             landings.setdefault(net, []).append(positions[index].x)
-    cell_inputs = {"A", "B", "C"}
     for net, xs in pads.items():
         xs = xs + landings.get(net, [])
         reach = LICON / 2 + LI_END
         lines.append((net, plan.gate_tracks[net], min(xs) - reach, max(xs) + reach,
-                      net in cell_inputs))
+                      net in inputs))
 
     # no two lines share a stretch of track
     for first_line in lines:
@@ -694,7 +693,7 @@ def draw_plan(canvas, plan, sizes):
 def plan_generator(cell):
     def generate(rules, sizes):
         canvas = Canvas(cell, 1, rules)
-        draw_plan(canvas, PLANS[cell], sizes)
+        draw_plan(canvas, PLANS[cell], sizes, load_cells()[cell].inputs)
         row_template(canvas)
         return canvas
     return generate

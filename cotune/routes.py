@@ -9,7 +9,6 @@ import argparse
 import contextlib
 import datetime
 import hashlib
-import json
 import re
 import subprocess
 import sys
@@ -21,8 +20,9 @@ from pathlib import Path
 import gdstk
 
 from cotune import ROOT, shown
-from cotune import layout
+from cotune import layout, pending
 from cotune.kit import kit_path, read_text
+from cotune.pending import PendingError
 from cotune.rules import RuleError, load_cells, load_rules
 
 RUNS     = ROOT / "build" / "routes"
@@ -375,15 +375,12 @@ def write_config(cells, path=None):
 
 
 def read_report(path):
-    path = Path(path)
     try:
-        report = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise RouteError(f"{shown(path)}: file not found") from None
-    except json.JSONDecodeError as error:
-        raise RouteError(f"{shown(path)}: {error}") from None
-    checks = report.get("checks") if isinstance(report, dict) else None
-    if not isinstance(checks, dict) or "drc" not in checks:
+        report = pending.read_report(path)
+    except PendingError as error:
+        raise RouteError(str(error)) from None
+    checks = report["checks"]
+    if "drc" not in checks:
         raise RouteError(f"{shown(path)}: no drc check in the report")
     items = checks["drc"].get("items")
     if not isinstance(items, list):
