@@ -190,12 +190,14 @@ def test_tracks_are_centred_in_the_room_left():
     assert (pins["B"][1] + pins["B"][3]) / 2 == pytest.approx(1.06 + 4 * 0.34)
 
 
-def test_longer_gates_widen_the_pitch():
-    short = layout.draw("co12t_xor2_1", RULES, dict(XOR_SIZES))
-    long = layout.draw("co12t_xor2_1", RULES, dict(XOR_SIZES, lp=0.25))
-    gates = lambda canvas: sorted({(box[0] + box[2]) / 2 for box in boxes(canvas, "licon1.drawing", "A")})
-    assert gates(short)[0] < gates(short)[1]
-    assert long.sites >= short.sites
+# Columns with a contact between them sit L + 2 x 0.055 + 0.17 um apart, so the
+# first two core columns (A, then B) are 0.43 um apart at L 0.15 um and 0.53 um
+# apart once the pfets are 0.25 um long.
+@pytest.mark.parametrize("lp, pitch", [(0.15, 0.43), (0.25, 0.53)])
+def test_longer_gates_widen_the_pitch(lp, pitch):
+    canvas = layout.draw("co12t_xor2_1", RULES, dict(XOR_SIZES, lp=lp))
+    first = lambda net: min((box[0] + box[2]) / 2 for box in boxes(canvas, "licon1.drawing", net))
+    assert first("B") - first("A") == pytest.approx(pitch)
 
 
 def test_missing_core_size_names_the_cell():
