@@ -12,10 +12,14 @@ STAGE   := tools/stage
 # Cells drawn so far. The others stand in signoff/pending.
 CELLS := co12t_inv_1 co12t_tap_1 co12t_xor2_1 co12t_xnor2_1 co12t_cmp1_1
 
-.PHONY: library check test netlists layouts extract views signoff pending \
-        leakage liberty sizing block gatesim routes clean
+# Sign-off compares only cells with devices against the kit, so cells without
+# devices are compared here.
+BARE  := co12t_tap_1
 
-library: extract
+.PHONY: library check test netlists layouts extract original views signoff \
+        pending leakage liberty sizing block gatesim routes clean
+
+library: extract original
 
 check: $(VENV)/installed
 	@$(STAGE) total $(MAKE) --no-print-directory test library signoff
@@ -43,6 +47,10 @@ extract: netlists layouts
 	@$(STAGE) extract $(SIGNOFF) extract $(CONFIG) $(CELLS)
 	@$(STAGE) inputs $(PYTHON) -m cotune.inputs $(CELLS)
 	@$(STAGE) static $(PYTHON) -m cotune.static $(CELLS)
+	@$(STAGE) antenna $(PYTHON) -m cotune.antenna $(CELLS)
+
+original: layouts
+	@$(STAGE) original $(PYTHON) -m cotune.original $(BARE)
 
 views: layouts
 	cp build/lef/*.lef lef/

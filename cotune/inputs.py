@@ -9,11 +9,19 @@
 import argparse
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 from cotune import ROOT
 from cotune.rules import RuleError, load_cells
 
 TERMINALS = ("drain", "gate", "source", "body")
+
+
+class Transistor(NamedTuple):
+    name: str
+    terminals: list
+    model: str
+    parameters: dict
 
 
 def logical_lines(path):
@@ -32,8 +40,7 @@ def logical_lines(path):
 
 
 def read_subcircuit(path, name):
-    """Ports, transistors (name, terminals, model) and resistors of one flat
-    subcircuit."""
+    """Ports, transistors and resistors of one flat subcircuit."""
     path = Path(path)
     if not path.is_file():
         raise RuleError(f"{path}: netlist not found")
@@ -55,7 +62,12 @@ def read_subcircuit(path, name):
             nodes = [word for word in words[1:] if "=" not in word]
             if len(nodes) != 5 or "fet" not in nodes[4]:
                 raise RuleError(f"{path}:{number}: not a transistor line: {text}")
-            transistors.append((words[0], nodes[:4], nodes[4]))
+            parameters = {}
+            for word in words[1:]:
+                if "=" in word:
+                    key, _, value = word.partition("=")
+                    parameters[key.lower()] = value
+            transistors.append(Transistor(words[0], nodes[:4], nodes[4], parameters))
         elif kind == "r":
             if len(words) < 4:
                 raise RuleError(f"{path}:{number}: not a resistor line: {text}")
@@ -94,7 +106,7 @@ def check(path, cell):
     for port in cell.inputs:
         net = net_of(port, resistors)
         gates = 0
-        for device, nodes, _ in transistors:
+        for device, nodes, _, _ in transistors:
             for terminal, node in zip(TERMINALS, nodes):
                 if node not in net:
                     continue

@@ -212,7 +212,12 @@ def size(sizes, key, cell):
 # Inverter
 # ------------------------------------------------------------------------------
 
-def draw_inverter(canvas, sizes, gate_x):
+def site_centre_at_or_after(x, site):
+    centre = snap((math.floor(x / site) + 0.5) * site)
+    return centre if centre >= x - 1e-9 else snap(centre + site)
+
+
+def draw_inverter(canvas, sizes):
     rules = canvas.rules
     devices = rules["devices"]
     height = canvas.height
@@ -232,15 +237,22 @@ def draw_inverter(canvas, sizes, gate_x):
     if n_high > devices["nfet_top_limit"] or p_low < devices["pfet_bottom_limit"]:
         raise RuleError(f"{name}: devices do not fit the row")
 
-    # diffusion and contacts
+    # The gate sits on the first site centre that keeps the source diffusion
+    # clear of the left edge. The output pin takes the next site centre to
+    # the right of the drain, and the cell is as many sites as that needs.
     length = max(nfet.length, pfet.length)
     offset = length / 2 + LICON_GATE_SPACE + LICON / 2
+    reach = offset + LICON / 2 + LICON_DIFF_SIDE
+    gate_x = site_centre_at_or_after(EDGE_DIFF + reach, site)
     source_x = snap(gate_x - offset)
     drain_x = snap(gate_x + offset)
     left = source_x - LICON / 2 - LICON_DIFF_SIDE
     right = drain_x + LICON / 2 + LICON_DIFF_SIDE
-    if left < EDGE_DIFF - 1e-9 or right > canvas.width - EDGE_DIFF + 1e-9:
-        raise RuleError(f"{name}: diffusion too close to the cell edge")
+    y_pin_x = site_centre_at_or_after(drain_x, site)
+    out_right = max(drain_x + LICON / 2, y_pin_x + LI_WIDTH / 2)
+    canvas.sites = math.ceil(max(right + EDGE_DIFF, out_right + EDGE_LI) / site - 1e-9)
+
+    # diffusion and contacts
     canvas.box("diff.drawing", left, n_low, right, n_high)
     canvas.box("diff.drawing", left, p_low, right, p_high)
     n_source = contact_column(canvas, source_x, n_low, n_high, "VGND")
@@ -263,23 +275,22 @@ def draw_inverter(canvas, sizes, gate_x):
                source_x + LI_WIDTH / 2, height, "VPWR")
 
     # output strap, widened over the next site centre
-    y_pin_x = snap((math.floor(drain_x / site) + 0.5) * site)
-    if y_pin_x < drain_x:
-        y_pin_x = snap(y_pin_x + site)
-    out_right = max(drain_x + LICON / 2, y_pin_x + LI_WIDTH / 2)
-    if out_right > canvas.width - EDGE_LI + 1e-9:
-        raise RuleError(f"{name}: output strap too close to the cell edge")
     canvas.pin("Y", drain_x - LICON / 2, n_drain[0] - LI_END, out_right,
                p_drain[1] + LI_END)
 
-    # input contact between the device rows
-    input_x = snap((math.floor((source_x - LICON) / site) + 0.5) * site)
-    input_x = max(input_x, snap(EDGE_POLY + LICON_POLY_SIDE + LICON / 2))
+    # The input pin is centred on the first site centre. Its poly contact
+    # may have to move right to keep the poly clear of the cell edge, and
+    # the pin then widens on both sides to enclose it.
+    pin_x = snap(site / 2)
+    input_x = max(pin_x, snap(EDGE_POLY + LICON_POLY_SIDE + LICON / 2))
+    half = max(LI_WIDTH / 2, input_x - pin_x + LICON / 2)
+    if input_x + LICON / 2 + LICON_POLY_SIDE > gate_x + length / 2:
+        raise RuleError(f"{name}: no room for the input contact left of the gate")
     middle = snap((n_high + p_low) / 2)
     contact_low = middle - LICON / 2
     contact_high = middle + LICON / 2
     if (contact_low - LICON_POLY_DIFF_SPACE < n_high - 1e-9
-            or contact_high + LICON_POLY_DIFF_SPACE > p_low + 1e-9):
+            or contact_high + LICON_POLY_PDIFF_SPACE > p_low + 1e-9):
         raise RuleError(f"{name}: no room for the input contact")
     canvas.box("licon1.drawing", input_x - LICON / 2, contact_low,
                input_x + LICON / 2, contact_high, "A")
@@ -292,13 +303,13 @@ def draw_inverter(canvas, sizes, gate_x):
     pin_high = min(p_source[0] - LI_END - LI_SPACE, p_low)
     if contact_low - LI_END < pin_low - 1e-9 or contact_high + LI_END > pin_high + 1e-9:
         raise RuleError(f"{name}: no room for the input pin")
-    canvas.pin("A", input_x - LI_WIDTH / 2, pin_low, input_x + LI_WIDTH / 2, pin_high)
+    canvas.pin("A", pin_x - half, pin_low, pin_x + half, pin_high)
 
 
 def draw_inv_1(rules, sizes):
-    canvas = Canvas("co12t_inv_1", 3, rules)
+    canvas = Canvas("co12t_inv_1", 1, rules)
+    draw_inverter(canvas, sizes)
     row_template(canvas)
-    draw_inverter(canvas, sizes, gate_x=0.69)
     return canvas
 
 
@@ -311,7 +322,8 @@ def draw_tap_1(rules, sizes):
     row_template(canvas, logic=False)
     wells = rules["wells"]
     height = canvas.height
-    x = rules["taps"]["contact_offset"]
+    taps = rules["taps"]
+    x = taps["contact_offset"]
     band = wells["rail_implant"]
 
     # implants, matching the logic cells at the rails
@@ -321,13 +333,16 @@ def draw_tap_1(rules, sizes):
     canvas.box("psdm.drawing", 0, height - band, canvas.width, wells["psdm_top"])
 
     # substrate tap to VGND, well tap to VPWR
-    for net, low, high in (("VGND", 0.32, 0.88), ("VPWR", height - 0.88, height - 0.32)):
+    bottom, top = taps["diffusion_bottom"], taps["diffusion_top"]
+    for net, low, high in (("VGND", bottom, top), ("VPWR", height - top, height - bottom)):
         canvas.box("tap.drawing", x - LICON / 2, low, x + LICON / 2, high)
         contacts = contact_column(canvas, x, low, high, net, end=LICON_TAP_END)
         if net == "VGND":
-            canvas.box("li1.drawing", x - 0.145, 0, x + 0.145, contacts[1] + LI_END, net)
+            canvas.box("li1.drawing", EDGE_LI, 0, canvas.width - EDGE_LI,
+                       contacts[1] + LI_END, net)
         else:
-            canvas.box("li1.drawing", x - 0.145, contacts[0] - LI_END, x + 0.145, height, net)
+            canvas.box("li1.drawing", EDGE_LI, contacts[0] - LI_END,
+                       canvas.width - EDGE_LI, height, net)
     return canvas
 
 
@@ -343,7 +358,6 @@ def draw_tap_1(rules, sizes):
 # blocks a track.
 
 TRACKS = 6
-TRACK_PITCH = 0.34
 MET1_SPACE = 0.14
 MCON_SIDE = 0.06
 MCON_END = 0.03
@@ -461,18 +475,19 @@ def channel_tracks(name, blocks, rules):
     p_low = min(snap(p_high - upper.width) for _, upper in blocks)
     if n_high > devices["nfet_top_limit"] or p_low < devices["pfet_bottom_limit"]:
         raise RuleError(f"{name}: devices do not fit the row")
-    span = (TRACKS - 1) * TRACK_PITCH
+    pitch = rules["row"]["track_pitch"]
+    span = (TRACKS - 1) * pitch
     # A poly contact keeps 0.19 um to N-diffusion but 0.235 um to P-diffusion,
     # because psdm around the pfets must also clear it.
     lowest = max(n_low + LICON_DIFF_END + LICON + CHANNEL_CONTACT_SPACE,
-                 n_high + LICON / 2 + LICON_POLY_DIFF_SPACE - TRACK_PITCH)
+                 n_high + LICON / 2 + LICON_POLY_DIFF_SPACE - pitch)
     highest = min(p_high - LICON_DIFF_END - LICON - CHANNEL_CONTACT_SPACE - span,
-                  p_low - LICON / 2 - LICON_POLY_PDIFF_SPACE - (TRACKS - 2) * TRACK_PITCH)
+                  p_low - LICON / 2 - LICON_POLY_PDIFF_SPACE - (TRACKS - 2) * pitch)
     if lowest > highest + 1e-9:
         raise RuleError(f"{name}: devices do not fit the row, the channel needs "
                         f"{TRACKS} tracks")
     first = max(snap_down((lowest + highest) / 2), snap_up(lowest))
-    return [None] + [snap(first + index * TRACK_PITCH) for index in range(TRACKS)]
+    return [None] + [snap(first + index * pitch) for index in range(TRACKS)]
 
 
 def covers_site_centre(left, right, site):
@@ -514,8 +529,9 @@ def draw_plan(canvas, plan, sizes, inputs):
     p_high = devices["pfet_top"]
     lower_limit = tracks[1] - LI_WIDTH / 2 - LI_SPACE - LI_END
     upper_limit = tracks[TRACKS] + LI_WIDTH / 2 + LI_SPACE + LI_END
-    y_lower = snap(0.24 + MET1_SPACE + MCON / 2 + MCON_END)
-    y_upper = snap(height - 0.24 - MET1_SPACE - MCON / 2 - MCON_END)
+    rail_edge = rules["rails"]["metal_width"] / 2
+    y_lower = snap(rail_edge + MET1_SPACE + MCON / 2 + MCON_END)
+    y_upper = snap(height - rail_edge - MET1_SPACE - MCON / 2 - MCON_END)
 
     # diffusion of each block row
     edge = LICON / 2 + LICON_DIFF_SIDE

@@ -48,15 +48,15 @@ def on_grid(value, grid):
 
 RULE_KEYS = {
     "row": ("site", "site_width", "height", "track_pitch", "tracks"),
-    "rails": ("metal_width", "local_width", "contact_pitch"),
+    "rails": ("metal_width", "local_width"),
     "wells": ("nwell_bottom", "nwell_top", "nsdm_bottom", "nsdm_top",
               "psdm_bottom", "psdm_top", "hvtp_bottom", "hvtp_top",
               "rail_implant", "tap_psdm_top", "tap_nsdm_bottom"),
     "devices": ("pull_up", "pull_down", "narrow_pull_down", "narrow_below",
                 "min_width_pull_up", "min_width_pull_down", "min_length",
-                "gate_pitch", "nfet_bottom", "nfet_top_limit", "pfet_top",
-                "pfet_bottom_limit"),
-    "taps": ("cell", "rules", "contact_offset", "margin"),
+                "nfet_bottom", "nfet_top_limit", "pfet_top", "pfet_bottom_limit"),
+    "taps": ("cell", "rules", "contact_offset", "margin", "diffusion_bottom",
+             "diffusion_top"),
     "layers": (),
 }
 

@@ -59,7 +59,7 @@ def polarity(path, device, model):
 def net_names(ports, transistors, resistors):
     """Map every node to the name of its net, with wire resistors shorted."""
     nodes = list(ports)
-    for _, terminals, _ in transistors:
+    for _, terminals, _, _ in transistors:
         nodes += terminals
     for ends in resistors:
         nodes += ends
@@ -94,7 +94,7 @@ def read_cell(path, cell):
     switches = [Switch(device, net[terminals[1]],
                        (net[terminals[0]], net[terminals[2]]),
                        polarity(path, device, model))
-                for device, terminals, model in transistors]
+                for device, terminals, model, _ in transistors]
     return net, switches
 
 

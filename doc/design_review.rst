@@ -84,10 +84,11 @@ built yet, the cover column says so and the part stands on the pending list.
        kit's Magic technology file (15.0 um from the tap contact) less the
        contact offset of 0.23 um, rounded down to 32 sites (14.72 um).
      - ``tests/test_taps.py`` (the derivation, and a model of tapcell's
-       placement that holds at D and fails at D plus one site) and
-       ``tests/test_rowend.py`` (Magic's full rules on a generated row find no
-       LU.2 or LU.3 error at D and two of each at D plus one site). The routed
-       block is not built yet.
+       placement that holds at D and fails at D plus one site). On the block,
+       the tap distance is judged by sign-off, with ``signoff run --early
+       placed.odb`` on the placed block and the ``routed`` check on the routed
+       one. Both are pending until the block exists (row
+       ``block:sensor_logic``).
    * - DR7
      - A patch swaps the pin numbers of A and B in co12t_cmp1_1. If the LEF
        follows the schematic, netgen pairs pins by name and LVS passes. If the

@@ -48,17 +48,38 @@ def test_rails_and_marker(name):
     assert round(canvas.width / SITE, 6) == canvas.sites
 
 
+def via_fits(box, centre):
+    half = layout.MCON / 2
+    return box[0] <= centre - half + 1e-9 and centre + half <= box[2] + 1e-9
+
+
 @pytest.mark.parametrize("name", DRAWN)
-def test_pins_cover_site_centres(name):
+def test_pins_hold_a_via_on_a_site_centre(name):
     canvas = layout.draw(name, RULES)
+    centres = [(site + 0.5) * SITE for site in range(canvas.sites)]
     for port in CELLS[name].signals:
         pins = boxes(canvas, "li1.pin", port)
-        assert pins, port
-        centres = [(site + 0.5) * SITE for site in range(canvas.sites)]
-        assert any(box[0] <= centre <= box[2] for box in pins for centre in centres)
-        for box in pins:
-            assert 0 <= box[0] and box[2] <= canvas.width
-            assert 0 < box[1] and box[3] < HEIGHT
+        assert len(pins) == 1, port
+        assert any(via_fits(pins[0], centre) for centre in centres), port
+        assert 0 <= pins[0][0] and pins[0][2] <= canvas.width
+        assert 0 < pins[0][1] and pins[0][3] < HEIGHT
+
+
+# The poly contact of A keeps 0.105 um of poly clear of the cell edge, so it
+# sits at 0.24 um, and the pin widens to 0.135 .. 0.325 um to enclose it
+# while staying centred on the first site centre at 0.23 um.
+def test_inverter_input_pin_centred_on_the_first_site():
+    canvas = layout.draw("co12t_inv_1", RULES, dict(SIZES))
+    (pin,) = boxes(canvas, "li1.pin", "A")
+    assert (pin[0], pin[2]) == (0.135, 0.325)
+    (contact,) = boxes(canvas, "licon1.drawing", "A")
+    assert pin[0] <= contact[0] and contact[2] <= pin[2]
+
+
+def test_via_just_off_the_pin_is_refused():
+    assert via_fits((0.145, 0, 0.315, 1), 0.23)
+    assert not via_fits((0.155, 0, 0.325, 1), 0.23)
+    assert not via_fits((0.145, 0, 0.31, 1), 0.23)
 
 
 @pytest.mark.parametrize("name", DRAWN)
@@ -120,6 +141,49 @@ def test_garbled_sizes_file_fails(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Rule table
+# ------------------------------------------------------------------------------
+
+def changed(section, key, value):
+    import copy
+    rules = copy.deepcopy(RULES)
+    rules[section][key] = value
+    return rules
+
+
+def test_tap_diffusion_follows_the_table():
+    canvas = layout.draw("co12t_tap_1", changed("taps", "diffusion_top", 1.22))
+    spans = sorted((box[1], box[3]) for box in boxes(canvas, "tap.drawing"))
+    assert spans == [(0.32, 1.22), (2.86, 3.76)]
+    assert len(boxes(canvas, "licon1.drawing", "VGND")) == 2
+
+
+# Gates sit on site centres, so a wider site moves the inverter's gate from
+# 0.69 um to 3 x 0.48 / 2 = 0.72 um.
+@pytest.mark.parametrize("site, gate", [(0.46, 0.69), (0.48, 0.72)])
+def test_inverter_gate_follows_the_site(site, gate):
+    canvas = layout.draw("co12t_inv_1", changed("row", "site_width", site), dict(SIZES))
+    columns = [box for box in boxes(canvas, "poly.drawing") if round(box[2] - box[0], 3) == 0.15]
+    assert {round((box[0] + box[2]) / 2, 3) for box in columns} == {gate}
+    assert canvas.width == pytest.approx(3 * site)
+
+
+def test_channel_tracks_follow_the_table():
+    import copy
+    rules = copy.deepcopy(RULES)
+    rules["row"]["track_pitch"] = 0.36
+    canvas = layout.draw("co12t_xor2_1", rules, dict(XOR_SIZES))
+    pins = {port: boxes(canvas, "li1.pin", port)[0] for port in ("A", "B")}
+    assert (pins["B"][1] + pins["B"][3]) / 2 - (pins["A"][1] + pins["A"][3]) / 2 \
+        == pytest.approx(2 * 0.36)
+
+
+def test_unused_keys_are_gone():
+    assert "gate_pitch" not in RULES["devices"]
+    assert "contact_pitch" not in RULES["rails"]
+
+
+# ------------------------------------------------------------------------------
 # Channel cells
 # ------------------------------------------------------------------------------
 
@@ -158,6 +222,17 @@ def test_met1_wiring_is_obstruction(name):
     assert inner
     for box in inner:
         assert lef.rect(box) in obstruction
+
+
+def test_met1_wire_of_a_test_cell_is_obstruction():
+    canvas = layout.draw("co12t_inv_1", RULES, dict(SIZES))
+    wire = canvas.box("met1.drawing", 0.14, 1.2, 0.54, 1.5, "A")
+    text = lef.macro_text(canvas, CELLS["co12t_inv_1"])
+    obstruction = text.split("  OBS\n")[1]
+    assert "LAYER met1 ;" in obstruction
+    assert lef.rect(wire) in obstruction
+    half = RULES["rails"]["metal_width"] / 2
+    assert lef.rect((0, -half, canvas.width, half)) not in obstruction
 
 
 # The track band of co12t_xor2_1 with a 0.52 um nfet starts at 0.965 um (one

@@ -1,0 +1,1 @@
+* no subcircuit here

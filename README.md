@@ -48,7 +48,8 @@ Each stage is a make target and prints its wall time.
 |---|---|---|
 | `netlists` | build/spice/CELL.spice from cells/CELL/CELL.sch and sizes.toml, then the static check | xschem, Python |
 | `layouts` | build/gds/CELL.gds and build/lef/CELL.lef | gdstk |
-| `extract` | build/extracted/CELL.spice, then the input-pin and static checks | `signoff extract` |
+| `extract` | build/extracted/CELL.spice, then the input-pin, static and antenna checks | `signoff extract` |
+| `original` | a comparison of the cells without devices with every kit cell | gdstk |
 | `views` | copies of the built LEF files into lef/ | make |
 | `signoff` | build/signoff/cotune/report.json | `signoff run` |
 | `routes` | doc/routes.rst, from c4m-flexcell builds in build/routes/gds/ and their DRC | PDKMaster, c4m-flexcell, `signoff run --only drc` |
@@ -56,7 +57,16 @@ Each stage is a make target and prints its wall time.
 The static check (`cotune.static`) holds every cell fully static: in every
 input state each node must reach exactly one rail through conducting
 transistors. It runs on the schematic netlists and again on the extracted
-ones. The targets `leakage`, `liberty`, `sizing`, `block` and `gatesim` are
+ones. The LEF gives every signal pin its gate area (ANTENNAGATEAREA) and diffusion
+area (ANTENNADIFFAREA), traced from the drawn shapes. After extraction the
+antenna check (`cotune.antenna`) holds both to the device sizes in Magic's
+netlist within 1e-4 um2. Sign-off compares only cells with devices against the
+kit, so `cotune.original` compares the tap cell (and later the fill cell) with
+every cell of sky130_fd_sc_hd and sky130_fd_sc_hdll on diff, tap, licon1, li1,
+mcon and met1, with the rail bands taken out and every position and
+orientation tried.
+
+The targets `leakage`, `liberty`, `sizing`, `block` and `gatesim` are
 not built yet and stop with a message. The cells drawn so far are listed in
 `CELLS` in the Makefile, and every other cell stands on the pending list.
 
@@ -91,3 +101,10 @@ in the channel between the nfet and pfet rows, and each column is contacted on
 the track of its gate. Nets that join the two rows cross the channel on met1,
 and the LEF lists that met1 as an obstruction. The placement of each cell is a
 plan in `cotune/layout.py`.
+
+Every signal pin is an li1 shape that holds a via on a site centre, with at
+least half a via of pin on both sides of that centre. The inverter's gate is
+placed on a site centre, and its input pin is centred on the first site. Every
+row number the generators use (site, track pitch, rails, wells, device rows and
+tap diffusion) is read from tech/co12t.toml, and kit rule values are kept in
+`cotune/layout.py`.
