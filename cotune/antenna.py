@@ -21,7 +21,7 @@ TOLERANCE = 1e-4
 KEYWORDS = {"ANTENNAGATEAREA": 0, "ANTENNADIFFAREA": 1}
 
 
-class AntennaError(Exception):
+class AntennaError(ValueError):
     pass
 
 
