@@ -65,6 +65,20 @@ def test_pins_hold_a_via_on_a_site_centre(name):
         assert 0 < pins[0][1] and pins[0][3] < HEIGHT
 
 
+# Output straps and channel lines run past their site centre on one side, so
+# these pins hold a centred via but are not centred as a whole shape.
+@pytest.mark.xfail(strict=True, reason="output straps and channel lines are not "
+                                       "symmetric about their site centre")
+@pytest.mark.parametrize("name", ["co12t_inv_1", "co12t_xor2_1", "co12t_xnor2_1",
+                                  "co12t_cmp1_1"])
+def test_every_pin_shape_centred_on_a_site_centre(name):
+    canvas = layout.draw(name, RULES)
+    for port in CELLS[name].signals:
+        (pin,) = boxes(canvas, "li1.pin", port)
+        middle = round((pin[0] + pin[2]) / 2 / SITE - 0.5, 6)
+        assert middle == int(middle), port
+
+
 # The poly contact of A keeps 0.105 um of poly clear of the cell edge, so it
 # sits at 0.24 um, and the pin widens to 0.135 .. 0.325 um to enclose it
 # while staying centred on the first site centre at 0.23 um.
