@@ -16,13 +16,13 @@ CELLS := co12t_inv_1 co12t_tap_1 co12t_xor2_1 co12t_xnor2_1 co12t_cmp1_1
 # devices are compared here.
 BARE  := co12t_tap_1
 
-.PHONY: library check test netlists layouts extract original views signoff \
-        pending leakage liberty sizing block gatesim routes clean
+.PHONY: library check test netlists layouts extract original kit leakage comparison \
+        views signoff pending liberty sizing block gatesim routes clean
 
 library: extract original
 
 check: $(VENV)/installed
-	@$(STAGE) total $(MAKE) --no-print-directory test library signoff
+	@$(STAGE) total $(MAKE) --no-print-directory test library leakage signoff
 
 # ------------------------------------------------------------------------------
 # Stages
@@ -52,6 +52,19 @@ extract: netlists layouts
 original: layouts
 	@$(STAGE) original $(PYTHON) -m cotune.original $(BARE)
 
+# Kit cells that the central cells are compared with, cut from the kit's GDS
+kit: $(VENV)/installed
+	@$(STAGE) kit $(PYTHON) -m cotune.kitcells
+	@$(STAGE) kitextract $(SIGNOFF) extract signoff/kit.toml
+
+leakage: extract kit
+	@$(STAGE) leakage $(PYTHON) -m cotune.leakage --kit $(CELLS)
+	@$(STAGE) compare $(PYTHON) -m cotune.compare --output build/doc/comparison.rst
+
+# Rewrites the committed comparison from the last leakage run
+comparison:
+	@$(STAGE) compare $(PYTHON) -m cotune.compare
+
 views: layouts
 	cp build/lef/*.lef lef/
 
@@ -79,7 +92,7 @@ routes: $(VENV)/routes
 # Stages not built yet
 # ------------------------------------------------------------------------------
 
-leakage liberty sizing block gatesim:
+liberty sizing block gatesim:
 	@echo "make $@: this stage is not built yet (see signoff/pending)" >&2
 	@exit 1
 

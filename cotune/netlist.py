@@ -265,11 +265,18 @@ def expand(cell, schematic, sizes_path, sizes, rules, bins_path, bins, device):
     if model == kinds["pull_down"] and finger < Decimal(str(kinds["narrow_below"])):
         model = kinds["narrow_pull_down"]
 
-    if not any(entry.model == model and entry.holds(float(finger), float(length))
-               for entry in bins):
+    holding = [entry for entry in bins
+               if entry.model == model and entry.holds(float(finger), float(length))]
+    if not holding:
         fail(cell, sizes_path, f"{device.name} finger W={number(finger)} "
                                f"L={number(length)} um lies in no {model} bin "
                                f"of {shown(bins_path)}")
+    for entry in holding:
+        if entry.stops:
+            fail(cell, sizes_path, f"{device.name} finger W={number(finger)} "
+                                   f"L={number(length)} um lies in bin {entry.box} "
+                                   f"of {shown(bins_path)}, which stops ngspice at "
+                                   f"{', '.join(entry.stops)}")
 
     names = [device.name] if fingers == 1 else \
             [f"{device.name}_{index + 1}" for index in range(fingers)]

@@ -8,6 +8,7 @@ from decimal import Decimal
 from pathlib import Path
 
 from cotune import ROOT
+from cotune.spice import SpiceError, load_corners
 
 RULES_PATH = ROOT / "tech" / "co12t.toml"
 CELLS_PATH = ROOT / "tech" / "cells.toml"
@@ -53,7 +54,7 @@ RULE_KEYS = {
               "psdm_bottom", "psdm_top", "hvtp_bottom", "hvtp_top",
               "rail_implant", "tap_psdm_top", "tap_nsdm_bottom"),
     "devices": ("pull_up", "pull_down", "narrow_pull_down", "narrow_below",
-                "min_width_pull_up", "min_width_pull_down", "min_length",
+                "min_width_pull_up", "min_width_pull_down", "min_length", "max_length",
                 "nfet_bottom", "nfet_top_limit", "pfet_top", "pfet_bottom_limit"),
     "taps": ("cell", "rules", "contact_offset", "margin", "diffusion_bottom",
              "diffusion_top"),
@@ -144,20 +145,43 @@ class Bin:
     w_max: float
     l_min: float
     l_max: float
+    stops: tuple = ()
 
     def holds(self, width, length):
         return (self.w_min <= width + 1e-9 and width < self.w_max - 1e-9
                 and self.l_min <= length + 1e-9 and length < self.l_max - 1e-9)
 
+    @property
+    def box(self):
+        return (f"{self.model} W {self.w_min:g}-{self.w_max:g} "
+                f"L {self.l_min:g}-{self.l_max:g} um")
 
-def load_bins(path=BINS_PATH):
+
+def load_bins(path=BINS_PATH, corners=None):
+    if corners is None:
+        try:
+            corners = [entry.name for entry in load_corners()]
+        except SpiceError as error:
+            raise RuleError(str(error)) from None
     table = read_toml(path)
     if not isinstance(table.get("bin"), list) or not table["bin"]:
         raise RuleError(f"{path}: no [[bin]] entries")
     bins = []
     for index, entry in enumerate(table["bin"]):
-        require(entry, ("model", "w_min", "w_max", "l_min", "l_max"),
-                f"{path} [[bin]] {index + 1}")
+        where = f"{path} [[bin]] {index + 1}"
+        require(entry, ("model", "w_min", "w_max", "l_min", "l_max", "stops"), where)
+
+        # marks from the device map
+        stops = entry["stops"]
+        if not isinstance(stops, list) or not all(isinstance(name, str) for name in stops):
+            raise RuleError(f"{where}: stops must be a list of corner names")
+        for name in stops:
+            if name not in corners:
+                raise RuleError(f"{where}: stops names '{name}', which is not a "
+                                f"library corner")
+        if len(set(stops)) != len(stops):
+            raise RuleError(f"{where}: stops names a corner twice")
+
         bins.append(Bin(entry["model"], entry["w_min"], entry["w_max"],
-                        entry["l_min"], entry["l_max"]))
+                        entry["l_min"], entry["l_max"], tuple(stops)))
     return bins

@@ -52,16 +52,25 @@ built yet, the cover column says so and the part stands on the pending list.
      - Leakage is I(VPWR) + I(VPB). The terminal sum stays as an accounting
        check within 1 %, and one state per cell is compared within 10 % with
        the leakage that sign-off simulates on its own.
-     - Not built yet. The leakage study and its tests (a bench without VPB
-       must fail the accounting check).
+     - ``make leakage`` sums the terminal currents of every device on VPWR or
+       VPB and holds them to the reported leakage within 1 % in every state,
+       because a bench that loses the VPB current moves the worst state
+       elsewhere. ``tests/test_leakage.py`` (a bench that loses VPB fails,
+       terminal currents against the bench sources in forward and reverse
+       mode). Until Liberty exists the factor-2 check is the off device of
+       co12t_inv_1's worst state simulated alone, within 5 % at both corners.
+       The comparison with sign-off's own leakage is pending (row
+       ``study:leakage:signoff_leakage``).
    * - DR4
      - With gmin 1e-15 S every reverse-biased junction adds 1.8 fA, against
        states of a few fA, and abstol 1 pA hides the on-device current.
      - high
      - Leakage decks use gmin 1e-18 S, abstol 1e-20 A and vntol 1e-15 V.
        Transient runs keep the default options.
-     - Not built yet. A test that a tenfold change of gmin and abstol moves
-       no state by more than 1 %.
+     - ``make leakage`` runs every state again with gmin 1e-17 S and with
+       abstol 1e-19 A, and fails when a state of co12t_inv_1 moves by more
+       than 1 %. ``tests/test_leakage.py`` holds the limit with moves of
+       0.98 % and 1.02 % in both directions.
    * - DR5
      - A pull-down of W 0.36 um and L 0.25 um is extracted as
        special_nfet_01v8, which has no bin there, and ngspice stops the whole

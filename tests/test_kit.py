@@ -2,15 +2,20 @@
 # test_kit.py : tests of the kit readers
 # ------------------------------------------------------------------------------
 
+from dataclasses import replace
+
 import pytest
 
 from cotune import ROOT
-from cotune.kit import kit_bins, kit_path, latchup_reach, read_bins, render_bins
-from cotune.rules import BINS_PATH, Bin, RuleError
+from cotune.kit import (finger_spans, kit_bins, kit_path, latchup_reach, read_bins,
+                        render_bins, usable, usable_bins, widths)
+from cotune.rules import BINS_PATH, Bin, RuleError, load_bins, load_rules
 
 CASES = ROOT / "tests" / "cases" / "kit"
 NFET = "sky130_fd_pr__nfet_01v8"
 SPECIAL_NFET = "sky130_fd_pr__special_nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8_hvt"
+RULES = load_rules()
 
 
 # ------------------------------------------------------------------------------
@@ -85,7 +90,74 @@ def test_kit_bins():
 
 
 def test_bins_file_is_current():
-    assert BINS_PATH.read_text() == render_bins(kit_bins(), kit_path().name)
+    # The stops marks come from an ngspice run of every bin at every corner,
+    # which is too slow for the unit tests. Only the boxes are held to the kit
+    # here, and 'python -m cotune.kit bins' must be run to refresh the marks.
+    committed = load_bins()
+    assert [replace(entry, stops=()) for entry in committed] == usable_bins(kit_bins())
+    assert BINS_PATH.read_text() == render_bins(committed, kit_path().name)
+
+
+# ------------------------------------------------------------------------------
+# Bins the row can draw
+# ------------------------------------------------------------------------------
+
+def test_finger_spans():
+    assert finger_spans(RULES) == {PFET: (0.42, 1.55), NFET: (0.42, 1.21),
+                                   SPECIAL_NFET: (0.36, 0.415)}
+    assert RULES["devices"]["max_length"] == 1.0
+
+
+@pytest.mark.parametrize("entry, expected", [
+    (Bin(PFET, 0.30, 0.425, 0.15, 0.18), True),
+    (Bin(PFET, 0.30, 0.420, 0.15, 0.18), False),
+    (Bin(PFET, 1.55, 3.0, 0.15, 0.18), True),
+    (Bin(PFET, 1.555, 3.0, 0.15, 0.18), False),
+    (Bin(NFET, 0.30, 0.425, 0.15, 0.18), True),
+    (Bin(NFET, 0.30, 0.420, 0.15, 0.18), False),
+    (Bin(NFET, 1.21, 3.0, 0.15, 0.18), True),
+    (Bin(NFET, 1.215, 3.0, 0.15, 0.18), False),
+    (Bin(SPECIAL_NFET, 0.30, 0.365, 0.15, 0.18), True),
+    (Bin(SPECIAL_NFET, 0.30, 0.360, 0.15, 0.18), False),
+    (Bin(SPECIAL_NFET, 0.415, 0.55, 0.15, 0.18), True),
+    (Bin(SPECIAL_NFET, 0.42, 0.55, 0.15, 0.18), False),
+    (Bin(PFET, 1.0, 3.0, 0.995, 2.0), True),
+    (Bin(PFET, 1.0, 3.0, 1.0, 2.0), False),
+    (Bin("sky130_fd_pr__nfet_01v8_lvt", 0.42, 0.55, 0.15, 0.18), False),
+])
+def test_usable_at_each_limit(entry, expected):
+    assert usable(entry, RULES) is expected
+
+
+def test_kit_usable_bins():
+    bins = usable_bins(kit_bins())
+    assert len(bins) == 26
+    assert {entry.model for entry in bins} == {NFET, PFET, SPECIAL_NFET}
+    assert max(entry.l_min for entry in bins) == 0.5
+    assert not any(entry.w_min == 3.0 for entry in bins)
+
+
+@pytest.mark.parametrize("entry, expected", [
+    (Bin(PFET, 1.0, 3.0, 0.15, 0.18), (1.0, 1.275, 1.55)),
+    (Bin(NFET, 0.42, 0.55, 0.15, 0.18), (0.42, 0.48, 0.545)),
+    (Bin(SPECIAL_NFET, 0.39, 0.42, 0.15, 0.18), (0.39, 0.4, 0.415)),
+    (Bin(SPECIAL_NFET, 0.30, 0.365, 0.15, 0.18), (0.36,)),
+    (Bin(NFET, 0.30, 0.43, 0.15, 0.18), (0.42, 0.425)),
+])
+def test_widths_across_a_bin(entry, expected):
+    assert widths(entry, RULES) == expected
+
+
+def test_bin_without_a_drawable_width():
+    with pytest.raises(RuleError, match="no finger width of the row"):
+        widths(Bin(PFET, 1.6, 3.0, 0.15, 0.18), RULES)
+
+
+def test_marks_rendered():
+    text = render_bins([Bin(PFET, 0.42, 0.55, 0.5, 1.0, ("ss",)),
+                        Bin(PFET, 0.55, 1.0, 0.5, 1.0)], "sky130A")
+    assert 'l_max = 1.000\nstops = ["ss"]\n' in text
+    assert text.endswith('l_max = 1.000\nstops = []\n')
 
 
 

@@ -86,6 +86,26 @@ def test_refused(tmp_path, cell, cells, sizes, file, message):
     assert not stale.exists()
 
 
+@pytest.mark.parametrize("stops", ["", '"ss"'])
+def test_bin_marks(tmp_path, stops):
+    # The inverter's pfet finger lies in this bin.
+    box = "w_min = 0.840\nw_max = 0.860\nl_min = 0.150\nl_max = 0.180\n"
+    text = BINS.read_text()
+    assert text.count(box + "stops = []") == 1
+    bins = tmp_path / "bins.toml"
+    bins.write_text(text.replace(box + "stops = []", box + f"stops = [{stops}]"))
+
+    if not stops:
+        path = netlist("co12t_inv_1", output=tmp_path, bins=bins)
+        assert "XMP Y A VPWR VPB" in path.read_text()
+        return
+    with pytest.raises(NetlistError) as error:
+        netlist("co12t_inv_1", output=tmp_path, bins=bins)
+    assert ("XMP finger W=0.84 L=0.15 um lies in bin sky130_fd_pr__pfet_01v8_hvt "
+            "W 0.84-0.86 L 0.15-0.18 um") in str(error.value)
+    assert str(error.value).endswith("which stops ngspice at ss")
+
+
 def test_command_line_fails(tmp_path, capsys):
     assert main(["co12t_none_1", "-o", str(tmp_path)]) == 1
     assert "co12t_none_1" in capsys.readouterr().err

@@ -5,7 +5,27 @@
 import pytest
 
 from cotune import layout
-from cotune.rules import CELLS_PATH, RULES_PATH, RuleError, load_cells, load_rules
+from cotune.rules import (BINS_PATH, CELLS_PATH, RULES_PATH, Bin, RuleError, load_bins,
+                          load_cells, load_rules)
+
+PFET = "sky130_fd_pr__pfet_01v8_hvt"
+BIN_TEXT = f"""\
+[[bin]]
+model = "{PFET}"
+w_min = 0.420
+w_max = 0.550
+l_min = 0.500
+l_max = 1.000
+stops = ["ss"]
+
+[[bin]]
+model = "{PFET}"
+w_min = 0.550
+w_max = 1.000
+l_min = 0.500
+l_max = 1.000
+stops = []
+"""
 
 
 def test_tables_load():
@@ -18,6 +38,7 @@ def test_tables_load():
     (lambda text: text.replace("height      = 4.08", "height      = 4.083"), "off the"),
     (lambda text: text.replace("height      = 4.08", "height      = 4.42"), "tracks times"),
     (lambda text: text.replace("nwell_bottom", "nwell_base"), "missing key 'nwell_bottom'"),
+    (lambda text: text.replace("max_length", "max_gate"), "missing key 'max_length'"),
     (lambda text: text.replace("[row]", "[row"), "co12t.toml"),
 ])
 def test_bad_rule_table_fails(edit, message, tmp_path):
@@ -55,3 +76,34 @@ def test_layout_command_names_the_cell(tmp_path, capsys):
     assert status == 1
     assert "co12t_xor9_1: not in the cell table" in capsys.readouterr().err
     assert not (tmp_path / "co12t_xor9_1.gds").exists()
+
+
+# ------------------------------------------------------------------------------
+# Model bins
+# ------------------------------------------------------------------------------
+
+def test_bins_load(tmp_path):
+    path = tmp_path / "bins.toml"
+    path.write_text(BIN_TEXT)
+    assert load_bins(path) == [Bin(PFET, 0.42, 0.55, 0.5, 1.0, ("ss",)),
+                               Bin(PFET, 0.55, 1.0, 0.5, 1.0, ())]
+    assert all(entry.stops in ((), ("ss",)) for entry in load_bins(BINS_PATH))
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace('stops = ["ss"]', 'stops = "ss"'),
+     "stops must be a list of corner names"),
+    (lambda text: text.replace('stops = ["ss"]', "stops = [1]"),
+     "stops must be a list of corner names"),
+    (lambda text: text.replace('stops = ["ss"]', 'stops = ["nokit_corner"]'),
+     "'nokit_corner', which is not a library corner"),
+    (lambda text: text.replace('stops = ["ss"]', 'stops = ["ss", "ss"]'),
+     "names a corner twice"),
+    (lambda text: text.replace("stops = []\n", ""), r"\[\[bin\]\] 2: missing key 'stops'"),
+    (lambda text: text.replace("stops = []", "stops = ["), "bins.toml"),
+])
+def test_garbled_bins_fail(edit, message, tmp_path):
+    path = tmp_path / "bins.toml"
+    path.write_text(edit(BIN_TEXT))
+    with pytest.raises(RuleError, match=message):
+        load_bins(path)

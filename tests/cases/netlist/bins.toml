@@ -12,6 +12,7 @@ w_min = 0.360
 w_max = 0.390
 l_min = 0.150
 l_max = 0.180
+stops = []
 
 [[bin]]
 model = "sky130_fd_pr__nfet_01v8"
@@ -19,6 +20,7 @@ w_min = 0.390
 w_max = 0.420
 l_min = 0.150
 l_max = 0.180
+stops = []
 
 [[bin]]
 model = "sky130_fd_pr__nfet_01v8"
@@ -26,6 +28,7 @@ w_min = 0.420
 w_max = 0.520
 l_min = 0.150
 l_max = 0.180
+stops = []
 
 [[bin]]
 model = "sky130_fd_pr__nfet_01v8"
@@ -33,6 +36,7 @@ w_min = 0.520
 w_max = 0.540
 l_min = 0.150
 l_max = 0.180
+stops = []
 
 [[bin]]
 model = "sky130_fd_pr__nfet_01v8"
@@ -40,6 +44,7 @@ w_min = 0.360
 w_max = 0.390
 l_min = 0.250
 l_max = 0.500
+stops = []
 
 [[bin]]
 model = "sky130_fd_pr__nfet_01v8"
@@ -47,6 +52,7 @@ w_min = 0.390
 w_max = 0.420
 l_min = 0.250
 l_max = 0.500
+stops = []
 
 [[bin]]
 model = "sky130_fd_pr__special_nfet_01v8"
@@ -54,6 +60,7 @@ w_min = 0.360
 w_max = 0.390
 l_min = 0.150
 l_max = 0.180
+stops = []
 
 [[bin]]
 model = "sky130_fd_pr__special_nfet_01v8"
@@ -61,6 +68,7 @@ w_min = 0.390
 w_max = 0.420
 l_min = 0.150
 l_max = 0.180
+stops = []
 
 [[bin]]
 model = "sky130_fd_pr__pfet_01v8_hvt"
@@ -68,6 +76,7 @@ w_min = 0.820
 w_max = 0.840
 l_min = 0.150
 l_max = 0.180
+stops = []
 
 [[bin]]
 model = "sky130_fd_pr__pfet_01v8_hvt"
@@ -75,3 +84,4 @@ w_min = 0.840
 w_max = 0.860
 l_min = 0.150
 l_max = 0.180
+stops = []

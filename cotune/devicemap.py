@@ -1,0 +1,370 @@
+# ------------------------------------------------------------------------------
+# devicemap.py : off-state leakage of every usable model bin
+# ------------------------------------------------------------------------------
+
+import datetime
+import re
+import subprocess
+import sys
+import textwrap
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, replace
+
+from cotune import ROOT, shown, spice
+from cotune.kit import kit_bins, kit_path, usable_bins, widths
+from cotune.leakage import OPTIONS
+from cotune.rules import RuleError, load_rules
+from cotune.spice import Figures, Job, SpiceError
+
+DOC_PATH = ROOT / "doc" / "leakage.rst"
+COMMAND = "python -m cotune.devicemap"
+
+TERMINALS = ("drain", "gate", "source", "body")
+DIFFUSION_LENGTH = 0.29
+
+STUDY_TEXT = """\
+Every drawn cell, and every kit cell that a central cell is compared with, is
+held in each input state in a DC operating point on the netlist that
+``signoff extract`` writes, at every library corner. The inputs sit at the
+rails, the outputs are left open, and each supply pin has its own source.
+Leakage is VDD times the current drawn from VPWR and VPB together, because an
+off hvt pfet leaks mostly by gate-induced drain leakage into its N-well, which
+VPWR alone does not see. ``make leakage`` writes build/leakage/CELL.csv with
+the current of each supply and input pin in each state, the leakage, and the
+worst, least and mean state of each corner.
+
+The solver settings are gmin 1e-18 S, abstol 1e-20 A and vntol 1e-15 V, with
+reltol at its default, because ngspice's defaults add or hide pA at every
+junction against states of a few fA. The cells of one corner share one ngspice
+session, so the models are loaded once per corner.
+
+The study checks itself as given in the following table, and a miss stops
+``make leakage``.
+
+.. list-table:: Checks of the leakage study
+   :header-rows: 1
+
+   * - Check
+     - Limit
+     - Catches
+   * - Terminal currents of every device on VPWR or VPB (channel, impact
+       ionisation, GIDL, GISL, junctions and gate), summed, against the
+       reported leakage, in every state
+     - 1 %
+     - a current lost from the sum, a wrong sign
+   * - The off device of co12t_inv_1's worst state alone, in its own session,
+       at the W, L, AD, AS, PD and PS of the extraction, against that state
+     - 5 % at each corner
+     - a factor of 2, a lost VPB, a swapped supply
+   * - Every state again at gmin 1e-17 S and at abstol 1e-19 A, for
+       co12t_inv_1
+     - 1 %
+     - solver settings that set the figure
+
+Once Liberty exists, one state per cell is also held to the leakage that
+sign-off simulates on its own. The comparison with sky130_fd_sc_hd is given in
+the comparison document."""
+
+# A session that fails in one of these ways was stopped by the model. Every
+# other failure is a fault of the deck or of the flow.
+STOPPED = re.compile(r": (ngspice exited with -?\d+: Fatal|ngspice said: Fatal|"
+                     r"line not understood: 'Fatal)")
+
+
+@dataclass
+class Session:
+    bin: object
+    corner: object
+    widths: tuple
+    job: Job
+    currents: dict = None
+    stopped: str = None
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def number(value):
+    return f"{value:.6f}".rstrip("0").rstrip(".")
+
+
+def biases(pfet, vdd):
+    if pfet:
+        return {"drain": 0.0, "gate": vdd, "source": vdd, "body": vdd}
+    return {"drain": vdd, "gate": 0.0, "source": 0.0, "body": 0.0}
+
+
+def session(entry, corner, rules):
+    pfet = entry.model == rules["devices"]["pull_up"]
+    levels = biases(pfet, corner.vdd)
+    across = widths(entry, rules)
+    length = entry.l_min
+    short = entry.model.removeprefix("sky130_fd_pr__")
+    name = f"devicemap/{corner.name}/{short}_w{number(entry.w_min)}_l{number(length)}"
+
+    lines = [f"* cotune device leakage map, {entry.box}, {corner.name}"]
+    lines += spice.model_lines(corner)
+    lines.append(".option " + " ".join(f"{key}={value:g}" for key, value in OPTIONS.items()))
+
+    figures = Figures()
+    for index, width in enumerate(across):
+        area = number(width * DIFFUSION_LENGTH)
+        perimeter = number(2 * (width + DIFFUSION_LENGTH))
+        lines += ["", f"* W {number(width)} um"]
+        for terminal in TERMINALS:
+            lines.append(f"v{terminal[0]}{index} {terminal[0]}{index} 0 "
+                         f"{levels[terminal]:g}")
+            figures.add(f"w{index}.{terminal}", f"-i(v{terminal[0]}{index})")
+        lines.append(f"X{index} d{index} g{index} s{index} b{index} {entry.model} "
+                     f"W={number(width)} L={number(length)} nf=1 ad={area} as={area} "
+                     f"pd={perimeter} ps={perimeter}")
+
+    lines += ["", ".control", "op", *figures.lines, ".endc", ".end", ""]
+    return Session(entry, corner, across, Job(name, "\n".join(lines), figures.names))
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def stop_reason(error, job, runs):
+    """ngspice's complaint where the model stopped the session, else None."""
+    text = str(error)
+    if not STOPPED.search(text):
+        return None
+    log = spice.folder(job, runs) / "ngspice.err"
+    if log.is_file():
+        for line in log.read_text(errors="replace").splitlines():
+            if line.startswith("Fatal:"):
+                return line.strip()
+    return text.split(": ", 1)[-1]
+
+
+def run_sessions(sessions, runs=spice.RUNS, run=spice.run, count=None):
+    count = count or spice.workers()
+    with ThreadPoolExecutor(max_workers=count) as pool:
+        futures = [pool.submit(run, item.job, runs) for item in sessions]
+
+    failures = []
+    for item, future in zip(sessions, futures):
+        try:
+            figures = future.result()
+        except SpiceError as error:
+            item.stopped = stop_reason(error, item.job, runs)
+            if item.stopped is None:
+                failures.append(str(error))
+            continue
+        item.currents = {width: {terminal: figures[f"w{index}.{terminal}"]
+                                 for terminal in TERMINALS}
+                         for index, width in enumerate(item.widths)}
+    if failures:
+        raise SpiceError("\n".join(failures))
+    return sessions
+
+
+def survey(bins, rules=None, corners=None, runs=spice.RUNS, run=spice.run):
+    """One session per bin and corner, in bin order and then corner order."""
+    rules = rules or load_rules()
+    corners = corners or spice.load_corners()
+    sessions = [session(entry, corner, rules) for entry in bins for corner in corners]
+    return run_sessions(sessions, runs, run)
+
+
+def marked(bins, sessions):
+    """The bins with the corners at which their sessions stopped ngspice."""
+    stops = {}
+    for item in sessions:
+        if item.stopped is not None:
+            stops.setdefault(item.bin, []).append(item.corner.name)
+    return [replace(entry, stops=tuple(stops.get(entry, ()))) for entry in bins]
+
+
+# ------------------------------------------------------------------------------
+# Run record
+# ------------------------------------------------------------------------------
+
+def output(command):
+    try:
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SpiceError(f"{command[0]} is not installed") from None
+    if done.returncode != 0:
+        raise SpiceError(f"{' '.join(command)} failed: {done.stderr.strip()}")
+    return done.stdout
+
+
+def sources():
+    commit = output(["git", "rev-parse", "--short", "HEAD"]).strip()
+    changed = output(["git", "status", "--porcelain", "--", "cotune", "tech", "signoff"])
+    return f"commit {commit}" + (" with local changes" if changed.strip() else "")
+
+
+def ngspice_version():
+    match = re.search(r"ngspice-(\S+)", output(["ngspice", "-v"]))
+    if not match:
+        raise SpiceError("ngspice -v gave no version")
+    return f"ngspice-{match.group(1)}"
+
+
+# ------------------------------------------------------------------------------
+# Document
+# ------------------------------------------------------------------------------
+
+BANNER = "   " + "-" * 75
+
+
+def picoamps(value):
+    """A current in pA to three significant figures."""
+    text = f"{value * 1e12:.2e}"
+    mantissa, exponent = text.split("e")
+    exponent = int(exponent)
+    if float(mantissa) == 0:
+        return "0"
+    if -3 <= exponent <= 4:
+        return f"{float(text):.{max(0, 2 - exponent)}f}"
+    return f"{mantissa}e{exponent}"
+
+
+def table(title, header, rows):
+    """A simple table under a table directive, its columns aligned."""
+    sizes = [max(len(row[column]) for row in [header] + rows)
+             for column in range(len(header))]
+    rule = "   " + "  ".join("=" * size for size in sizes)
+
+    def line(row):
+        return ("   " + "  ".join(cell.ljust(size) for cell, size in zip(row, sizes))).rstrip()
+
+    return ([f".. table:: {title}", "", rule, line(header), rule]
+            + [line(row) for row in rows] + [rule, ""])
+
+
+def paragraph(text):
+    return textwrap.wrap(text, 78) + [""]
+
+
+def heading(text, mark):
+    return [text, mark * len(text), ""]
+
+
+def map_rows(sessions, model):
+    rows = []
+    for item in sessions:
+        if item.bin.model != model:
+            continue
+        box = [f"{number(item.bin.w_min)}-{number(item.bin.w_max)}",
+               f"{number(item.bin.l_min)}-{number(item.bin.l_max)}"]
+        length = number(item.bin.l_min)
+        if item.stopped is not None:
+            shown_widths = ", ".join(number(width) for width in item.widths)
+            rows.append(box + [shown_widths, length, item.corner.name,
+                               "stops ngspice", "", "", ""])
+            continue
+        for width in item.widths:
+            currents = item.currents[width]
+            rows.append(box + [number(width), length, item.corner.name]
+                        + [picoamps(currents[terminal]) for terminal in TERMINALS])
+    return rows
+
+
+def render_doc(sessions, command, run):
+    corners = list(dict.fromkeys(item.corner for item in sessions))
+    models = list(dict.fromkeys(item.bin.model for item in sessions))
+    stopped = [item for item in sessions if item.stopped is not None]
+    options = ", ".join(f"{key} {value:g}" for key, value in OPTIONS.items())
+    diffusion = number(DIFFUSION_LENGTH)
+
+    lines = ["..", BANNER, "   leakage.rst : off-state leakage of the co12t devices",
+             BANNER, ""]
+    lines += ["=" * 20, "co12t device leakage", "=" * 20, ""]
+    lines += [f":Generated: by ``{command}`` (cotune.devicemap), do not edit",
+              f":Run: {run['date']}, sources at {run['sources']}",
+              f":Simulator: {run['ngspice']}, kit {run['kit']}", ""]
+
+    # study
+    lines += heading("1. Leakage study", "=")
+    lines += [STUDY_TEXT, ""]
+
+    # map
+    lines += heading("2. Device leakage map", "=")
+    lines += paragraph(
+        "Every model bin that the row can draw is simulated with its device held "
+        "off at each library corner. An nfet has its drain at VDD and its gate, "
+        "source and body at 0 V. A pfet has its drain at 0 V and its gate, source "
+        "and body at VDD. Each terminal is driven by its own source. A bin is "
+        "simulated at its lower L and at up to three finger widths, which are the "
+        "narrowest that the row can draw in the bin, the widest below the upper W "
+        "of the bin and one between them. Every device is a single finger with "
+        f"drain and source diffusions {diffusion} um long, so AD and AS are "
+        f"{diffusion} W and PD and PS are 2 (W + {diffusion}). The solver settings "
+        f"are {options}.")
+    lines += paragraph(
+        "One ngspice session holds the widths of one bin at one corner. A session "
+        "that ends with a Fatal model message or a non-zero exit marks its bin as "
+        "stopping at that corner, and the netlister refuses every device in that "
+        "bin. Such a bin shows 'stops ngspice' in place of its currents.")
+    lines += paragraph("The library corners are given in the following table.")
+    lines += table("Library corners",
+                        ["Corner", "Process", "VDD (V)", "Temperature (C)"],
+                        [[corner.name, corner.process, f"{corner.vdd:.2f}",
+                          f"{corner.temp:g}"] for corner in corners])
+    lines += paragraph("Currents are in pA and flow into the device terminal, so a "
+                       "negative current leaves the device there.")
+
+    header = ["W bin (um)", "L bin (um)", "W (um)", "L (um)", "Corner",
+              "Drain (pA)", "Gate (pA)", "Source (pA)", "Body (pA)"]
+    for index, model in enumerate(models, 1):
+        lines += heading(f"2.{index} {model}", "-")
+        lines += [f"The off currents of {model} are given in the following table.", ""]
+        lines += table(f"Off currents of {model}", header, map_rows(sessions, model))
+
+    # stopping bins
+    lines += heading("3. Bins that stop ngspice", "=")
+    if not stopped:
+        lines += ["No bin stops ngspice at any library corner.", ""]
+    else:
+        lines += paragraph("The following bins stop ngspice, each with the message "
+                           "that stopped it.")
+        lines += table("Bins that stop ngspice",
+                            ["Model", "W bin (um)", "L bin (um)", "Corner", "Message"],
+                            [[item.bin.model,
+                              f"{number(item.bin.w_min)}-{number(item.bin.w_max)}",
+                              f"{number(item.bin.l_min)}-{number(item.bin.l_max)}",
+                              item.corner.name, f"``{item.stopped}``"]
+                             for item in stopped])
+    return "\n".join(lines)
+
+
+def write_doc(sessions, command=COMMAND, path=DOC_PATH, kit_name=None):
+    run = {"date": datetime.date.today().isoformat(), "sources": sources(),
+           "ngspice": ngspice_version(), "kit": kit_name or kit_path().name}
+    path.write_text(render_doc(sessions, command, run))
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv:
+        print(f"usage: {COMMAND}", file=sys.stderr)
+        return 2
+    start = time.monotonic()
+    try:
+        rules = load_rules()
+        bins = usable_bins(kit_bins(rules=rules), rules)
+        sessions = survey(bins, rules)
+        write_doc(sessions)
+    except (RuleError, SpiceError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    stopped = sum(item.stopped is not None for item in sessions)
+    print(f"{shown(DOC_PATH)}: {len(bins)} bins, {len(sessions)} sessions, "
+          f"{stopped} stop ngspice, {time.monotonic() - start:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

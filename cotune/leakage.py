@@ -1,0 +1,520 @@
+# ------------------------------------------------------------------------------
+# leakage.py : leakage per held input state, with its cross-checks
+# ------------------------------------------------------------------------------
+
+import argparse
+import csv
+import itertools
+import math
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from cotune import ROOT, shown
+from cotune import kitcells, spice, static
+from cotune.inputs import read_subcircuit
+from cotune.rules import SUPPLIES, RuleError, load_cells
+from cotune.spice import Figures, Job, SpiceError
+
+EXTRACTED = ROOT / "build" / "extracted"
+OUTPUT = ROOT / "build" / "leakage"
+
+# Solver settings far below the figures. ngspice's defaults (gmin 1e-12 S,
+# abstol 1 pA) add or hide pA per junction against states of a few fA.
+OPTIONS = {"gmin": 1e-18, "abstol": 1e-20, "vntol": 1e-15}
+VARIANTS = {
+    "nominal":  {},
+    "gmin10":   {"gmin": 1e-17},
+    "abstol10": {"abstol": 1e-19},
+}
+
+RAILS = ("VPWR", "VPB")
+ACCOUNTING_TOLERANCE = 0.01
+SOLVER_TOLERANCE = 0.01
+SOLVER_CELLS = ("co12t_inv_1",)
+DEVICE_TOLERANCE = 0.05
+DEVICE_CELLS = ("co12t_inv_1",)
+
+# BSIM4 operating-point currents, reported as for an nfet
+DEVICE_PARAMETERS = ("id", "ibd", "ibs", "isub", "igidl", "igisl",
+                     "igs", "igd", "igb", "igcs", "igcd", "vds")
+TERMINALS = ("drain", "gate", "source", "body")
+
+
+class LeakageError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Cells
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Subject:
+    name: str
+    ports: tuple
+    inputs: tuple
+    netlist: Path
+    transistors: tuple
+    cell: object = None
+
+
+def subject(name, extracted=EXTRACTED, cells=None):
+    cells = load_cells() if cells is None else cells
+    if name in cells:
+        cell = cells[name]
+        ports, inputs = cell.ports, cell.inputs
+    else:
+        try:
+            found = kitcells.kit_ports(name)
+        except kitcells.KitError as error:
+            raise LeakageError(f"{name}: neither a co12t cell nor a kit cell ({error})") from None
+        cell, ports, inputs = None, tuple(found.ports), tuple(found.inputs)
+
+    path = Path(extracted) / f"{name}.spice"
+    if not path.is_file():
+        raise LeakageError(f"{shown(path)}: extracted netlist not found (run make extract)")
+    try:
+        found_ports, transistors, resistors = read_subcircuit(path, name)
+    except RuleError as error:
+        raise LeakageError(str(error)) from None
+    if tuple(found_ports) != tuple(ports):
+        raise LeakageError(f"{shown(path)}: ports {' '.join(found_ports)} differ from "
+                           f"{' '.join(ports)}")
+    if resistors:
+        raise LeakageError(f"{shown(path)}: wire resistors are not expected in a "
+                           f"capacitive extraction")
+    return Subject(name, tuple(ports), tuple(inputs), path, tuple(transistors), cell)
+
+
+def states(inputs):
+    """Every input vector, the first input as the most significant bit."""
+    return list(itertools.product((0, 1), repeat=len(inputs)))
+
+
+def label(inputs, state):
+    return " ".join(f"{port}={level}" for port, level in zip(inputs, state)) or "none"
+
+
+def is_pfet(model):
+    if "pfet" in model:
+        return True
+    if "nfet" in model:
+        return False
+    raise LeakageError(f"model {model} is neither a pfet nor an nfet")
+
+
+def device_path(instance, transistor):
+    return f"@m.{instance}.{transistor.name}.m{transistor.model}".lower()
+
+
+def on_rails(transistor):
+    return any(node in RAILS for node in transistor.terminals)
+
+
+# ------------------------------------------------------------------------------
+# Study deck
+# ------------------------------------------------------------------------------
+
+def node(index, port):
+    return f"c{index}_{port.lower()}"
+
+
+def source(index, port):
+    return f"vc{index}_{port.lower()}"
+
+
+def option_line(changes, card=False):
+    values = dict(OPTIONS, **changes)
+    keyword = ".option" if card else "option"
+    return keyword + " " + " ".join(f"{key}={value:g}" for key, value in values.items())
+
+
+def study_job(subjects, corner, name):
+    lines = [f"* cotune leakage study, {corner.name}"]
+    lines += spice.model_lines(corner)
+    for path in sorted({item.netlist for item in subjects}):
+        lines.append(f'.include "{path}"')
+    lines.append(option_line({}, card=True))
+
+    # one instance per cell, every port on its own source but the outputs
+    levels = {"VPWR": corner.vdd, "VPB": corner.vdd, "VGND": 0.0, "VNB": 0.0}
+    for index, item in enumerate(subjects):
+        lines += ["", f"* {item.name}",
+                  f"Xc{index} {' '.join(node(index, port) for port in item.ports)} {item.name}"]
+        for port in item.ports:
+            if port in SUPPLIES:
+                lines.append(f"{source(index, port)} {node(index, port)} 0 {levels[port]:g}")
+            elif port in item.inputs:
+                lines.append(f"{source(index, port)} {node(index, port)} 0 0")
+
+    figures = Figures()
+    control = []
+    count = max(len(states(item.inputs)) for item in subjects)
+    for variant, changes in VARIANTS.items():
+        control.append(option_line(changes))
+        for number in range(count):
+            for index, item in enumerate(subjects):
+                vectors = states(item.inputs)
+                vector = vectors[min(number, len(vectors) - 1)]
+                for port, level in zip(item.inputs, vector):
+                    control.append(f"alter {source(index, port)} dc={level * corner.vdd:g}")
+            control.append("op")
+            for index, item in enumerate(subjects):
+                if number >= len(states(item.inputs)):
+                    continue
+                prefix = f"{item.name}.{variant}.s{number}"
+                for port in item.ports:
+                    if port in SUPPLIES or port in item.inputs:
+                        control += figures.add(f"{prefix}.{port}", f"-i({source(index, port)})")
+                if variant != "nominal":
+                    continue
+                for transistor in item.transistors:
+                    if not on_rails(transistor):
+                        continue
+                    where = device_path(f"xc{index}", transistor)
+                    for parameter in DEVICE_PARAMETERS:
+                        control += figures.add(f"{prefix}.{transistor.name}.{parameter}",
+                                               f"{where}[{parameter}]")
+
+    lines += ["", ".control", *control, ".endc", ".end", ""]
+    return Job(name, "\n".join(lines), figures.names)
+
+
+# ------------------------------------------------------------------------------
+# Worst, least and mean
+# ------------------------------------------------------------------------------
+
+def summary(values):
+    """Worst state, least state and mean of {state: leakage}."""
+    if not values:
+        raise LeakageError("no states to summarise")
+    for state, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise LeakageError(f"state {state}: leakage '{value}' is not a number")
+        if not math.isfinite(value):
+            raise LeakageError(f"state {state}: leakage is {value}")
+        if value < 0:
+            raise LeakageError(f"state {state}: leakage {value:g} W is negative")
+    worst = max(values, key=lambda state: values[state])
+    least = min(values, key=lambda state: values[state])
+    return worst, least, sum(values.values()) / len(values)
+
+
+# ------------------------------------------------------------------------------
+# Device terminal currents
+# ------------------------------------------------------------------------------
+
+def terminal_currents(parameters, pfet):
+    """Current into each terminal, from BSIM4 figures reported as for an nfet.
+
+    The channel and impact-ionisation currents run from the device's working
+    drain, which is the drawn source when vds is negative. GIDL, GISL and the
+    junction currents keep the drawn terminals.
+    """
+    get = parameters.__getitem__
+    gate = get("igs") + get("igd") + get("igb") + get("igcs") + get("igcd")
+    body = get("ibd") + get("ibs") - get("isub") - get("igidl") - get("igisl") - get("igb")
+    drain = get("igidl") - get("ibd") - get("igd") - get("igcd")
+    source = get("igisl") - get("ibs") - get("igs") - get("igcs")
+    if get("vds") >= 0:
+        drain += get("id") + get("isub")
+        source -= get("id")
+    else:
+        drain -= get("id")
+        source += get("id") + get("isub")
+    sign = -1 if pfet else 1
+    return {"drain": sign * drain, "gate": sign * gate,
+            "source": sign * source, "body": sign * body}
+
+
+def rail_sum(transistors, figures, prefix):
+    """Current drawn from VPWR and VPB, summed over device terminals."""
+    total = 0.0
+    for transistor in transistors:
+        if not on_rails(transistor):
+            continue
+        parameters = {key: figures[f"{prefix}.{transistor.name}.{key}"]
+                      for key in DEVICE_PARAMETERS}
+        currents = terminal_currents(parameters, is_pfet(transistor.model))
+        for terminal, net in zip(TERMINALS, transistor.terminals):
+            if net in RAILS:
+                total += currents[terminal]
+    return total
+
+
+def relative(measured, reference):
+    if reference == 0:
+        return 0.0 if measured == 0 else math.inf
+    return abs(measured - reference) / abs(reference)
+
+
+# ------------------------------------------------------------------------------
+# One off device alone
+# ------------------------------------------------------------------------------
+
+def net_levels(item, vector):
+    """Logic level of every net in one input state, at switch level."""
+    net, switches = static.read_cell(item.netlist, item.cell)
+    driven = {net["VPWR"]: {1}, net["VGND"]: {0}}
+    for port, level in zip(item.inputs, vector):
+        driven[net[port]] = {level}
+    state = static.evaluate(sorted(set(net.values())), switches, driven)
+    if not state.settled:
+        raise LeakageError(f"{item.name}: state {label(item.inputs, vector)} does not settle")
+    levels = dict(state.value)
+    levels[net.get("VPB", "VPB")] = 1
+    levels[net.get("VNB", "VNB")] = 0
+    return net, switches, levels
+
+
+def off_devices(item, vector):
+    net, switches, levels = net_levels(item, vector)
+    off = []
+    for transistor, switch in zip(item.transistors, switches):
+        gate = levels.get(switch.gate)
+        if gate is None:
+            raise LeakageError(f"{item.name}: gate of {transistor.name} has no level")
+        if gate != switch.conducts:
+            off.append(transistor)
+    return net, levels, off
+
+
+def device_job(item, corner, name):
+    """Each device that is off in some state, simulated alone at that state's bias."""
+    lines = [f"* cotune off devices of {item.name} alone, {corner.name}"]
+    lines += spice.model_lines(corner)
+    lines.append(option_line({}, card=True))
+    figures = Figures()
+    for number, vector in enumerate(states(item.inputs)):
+        net, levels, off = off_devices(item, vector)
+        for transistor in off:
+            tag = f"s{number}_{transistor.name}".lower()
+            counted = []
+            nodes = []
+            for terminal, node_name in zip(TERMINALS, transistor.terminals):
+                level = levels.get(net[node_name])
+                if level is None:
+                    raise LeakageError(f"{item.name}: {transistor.name} {terminal} "
+                                       f"has no level in state {label(item.inputs, vector)}")
+                here = f"{tag}_{terminal}"
+                nodes.append(here)
+                lines.append(f"v{here} {here} 0 {level * corner.vdd:g}")
+                if net[node_name] in RAILS or (level == 1 and net[node_name] not in item.inputs):
+                    counted.append(f"i(v{here})")
+            parameters = " ".join(f"{key}={value}" for key, value in
+                                  transistor.parameters.items())
+            lines.append(f"X{tag} {' '.join(nodes)} {transistor.model} {parameters}")
+            figures.add(f"{item.name}.s{number}.{transistor.name}",
+                        f"-({' + '.join(counted)})" if counted else "0")
+    lines += ["", ".control", "op", *figures.lines, ".endc", ".end", ""]
+    return Job(name, "\n".join(lines), figures.names)
+
+
+# ------------------------------------------------------------------------------
+# Results
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Corner:
+    corner: object
+    rows: list
+    worst: int
+    least: int
+    mean: float
+    accounting: float = None
+    solver: float = None
+    device: float = None
+
+
+def collect(item, corner, figures):
+    vectors = states(item.inputs)
+    shown_ports = [port for port in item.ports if port in SUPPLIES] + list(item.inputs)
+    rows, leakage = [], {}
+    for number, vector in enumerate(vectors):
+        prefix = f"{item.name}.nominal.s{number}"
+        currents = {port: figures[f"{prefix}.{port}"] for port in shown_ports}
+        value = corner.vdd * sum(currents[port] for port in RAILS if port in currents)
+        if item.transistors and value <= 0:
+            raise LeakageError(f"{item.name} {corner.name} {label(item.inputs, vector)}: "
+                               f"leakage {value:g} W is not positive")
+        leakage[number] = value
+        rows.append((label(item.inputs, vector), currents, leakage[number]))
+    worst, least, mean = summary(leakage)
+    result = Corner(corner, rows, worst, least, mean)
+
+    # Accounting in every state, against the figure that is reported. A bench
+    # that loses the VPB current moves the worst state elsewhere, so the worst
+    # state alone would not show it.
+    if item.transistors:
+        result.accounting = max(
+            relative(corner.vdd * rail_sum(item.transistors, figures,
+                                           f"{item.name}.nominal.s{number}"), rows[number][2])
+            for number in range(len(vectors)))
+
+    # solver settings
+    moves = []
+    for variant in VARIANTS:
+        if variant == "nominal":
+            continue
+        for number in range(len(vectors)):
+            other = corner.vdd * sum(figures[f"{item.name}.{variant}.s{number}.{port}"]
+                                     for port in RAILS if port in item.ports)
+            moves.append(relative(other, leakage[number]))
+    result.solver = max(moves) if moves else 0.0
+    return result
+
+
+def device_check(item, result, figures):
+    vector = states(item.inputs)[result.worst]
+    _, _, off = off_devices(item, vector)
+    if len(off) != 1:
+        raise LeakageError(f"{item.name}: {len(off)} devices are off in the worst state "
+                           f"{label(item.inputs, vector)}, and the check needs one")
+    alone = figures[f"{item.name}.s{result.worst}.{off[0].name}"]
+    return relative(result.corner.vdd * alone, result.rows[result.worst][2])
+
+
+def problems(item, result):
+    found = []
+    where = f"{item.name} {result.corner.name}"
+    if result.accounting is not None and result.accounting > ACCOUNTING_TOLERANCE:
+        found.append(f"{where}: device terminals differ from the rails by "
+                     f"{100 * result.accounting:.2f} % in a state")
+    if item.name in SOLVER_CELLS and result.solver > SOLVER_TOLERANCE:
+        found.append(f"{where}: a tenfold gmin or abstol moves a state by "
+                     f"{100 * result.solver:.2f} %")
+    if result.device is not None and result.device > DEVICE_TOLERANCE:
+        found.append(f"{where}: the off device alone differs from the worst state by "
+                     f"{100 * result.device:.2f} %")
+    return found
+
+
+def write_table(item, results, path):
+    shown_ports = [port for port in item.ports if port in SUPPLIES] + list(item.inputs)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "entry", "state"]
+                        + [f"i_{port}_A" for port in shown_ports] + ["leakage_W"])
+        for result in results:
+            name = result.corner.name
+            for state, currents, value in result.rows:
+                writer.writerow([name, "state", state]
+                                + [f"{currents[port]:.6g}" for port in shown_ports]
+                                + [f"{value:.6g}"])
+            for entry, number in (("worst", result.worst), ("least", result.least)):
+                state, _, value = result.rows[number]
+                writer.writerow([name, entry, state] + [""] * len(shown_ports)
+                                + [f"{value:.6g}"])
+            writer.writerow([name, "mean", ""] + [""] * len(shown_ports)
+                            + [f"{result.mean:.6g}"])
+
+
+def read_table(path):
+    """{corner: {entry: (state, value)}} and the state rows of a written table."""
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.reader(handle))
+    except FileNotFoundError:
+        raise LeakageError(f"{shown(path)}: file not found") from None
+    if not rows or rows[0][:3] != ["corner", "entry", "state"] or rows[0][-1] != "leakage_W":
+        raise LeakageError(f"{shown(path)}: not a leakage table")
+    table = {}
+    for number, row in enumerate(rows[1:], 2):
+        if len(row) != len(rows[0]):
+            raise LeakageError(f"{shown(path)}:{number}: {len(row)} fields, expected "
+                               f"{len(rows[0])}")
+        try:
+            value = float(row[-1])
+        except ValueError:
+            raise LeakageError(f"{shown(path)}:{number}: leakage '{row[-1]}' is not a "
+                               f"number") from None
+        entries = table.setdefault(row[0], {"state": {}})
+        if row[1] == "state":
+            entries["state"][row[2]] = value
+        elif row[1] in ("worst", "least", "mean"):
+            entries[row[1]] = (row[2], value)
+        else:
+            raise LeakageError(f"{shown(path)}:{number}: unknown entry '{row[1]}'")
+    for name, entries in table.items():
+        for entry in ("worst", "least", "mean"):
+            if entry not in entries:
+                raise LeakageError(f"{shown(path)}: corner {name} has no {entry} row")
+    return table
+
+
+# ------------------------------------------------------------------------------
+# Study
+# ------------------------------------------------------------------------------
+
+def study(names, corners=None, extracted=EXTRACTED, output=OUTPUT, runs=spice.RUNS):
+    corners = corners or spice.load_corners()
+    subjects = [subject(name, extracted) for name in names]
+    checked = [item for item in subjects if item.name in DEVICE_CELLS]
+
+    jobs = [study_job(subjects, corner, f"leakage/{corner.name}") for corner in corners]
+    jobs += [device_job(item, corner, f"leakage/{corner.name}-{item.name}-alone")
+             for item in checked for corner in corners]
+    figures = spice.run_all(jobs, runs)
+
+    results, found = {}, []
+    for number, corner in enumerate(corners):
+        for item in subjects:
+            result = collect(item, corner, figures[number])
+            results.setdefault(item.name, []).append(result)
+    for offset, (item, corner) in enumerate(
+            (item, corner) for item in checked for corner in corners):
+        result = next(entry for entry in results[item.name] if entry.corner == corner)
+        result.device = device_check(item, result, figures[len(corners) + offset])
+
+    for item in subjects:
+        write_table(item, results[item.name], Path(output) / f"{item.name}.csv")
+        for result in results[item.name]:
+            found += problems(item, result)
+    return results, found
+
+
+def report(results):
+    lines = [f"{'cell':34} {'corner':6} {'worst W':>10} {'least W':>10} {'mean W':>10} "
+             f"{'terminals':>9} {'solver':>7} {'alone':>7}"]
+    for name, entries in results.items():
+        for result in entries:
+            def share(value):
+                return "-" if value is None else f"{100 * value:.2f}%"
+            lines.append(f"{name:34} {result.corner.name:6} "
+                         f"{result.rows[result.worst][2]:10.4g} "
+                         f"{result.rows[result.least][2]:10.4g} {result.mean:10.4g} "
+                         f"{share(result.accounting):>9} {share(result.solver):>7} "
+                         f"{share(result.device):>7}")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python -m cotune.leakage",
+        description="Leakage per held input state on the extracted netlists.")
+    parser.add_argument("cells", nargs="+", help="cell names")
+    parser.add_argument("--kit", action="store_true",
+                        help="add the kit cells that the central cells are compared with")
+    arguments = parser.parse_args(argv)
+    start = time.monotonic()
+    try:
+        names = list(arguments.cells)
+        if arguments.kit:
+            names += [name for name in kitcells.kit_cells() if name not in names]
+        results, found = study(names)
+    except (LeakageError, SpiceError, RuleError, kitcells.KitError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(report(results))
+    print(f"{len(names)} cells, {len(spice.load_corners())} corners, "
+          f"{time.monotonic() - start:.1f} s, tables in {shown(OUTPUT)}")
+    for problem in found:
+        print(f"error: {problem}", file=sys.stderr)
+    return 1 if found else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

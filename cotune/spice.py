@@ -1,0 +1,236 @@
+# ------------------------------------------------------------------------------
+# spice.py : ngspice runs in private folders, in a pool
+# ------------------------------------------------------------------------------
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from cotune import ROOT, shown
+
+LIMITS_PATH = ROOT / "signoff" / "cotune.limits.toml"
+RUNS = ROOT / "build" / "runs"
+MODEL_LIBRARY = Path("libs.tech", "combined", "sky130.lib.spice")
+
+SPICEINIT = """\
+set ngbehavior=hsa
+set skywaterpdk
+set num_threads=1
+"""
+
+FIGURE = re.compile(r"^cotune (\S+)(?:\s(.*))?$")
+
+# Lines that ngspice prints on every run, and nothing else
+CHATTER = [re.compile(pattern) for pattern in (
+    r"^$",
+    r"^Circuit: ",
+    r"^Note: Compatibility modes selected: ",
+    r"^Note: Simulation executed from \.control section\s*$",
+    r"^option SCALE: Scale is set to \S+ for instance and model parameters$",
+    r"^Doing analysis at TEMP = \S+ and TNOM = \S+$",
+    r"^Using (SPARSE|KLU) [\d.]+ as Direct Linear Solver$",
+    r"^No\. of Data Rows : \d+$",
+    r"^Reference value : ",
+    r"^Initial Transient Solution$",
+    r"^-+$",
+    r"^Node\s+Voltage$",
+)]
+
+
+# The kit's models trip BSIM4's parameter checks in some bins, and ngspice
+# reports each under the model it checked. Warnings there are the kit's own and
+# pass, a Fatal stops the run.
+CHECKING = re.compile(r"^Checking parameters for BSIM [\d.]+ model \S+$")
+MODEL_WARNING = re.compile(r"^Warning: \w+ = \S+ is (negative|not positive|larger than|smaller than)\b.*$")
+
+
+class SpiceError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+def load_corners(path=LIMITS_PATH):
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except FileNotFoundError:
+        raise SpiceError(f"{shown(path)}: file not found") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SpiceError(f"{shown(path)}: {error}") from None
+    corners = []
+    for entry in table.get("corner", []):
+        missing = [key for key in ("name", "process", "vdd", "temp") if key not in entry]
+        if missing:
+            raise SpiceError(f"{shown(path)}: corner lacks {', '.join(missing)}")
+        corners.append(Corner(entry["name"], entry["process"],
+                              float(entry["vdd"]), float(entry["temp"])))
+    if not corners:
+        raise SpiceError(f"{shown(path)}: no [[corner]] entries")
+    return corners
+
+
+def corner(name, path=LIMITS_PATH):
+    for entry in load_corners(path):
+        if entry.name == name:
+            return entry
+    raise SpiceError(f"{shown(path)}: no corner named {name}")
+
+
+def model_lines(corner):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    library = Path(root) / (os.environ.get("PDK") or "sky130A") / MODEL_LIBRARY
+    if not library.is_file():
+        raise SpiceError(f"{library}: model library not found")
+    return [f'.lib "{library}" {corner.process}', f".temp {corner.temp:g}"]
+
+
+# ------------------------------------------------------------------------------
+# Deck lines
+# ------------------------------------------------------------------------------
+
+class Figures:
+    """Control lines that print named figures, and the names expected back."""
+
+    def __init__(self):
+        self.lines = []
+        self.names = []
+
+    def add(self, name, expression):
+        if not re.fullmatch(r"[\w.:/-]+", name):
+            raise SpiceError(f"figure name '{name}' holds a character that cannot be printed")
+        if name in self.names:
+            raise SpiceError(f"figure {name} is printed twice")
+        vector = f"cotune_{len(self.names)}"
+        lines = [f"let {vector} = {expression}", f'echo "cotune {name} $&{vector}"']
+        self.lines += lines
+        self.names.append(name)
+        return lines
+
+
+# ------------------------------------------------------------------------------
+# Running
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Job:
+    name: str
+    deck: str
+    figures: list = field(default_factory=list)
+
+
+def parse(text, errors, job, deck):
+    where = shown(deck)
+    checking = False
+    for line in errors.splitlines():
+        line = line.strip()
+        if not line:
+            continue
+        if CHECKING.match(line):
+            checking = True
+        elif not (checking and MODEL_WARNING.match(line)):
+            raise SpiceError(f"{where}: ngspice said: {line}")
+    values = {}
+    for line in text.splitlines():
+        line = line.rstrip()
+        match = FIGURE.match(line)
+        if match:
+            name, value = match.group(1), (match.group(2) or "").strip()
+            try:
+                number = float(value)
+            except ValueError:
+                raise SpiceError(f"{where}: figure {name} is not a number: '{value}'") from None
+            if not math.isfinite(number):
+                raise SpiceError(f"{where}: figure {name} is {value}")
+            if name in values:
+                raise SpiceError(f"{where}: figure {name} is printed twice")
+            values[name] = number
+            continue
+        if not any(pattern.match(line.strip()) for pattern in CHATTER):
+            raise SpiceError(f"{where}: line not understood: '{line.strip()}'")
+    missing = [name for name in job.figures if name not in values]
+    if missing:
+        raise SpiceError(f"{where}: figure {missing[0]} was not printed"
+                         + (f" (and {len(missing) - 1} more)" if len(missing) > 1 else ""))
+    extra = [name for name in values if name not in job.figures]
+    if extra:
+        raise SpiceError(f"{where}: figure {extra[0]} was printed but not expected")
+    return values
+
+
+def folder(job, runs=RUNS):
+    if not re.fullmatch(r"[\w.-]+(/[\w.-]+)*", job.name) or ".." in job.name.split("/"):
+        raise SpiceError(f"job name '{job.name}' is not a folder name")
+    return Path(runs) / job.name
+
+
+def run(job, runs=RUNS, ngspice="ngspice"):
+    place = folder(job, runs)
+    if place.exists():
+        shutil.rmtree(place)
+    place.mkdir(parents=True)
+    deck = place / "deck.sp"
+    deck.write_text(job.deck)
+    (place / ".spiceinit").write_text(SPICEINIT)
+
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run([ngspice, "-b", "deck.sp"], cwd=place, env=environment,
+                              capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SpiceError(f"{shown(deck)}: {ngspice} is not installed") from None
+    (place / "ngspice.out").write_text(done.stdout)
+    (place / "ngspice.err").write_text(done.stderr)
+    if done.returncode != 0:
+        lines = [line.strip() for line in (done.stderr + done.stdout).splitlines()
+                 if line.strip()]
+        causes = [line for line in lines if re.match(r"(Fatal|Error)\b", line)]
+        cause = (causes or lines or [""])[0]
+        raise SpiceError(f"{shown(deck)}: ngspice exited with {done.returncode}: {cause}")
+    return parse(done.stdout, done.stderr, job, deck)
+
+
+def workers():
+    value = os.environ.get("COTUNE_JOBS")
+    if value is None:
+        return max(1, len(os.sched_getaffinity(0)))
+    if not value.isdigit() or int(value) < 1:
+        raise SpiceError(f"COTUNE_JOBS must be a whole number from 1, not '{value}'")
+    return int(value)
+
+
+def run_all(jobs, runs=RUNS, ngspice="ngspice", count=None):
+    """Figures of every job, in job order. Every failure is named."""
+    places = [folder(job, runs) for job in jobs]
+    if len(set(places)) != len(places):
+        raise SpiceError("two jobs share one run folder")
+    count = count or workers()
+    with ThreadPoolExecutor(max_workers=count) as pool:
+        futures = [pool.submit(run, job, runs, ngspice) for job in jobs]
+    results, failures = [], []
+    for future in futures:
+        try:
+            results.append(future.result())
+        except SpiceError as error:
+            failures.append(str(error))
+    if failures:
+        raise SpiceError("\n".join(failures))
+    return results

@@ -1,0 +1,274 @@
+# ------------------------------------------------------------------------------
+# test_leakage.py : leakage study tests
+# ------------------------------------------------------------------------------
+
+import math
+from pathlib import Path
+
+import pytest
+
+from cotune import leakage
+from cotune.leakage import LeakageError
+from cotune.spice import Corner
+
+CASES = Path(__file__).parent / "cases" / "leakage"
+TT = Corner("tt", "tt", 1.8, 25.0)
+PARAMETERS = leakage.DEVICE_PARAMETERS
+
+
+def device(**values):
+    return {key: values.get(key, 0.0) for key in PARAMETERS}
+
+
+# Operating points printed by ngspice 45 for the kit's models at tt, with the
+# currents that the bench's own sources carried in the same runs.
+PFET_FORWARD = device(id=5.231044e-15, ibd=-5.98077e-16, ibs=3.079109e-25,
+                      isub=3.015864e-20, igidl=1.466103e-12, vds=1.8)
+NFET_REVERSE = device(id=6.517142e-14, ibd=-1.76352e-25, ibs=-5.44912e-16,
+                      isub=4.698898e-17, vds=-1.8)
+PFET_REVERSE = device(id=5.231044e-15, ibd=3.07915e-25, ibs=-5.98077e-16,
+                      isub=3.015864e-20, igisl=1.466103e-12, vds=-1.8)
+NFET_ON = device(id=1e-22, vds=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Worst, least and mean
+# ------------------------------------------------------------------------------
+
+def test_worst_least_unequal_in_order():
+    assert leakage.summary({0: 1e-12, 1: 3e-12}) == (1, 0, 2e-12)
+
+
+def test_worst_least_unequal_in_reverse_order():
+    assert leakage.summary({0: 3e-12, 1: 1e-12}) == (0, 1, 2e-12)
+
+
+def test_worst_least_with_the_worst_in_the_middle():
+    worst, least, mean = leakage.summary({0: 2e-12, 1: 5e-12, 2: 1e-12, 3: 4e-12})
+    assert (worst, least) == (1, 2)
+    assert mean == pytest.approx(3e-12)
+
+
+def test_worst_least_of_a_single_state():
+    assert leakage.summary({0: 7e-13}) == (0, 0, 7e-13)
+
+
+def test_worst_least_of_equal_states():
+    assert leakage.summary({0: 2e-12, 1: 2e-12, 2: 2e-12}) == (0, 0, 2e-12)
+
+
+def test_worst_least_of_zero_states():
+    assert leakage.summary({0: 0.0}) == (0, 0, 0.0)
+
+
+@pytest.mark.parametrize("values, message", [
+    ({}, "no states"),
+    ({0: 1e-12, 1: None}, "not a number"),
+    ({0: 1e-12, 1: "2.0e-12"}, "not a number"),
+    ({0: 1e-12, 1: True}, "not a number"),
+    ({0: 1e-12, 1: math.nan}, "leakage is nan"),
+    ({0: 1e-12, 1: -1e-30}, "negative"),
+])
+def test_worst_least_refuses_bad_values(values, message):
+    with pytest.raises(LeakageError, match=message):
+        leakage.summary(values)
+
+
+# ------------------------------------------------------------------------------
+# Device terminal currents
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("parameters, pfet, expected", [
+    (PFET_FORWARD, True, {"drain": -1.471932e-12, "source": 5.23019e-15,
+                          "body": 1.46668e-12}),
+    (NFET_REVERSE, False, {"drain": -6.517142e-14, "source": 6.57634e-14,
+                           "body": -5.919007e-16}),
+    (PFET_REVERSE, True, {"drain": 5.23019e-15, "source": -1.471932e-12,
+                          "body": 1.46669e-12}),
+])
+def test_terminal_currents_match_the_bench_sources(parameters, pfet, expected):
+    currents = leakage.terminal_currents(parameters, pfet)
+    for terminal, value in expected.items():
+        assert currents[terminal] == pytest.approx(value, rel=1e-4)
+    assert currents["gate"] == 0
+    assert abs(sum(currents.values())) < 1e-25
+
+
+def test_gate_currents_balance():
+    currents = leakage.terminal_currents(device(igs=1e-15, igd=2e-15, igb=3e-15,
+                                                vds=1.0), False)
+    assert currents["gate"] == pytest.approx(6e-15)
+    assert sum(currents.values()) == pytest.approx(0, abs=1e-30)
+
+
+def test_model_of_neither_kind_is_refused():
+    with pytest.raises(LeakageError, match="neither"):
+        leakage.is_pfet("sky130_fd_pr__res_generic_po")
+
+
+# ------------------------------------------------------------------------------
+# The inverter case
+# ------------------------------------------------------------------------------
+
+def inverter():
+    return leakage.subject("co12t_inv_1", extracted=CASES)
+
+
+def inverter_figures(vpb_lost=False, move=0.0):
+    """Figures of a study run on the inverter case at tt."""
+    supplies = {
+        0: {"VPWR": 6.57625e-14, "VPB": 0.0, "VGND": -6.57625e-14, "VNB": 0.0,
+            "A": 0.0},
+        1: {"VPWR": 5.23019e-15, "VPB": 1.46668e-12, "VGND": -1.471932e-12, "VNB": 0.0,
+            "A": 0.0},
+    }
+    devices = {
+        0: {"X0": NFET_ON, "X1": device(id=6.57625e-14, vds=1e-9)},
+        1: {"X0": NFET_ON, "X1": PFET_FORWARD},
+    }
+    if vpb_lost:
+        supplies[1]["VPB"] = 0.0
+    figures = {}
+    for variant in leakage.VARIANTS:
+        scale = 1 + move if variant == "gmin10" else 1
+        for number, currents in supplies.items():
+            for port, value in currents.items():
+                figures[f"co12t_inv_1.{variant}.s{number}.{port}"] = value * scale
+    for number, found in devices.items():
+        for name, parameters in found.items():
+            for key, value in parameters.items():
+                figures[f"co12t_inv_1.nominal.s{number}.{name}.{key}"] = value
+    return figures
+
+
+def test_inverter_states_and_worst():
+    result = leakage.collect(inverter(), TT, inverter_figures())
+    assert [row[0] for row in result.rows] == ["A=0", "A=1"]
+    assert (result.worst, result.least) == (1, 0)
+    assert result.rows[1][2] == pytest.approx(1.8 * (5.23019e-15 + 1.46668e-12))
+    assert result.accounting < 1e-4
+    assert result.solver == 0
+
+
+def test_bench_that_loses_vpb_fails_the_accounting():
+    item = inverter()
+    result = leakage.collect(item, TT, inverter_figures(vpb_lost=True))
+    assert result.accounting > 100
+    assert any("device terminals differ" in problem
+               for problem in leakage.problems(item, result))
+
+
+@pytest.mark.parametrize("move, fails", [(0.0098, False), (0.0102, True),
+                                         (-0.0098, False), (-0.0102, True)])
+def test_solver_move_limit(move, fails):
+    item = inverter()
+    result = leakage.collect(item, TT, inverter_figures(move=move))
+    assert result.solver == pytest.approx(abs(move), rel=1e-3)
+    assert any("tenfold" in problem for problem in leakage.problems(item, result)) == fails
+
+
+@pytest.mark.parametrize("share, fails", [(0.0099, False), (0.0101, True)])
+def test_accounting_limit(share, fails):
+    item = inverter()
+    result = leakage.collect(item, TT, inverter_figures())
+    result.accounting = share
+    assert any("terminals" in problem for problem in leakage.problems(item, result)) == fails
+
+
+def test_off_devices_of_the_inverter():
+    item = inverter()
+    assert [device.name for device in leakage.off_devices(item, (0,))[2]] == ["X0"]
+    assert [device.name for device in leakage.off_devices(item, (1,))[2]] == ["X1"]
+
+
+@pytest.mark.parametrize("ratio, fails", [(0.951, False), (0.949, True),
+                                          (1.049, False), (1.051, True)])
+def test_device_alone_limit(ratio, fails):
+    item = inverter()
+    result = leakage.collect(item, TT, inverter_figures())
+    alone = {"co12t_inv_1.s1.X1": ratio * result.rows[1][2] / TT.vdd}
+    result.device = leakage.device_check(item, result, alone)
+    assert result.device == pytest.approx(abs(ratio - 1), rel=1e-6)
+    assert any("alone" in problem for problem in leakage.problems(item, result)) == fails
+
+
+def test_device_deck_biases_the_off_devices():
+    job = leakage.device_job(inverter(), TT, "alone")
+    deck = job.deck
+    assert job.figures == ["co12t_inv_1.s0.X0", "co12t_inv_1.s1.X1"]
+    assert "vs0_x0_drain s0_x0_drain 0 1.8" in deck
+    assert "vs1_x1_gate s1_x1_gate 0 1.8" in deck
+    assert "vs1_x1_drain s1_x1_drain 0 0" in deck
+    assert "-(i(vs0_x0_drain))" in deck
+    assert "-(i(vs1_x1_source) + i(vs1_x1_body))" in deck
+    assert "w=0.84 l=0.15" in deck
+
+
+def test_study_deck_covers_every_state_and_variant():
+    job = leakage.study_job([inverter()], TT, "study")
+    assert job.deck.count("\nop\n") == 2 * len(leakage.VARIANTS)
+    assert "alter vc0_a dc=1.8" in job.deck
+    assert "option gmin=1e-17 abstol=1e-20 vntol=1e-15" in job.deck
+    # only the pfet has a terminal on VPWR or VPB
+    assert len(job.figures) == 3 * 2 * 5 + 2 * 1 * len(PARAMETERS)
+
+
+def test_zero_leakage_of_a_cell_with_devices_fails():
+    figures = inverter_figures()
+    for port in ("VPWR", "VPB"):
+        figures[f"co12t_inv_1.nominal.s0.{port}"] = 0.0
+    with pytest.raises(LeakageError, match="not positive"):
+        leakage.collect(inverter(), TT, figures)
+
+
+# ------------------------------------------------------------------------------
+# Cells and tables
+# ------------------------------------------------------------------------------
+
+def test_missing_netlist(tmp_path):
+    with pytest.raises(LeakageError, match="extracted netlist not found"):
+        leakage.subject("co12t_inv_1", extracted=tmp_path)
+
+
+def test_ports_that_differ_from_the_cell_table():
+    with pytest.raises(LeakageError, match="differ from"):
+        leakage.subject("co12t_xor2_1", extracted=CASES)
+
+
+def test_unknown_cell():
+    with pytest.raises(LeakageError, match="neither a co12t cell nor a kit cell"):
+        leakage.subject("sky130_fd_sc_hd__nokit_1", extracted=CASES)
+
+
+def test_table_round_trip(tmp_path):
+    item = inverter()
+    result = leakage.collect(item, TT, inverter_figures())
+    path = tmp_path / "co12t_inv_1.csv"
+    leakage.write_table(item, [result], path)
+    table = leakage.read_table(path)
+    assert table["tt"]["worst"][0] == "A=1"
+    assert table["tt"]["least"][0] == "A=0"
+    assert table["tt"]["mean"][1] == pytest.approx(result.mean, rel=1e-5)
+    assert set(table["tt"]["state"]) == {"A=0", "A=1"}
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("2.64", "2.x4", 1), "is not a number"),
+    (lambda text: text.replace(",mean,", ",median,"), "unknown entry"),
+    (lambda text: "\n".join(line for line in text.splitlines()
+                            if ",worst," not in line) + "\n", "has no worst row"),
+    (lambda text: text.replace("tt,state,A=0,", "tt,state,A=0,1,", 1), "fields"),
+    (lambda text: "", "not a leakage table"),
+])
+def test_garbled_table_fails(tmp_path, edit, message):
+    item = inverter()
+    path = tmp_path / "co12t_inv_1.csv"
+    leakage.write_table(item, [leakage.collect(item, TT, inverter_figures())], path)
+    path.write_text(edit(path.read_text()))
+    with pytest.raises(LeakageError, match=message):
+        leakage.read_table(path)
+
+
+def test_missing_table(tmp_path):
+    with pytest.raises(LeakageError, match="file not found"):
+        leakage.read_table(tmp_path / "co12t_inv_1.csv")

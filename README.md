@@ -50,6 +50,9 @@ Each stage is a make target and prints its wall time.
 | `layouts` | build/gds/CELL.gds and build/lef/CELL.lef | gdstk |
 | `extract` | build/extracted/CELL.spice, then the input-pin, static and antenna checks | `signoff extract` |
 | `original` | a comparison of the cells without devices with every kit cell | gdstk |
+| `kit` | build/kit/CELL.gds and .spice for the kit cells of the comparison, then their extraction | gdstk, `signoff extract` |
+| `leakage` | build/leakage/CELL.csv for every drawn cell and kit cell, then build/doc/comparison.rst | ngspice |
+| `comparison` | doc/comparison.rst from the last leakage run | Python |
 | `views` | copies of the built LEF files into lef/ | make |
 | `signoff` | build/signoff/cotune/report.json | `signoff run` |
 | `routes` | doc/routes.rst, from c4m-flexcell builds in build/routes/gds/ and their DRC | PDKMaster, c4m-flexcell, `signoff run --only drc` |
@@ -66,7 +69,24 @@ every cell of sky130_fd_sc_hd and sky130_fd_sc_hdll on diff, tap, licon1, li1,
 mcon and met1, with the rail bands taken out and every position and
 orientation tried.
 
-The targets `leakage`, `liberty`, `sizing`, `block` and `gatesim` are
+The leakage study (`cotune.leakage`) holds every input state of every cell in
+a DC operating point on the extracted netlist, at tt and ss, and takes VDD
+times the current drawn from VPWR and VPB together. Every ngspice run goes
+through `cotune.spice`, which gives each run its own folder under build/runs,
+loads the models once per session and fails on any figure, line or message it
+does not expect. Its pool takes its size from `COTUNE_JOBS`, or else from the
+number of processors. The study checks itself in three ways, and any miss
+stops `make leakage`:
+
+- the terminal currents of every device on VPWR or VPB add up to the reported
+  leakage within 1 % in every state,
+- the off device of co12t_inv_1's worst state, simulated alone, agrees with
+  that state within 5 % at both corners,
+- a tenfold gmin or abstol moves no state of co12t_inv_1 by more than 1 %.
+
+doc/leakage.rst describes the study and gives the device leakage map of the
+model bins, and doc/comparison.rst sets the central cells against
+sky130_fd_sc_hd. The targets `liberty`, `sizing`, `block` and `gatesim` are
 not built yet and stop with a message. The cells drawn so far are listed in
 `CELLS` in the Makefile, and every other cell stands on the pending list.
 
@@ -81,7 +101,7 @@ The repository is laid out as follows.
 | cells/CELL/ | xschem schematic and symbol, and `sizes.toml` |
 | lef/ | committed LEF views and the site, equal to the built ones |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table and the route table (routes.rst) |
+| doc/ | design review table, route table, leakage study and comparison with the kit |
 | tests/ | pytest tests, with inputs written here in cases/, files taken from elsewhere in fixtures/ and deliberate test bugs in faults/ |
 | tools/ | the stage timer |
 
