@@ -32,9 +32,8 @@ VARIANTS = {
 RAILS = ("VPWR", "VPB")
 ACCOUNTING_TOLERANCE = 0.01
 SOLVER_TOLERANCE = 0.01
-SOLVER_CELLS = ("co12t_inv_1",)
 DEVICE_TOLERANCE = 0.05
-DEVICE_CELLS = ("co12t_inv_1",)
+DEVICE_GATED = ("co12t_inv_1",)
 
 # BSIM4 operating-point currents, reported as for an nfet
 DEVICE_PARAMETERS = ("id", "ibd", "ibs", "isub", "igidl", "igisl",
@@ -269,45 +268,49 @@ def net_levels(item, vector):
     return net, switches, levels
 
 
-def off_devices(item, vector):
-    net, switches, levels = net_levels(item, vector)
-    off = []
-    for transistor, switch in zip(item.transistors, switches):
-        gate = levels.get(switch.gate)
-        if gate is None:
-            raise LeakageError(f"{item.name}: gate of {transistor.name} has no level")
-        if gate != switch.conducts:
-            off.append(transistor)
-    return net, levels, off
+def quiet(transistor, net, levels):
+    """Drain, source and body at one level, so only gate tunnelling could flow.
+
+    The kit's models leave gate tunnelling out (igcmod and igbmod are 0), and
+    ngspice does not converge at abstol 1e-20 A on the rounding noise of such
+    a device, so it is not simulated alone.
+    """
+    drain, _, source, body = (levels.get(net[node]) for node in transistor.terminals)
+    return drain is not None and drain == source == body
 
 
-def device_job(item, corner, name):
-    """Each device that is off in some state, simulated alone at that state's bias."""
-    lines = [f"* cotune off devices of {item.name} alone, {corner.name}"]
+def device_job(items, corner, name):
+    """Every device in every state, simulated alone at that state's levels."""
+    lines = [f"* cotune devices alone, {corner.name}"]
     lines += spice.model_lines(corner)
     lines.append(option_line({}, card=True))
     figures = Figures()
-    for number, vector in enumerate(states(item.inputs)):
-        net, levels, off = off_devices(item, vector)
-        for transistor in off:
-            tag = f"s{number}_{transistor.name}".lower()
-            counted = []
-            nodes = []
-            for terminal, node_name in zip(TERMINALS, transistor.terminals):
-                level = levels.get(net[node_name])
-                if level is None:
-                    raise LeakageError(f"{item.name}: {transistor.name} {terminal} "
-                                       f"has no level in state {label(item.inputs, vector)}")
-                here = f"{tag}_{terminal}"
-                nodes.append(here)
-                lines.append(f"v{here} {here} 0 {level * corner.vdd:g}")
-                if net[node_name] in RAILS or (level == 1 and net[node_name] not in item.inputs):
-                    counted.append(f"i(v{here})")
-            parameters = " ".join(f"{key}={value}" for key, value in
-                                  transistor.parameters.items())
-            lines.append(f"X{tag} {' '.join(nodes)} {transistor.model} {parameters}")
-            figures.add(f"{item.name}.s{number}.{transistor.name}",
-                        f"-({' + '.join(counted)})" if counted else "0")
+    for index, item in enumerate(items):
+        for number, vector in enumerate(states(item.inputs)):
+            net, _, levels = net_levels(item, vector)
+            for transistor in item.transistors:
+                if quiet(transistor, net, levels):
+                    continue
+                tag = f"c{index}s{number}_{transistor.name}".lower()
+                counted, nodes = [], []
+                for terminal, node_name in zip(TERMINALS, transistor.terminals):
+                    level = levels.get(net[node_name])
+                    if level is None:
+                        raise LeakageError(f"{item.name}: {transistor.name} {terminal} has "
+                                           f"no level in state {label(item.inputs, vector)}")
+                    here = f"{tag}_{terminal}"
+                    nodes.append(here)
+                    lines.append(f"v{here} {here} 0 {level * corner.vdd:g}")
+
+                    # Nets held high reach VPWR through conducting devices.
+                    if net[node_name] in RAILS or (level == 1
+                                                   and net[node_name] not in item.inputs):
+                        counted.append(f"i(v{here})")
+                parameters = " ".join(f"{key}={value}" for key, value in
+                                      transistor.parameters.items())
+                lines.append(f"X{tag} {' '.join(nodes)} {transistor.model} {parameters}")
+                figures.add(f"{item.name}.s{number}.{transistor.name}",
+                            f"-({' + '.join(counted)})" if counted else "0")
     lines += ["", ".control", "op", *figures.lines, ".endc", ".end", ""]
     return Job(name, "\n".join(lines), figures.names)
 
@@ -367,12 +370,17 @@ def collect(item, corner, figures):
 
 
 def device_check(item, result, figures):
-    vector = states(item.inputs)[result.worst]
-    _, _, off = off_devices(item, vector)
-    if len(off) != 1:
-        raise LeakageError(f"{item.name}: {len(off)} devices are off in the worst state "
-                           f"{label(item.inputs, vector)}, and the check needs one")
-    alone = figures[f"{item.name}.s{result.worst}.{off[0].name}"]
+    """The worst state against the sum of its devices simulated alone."""
+    net, _, levels = net_levels(item, states(item.inputs)[result.worst])
+    alone = 0.0
+    for transistor in item.transistors:
+        if quiet(transistor, net, levels):
+            continue
+        name = f"{item.name}.s{result.worst}.{transistor.name}"
+        if name not in figures:
+            raise LeakageError(f"{item.name} {result.corner.name}: no figure of "
+                               f"{transistor.name} alone")
+        alone += figures[name]
     return relative(result.corner.vdd * alone, result.rows[result.worst][2])
 
 
@@ -382,11 +390,12 @@ def problems(item, result):
     if result.accounting is not None and result.accounting > ACCOUNTING_TOLERANCE:
         found.append(f"{where}: device terminals differ from the rails by "
                      f"{100 * result.accounting:.2f} % in a state")
-    if item.name in SOLVER_CELLS and result.solver > SOLVER_TOLERANCE:
+    if result.solver > SOLVER_TOLERANCE:
         found.append(f"{where}: a tenfold gmin or abstol moves a state by "
                      f"{100 * result.solver:.2f} %")
-    if result.device is not None and result.device > DEVICE_TOLERANCE:
-        found.append(f"{where}: the off device alone differs from the worst state by "
+    if (item.name in DEVICE_GATED and result.device is not None
+            and result.device > DEVICE_TOLERANCE):
+        found.append(f"{where}: its devices alone differ from the worst state by "
                      f"{100 * result.device:.2f} %")
     return found
 
@@ -452,22 +461,22 @@ def read_table(path):
 def study(names, corners=None, extracted=EXTRACTED, output=OUTPUT, runs=spice.RUNS):
     corners = corners or spice.load_corners()
     subjects = [subject(name, extracted) for name in names]
-    checked = [item for item in subjects if item.name in DEVICE_CELLS]
+    checked = [item for item in subjects if item.cell is not None and item.transistors]
 
     jobs = [study_job(subjects, corner, f"leakage/{corner.name}") for corner in corners]
-    jobs += [device_job(item, corner, f"leakage/{corner.name}-{item.name}-alone")
-             for item in checked for corner in corners]
+    if checked:
+        jobs += [device_job(checked, corner, f"leakage/{corner.name}-alone")
+                 for corner in corners]
     figures = spice.run_all(jobs, runs)
 
     results, found = {}, []
     for number, corner in enumerate(corners):
         for item in subjects:
             result = collect(item, corner, figures[number])
+            if item in checked:
+                result.device = device_check(item, result,
+                                             figures[len(corners) + number])
             results.setdefault(item.name, []).append(result)
-    for offset, (item, corner) in enumerate(
-            (item, corner) for item in checked for corner in corners):
-        result = next(entry for entry in results[item.name] if entry.corner == corner)
-        result.device = device_check(item, result, figures[len(corners) + offset])
 
     for item in subjects:
         write_table(item, results[item.name], Path(output) / f"{item.name}.csv")
@@ -476,18 +485,26 @@ def study(names, corners=None, extracted=EXTRACTED, output=OUTPUT, runs=spice.RU
     return results, found
 
 
+def share(value, mark=""):
+    return "-" if value is None else f"{100 * value:.2f}%{mark}"
+
+
 def report(results):
     lines = [f"{'cell':34} {'corner':6} {'worst W':>10} {'least W':>10} {'mean W':>10} "
-             f"{'terminals':>9} {'solver':>7} {'alone':>7}"]
+             f"{'terminals':>9} {'solver':>7} {'alone':>8}"]
+    printed = False
     for name, entries in results.items():
+        mark = "" if name in DEVICE_GATED else "*"
         for result in entries:
-            def share(value):
-                return "-" if value is None else f"{100 * value:.2f}%"
+            printed |= bool(mark) and result.device is not None
             lines.append(f"{name:34} {result.corner.name:6} "
                          f"{result.rows[result.worst][2]:10.4g} "
                          f"{result.rows[result.least][2]:10.4g} {result.mean:10.4g} "
                          f"{share(result.accounting):>9} {share(result.solver):>7} "
-                         f"{share(result.device):>7}")
+                         f"{share(result.device, mark):>8}")
+    if printed:
+        lines.append("* printed, not gated: the devices alone sit at rail levels, and a "
+                     "node passed by a pfet to 0 or an nfet to 1 does not")
     return "\n".join(lines)
 
 

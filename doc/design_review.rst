@@ -68,8 +68,8 @@ built yet, the cover column says so and the part stands on the pending list.
      - Leakage decks use gmin 1e-18 S, abstol 1e-20 A and vntol 1e-15 V.
        Transient runs keep the default options.
      - ``make leakage`` runs every state again with gmin 1e-17 S and with
-       abstol 1e-19 A, and fails when a state of co12t_inv_1 moves by more
-       than 1 %. ``tests/test_leakage.py`` holds the limit with moves of
+       abstol 1e-19 A, and fails when a state of any cell moves by more than
+       1 %. ``tests/test_leakage.py`` holds the limit with moves of
        0.98 % and 1.02 % in both directions.
    * - DR5
      - A pull-down of W 0.36 um and L 0.25 um is extracted as

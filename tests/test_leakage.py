@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import math
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -175,10 +176,13 @@ def test_accounting_limit(share, fails):
     assert any("terminals" in problem for problem in leakage.problems(item, result)) == fails
 
 
-def test_off_devices_of_the_inverter():
+def test_inverter_levels():
     item = inverter()
-    assert [device.name for device in leakage.off_devices(item, (0,))[2]] == ["X0"]
-    assert [device.name for device in leakage.off_devices(item, (1,))[2]] == ["X1"]
+    net, _, levels = leakage.net_levels(item, (0,))
+    assert levels[net["Y"]] == 1
+    assert (levels[net["VPB"]], levels[net["VNB"]]) == (1, 0)
+    net, _, levels = leakage.net_levels(item, (1,))
+    assert levels[net["Y"]] == 0
 
 
 @pytest.mark.parametrize("ratio, fails", [(0.951, False), (0.949, True),
@@ -192,16 +196,25 @@ def test_device_alone_limit(ratio, fails):
     assert any("alone" in problem for problem in leakage.problems(item, result)) == fails
 
 
-def test_device_deck_biases_the_off_devices():
-    job = leakage.device_job(inverter(), TT, "alone")
+def test_device_deck_biases_each_device_at_its_state():
+    job = leakage.device_job([inverter()], TT, "alone")
     deck = job.deck
+
+    # the on devices have drain, source and body at one level, so they are left out
     assert job.figures == ["co12t_inv_1.s0.X0", "co12t_inv_1.s1.X1"]
-    assert "vs0_x0_drain s0_x0_drain 0 1.8" in deck
-    assert "vs1_x1_gate s1_x1_gate 0 1.8" in deck
-    assert "vs1_x1_drain s1_x1_drain 0 0" in deck
-    assert "-(i(vs0_x0_drain))" in deck
-    assert "-(i(vs1_x1_source) + i(vs1_x1_body))" in deck
+    assert "vc0s0_x0_drain c0s0_x0_drain 0 1.8" in deck
+    assert "vc0s1_x1_gate c0s1_x1_gate 0 1.8" in deck
+    assert "vc0s1_x1_drain c0s1_x1_drain 0 0" in deck
+    assert "-(i(vc0s0_x0_drain))" in deck
+    assert "-(i(vc0s1_x1_source) + i(vc0s1_x1_body))" in deck
     assert "w=0.84 l=0.15" in deck
+
+
+def test_devices_alone_miss_a_figure():
+    item = inverter()
+    result = leakage.collect(item, TT, inverter_figures())
+    with pytest.raises(LeakageError, match="no figure of X1 alone"):
+        leakage.device_check(item, result, {"co12t_inv_1.s1.X0": 1e-12})
 
 
 def test_study_deck_covers_every_state_and_variant():
@@ -272,3 +285,20 @@ def test_garbled_table_fails(tmp_path, edit, message):
 def test_missing_table(tmp_path):
     with pytest.raises(LeakageError, match="file not found"):
         leakage.read_table(tmp_path / "co12t_inv_1.csv")
+
+
+def test_devices_alone_gate_only_the_inverter():
+    item = replace(inverter(), name="co12t_xor2_1")
+    result = leakage.collect(inverter(), TT, inverter_figures())
+    result.device = 0.6
+    assert not any("alone" in problem for problem in leakage.problems(item, result))
+    assert any("alone" in problem for problem in leakage.problems(inverter(), result))
+    assert "60.00%*" in leakage.report({"co12t_xor2_1": [result]})
+
+
+def test_quiet_devices():
+    item = inverter()
+    net, _, levels = leakage.net_levels(item, (0,))
+    on, off = item.transistors[1], item.transistors[0]
+    assert leakage.quiet(on, net, levels)
+    assert not leakage.quiet(off, net, levels)

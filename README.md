@@ -82,7 +82,7 @@ stops `make leakage`:
   leakage within 1 % in every state,
 - the off device of co12t_inv_1's worst state, simulated alone, agrees with
   that state within 5 % at both corners,
-- a tenfold gmin or abstol moves no state of co12t_inv_1 by more than 1 %.
+- a tenfold gmin or abstol moves no state of any cell by more than 1 %.
 
 doc/leakage.rst describes the study and gives the device leakage map of the
 model bins, and doc/comparison.rst sets the central cells against
