@@ -8,7 +8,7 @@ co12t device leakage
 ====================
 
 :Generated: by ``python -m cotune.kit bins`` (cotune.devicemap), do not edit
-:Run: 2026-12-20, sources at commit 1cb9ddf
+:Run: 2026-12-20, sources at commit 474e8cb
 :Simulator: ngspice-45, kit sky130A
 
 1. Leakage study
@@ -44,13 +44,21 @@ The study checks itself as given in the following table, and a miss stops
      - 1 %
      - a current lost from the sum, a wrong sign
    * - The off device of co12t_inv_1's worst state alone, in its own session,
-       at the W, L, AD, AS, PD and PS of the extraction, against that state
+       at the W, L, AD, AS, PD and PS of the extraction and the rail levels of
+       that state, against that state
      - 5 % at each corner
      - a factor of 2, a lost VPB, a swapped supply
-   * - Every state again at gmin 1e-17 S and at abstol 1e-19 A, for
-       co12t_inv_1
+   * - Every state of every cell again at gmin 1e-17 S and at abstol 1e-19 A
      - 1 %
      - solver settings that set the figure
+
+The devices-alone figure is also printed for the other drawn cells, summed
+over every device whose drain, source and body are not at one level, but it is
+not gated there. A node that a pfet passes to 0 or an nfet passes to 1 sits
+between the rails, and the devices alone at rail levels overstate its
+neighbours. In co12t_xor2_1 with A = 1 and B = 1 the pull-up node p is passed
+to 0 through two pfets, so the off pfets above it see more drain voltage alone
+than in the cell.
 
 Once Liberty exists, one state per cell is also held to the leakage that
 sign-off simulates on its own. The comparison with sky130_fd_sc_hd is given in
