@@ -134,7 +134,8 @@ def command_output(arguments):
 
 def run_record():
     commit = command_output(["git", "rev-parse", "--short", "HEAD"]).strip()
-    changed = command_output(["git", "status", "--porcelain", "--untracked-files=no"]).strip()
+    changed = command_output(["git", "status", "--porcelain", "--untracked-files=no", "--",
+                              "cotune", "tech", "cells", "signoff", "Makefile"]).strip()
     version = re.search(r"ngspice-(\S+)", command_output(["ngspice", "-v"]))
     if not version:
         raise CompareError("ngspice -v gave no version")
