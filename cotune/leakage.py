@@ -320,7 +320,7 @@ def device_job(items, corner, name):
 # ------------------------------------------------------------------------------
 
 @dataclass
-class Corner:
+class Result:
     corner: object
     rows: list
     worst: int
@@ -345,7 +345,7 @@ def collect(item, corner, figures):
         leakage[number] = value
         rows.append((label(item.inputs, vector), currents, leakage[number]))
     worst, least, mean = summary(leakage)
-    result = Corner(corner, rows, worst, least, mean)
+    result = Result(corner, rows, worst, least, mean)
 
     # Accounting in every state, against the figure that is reported. A bench
     # that loses the VPB current moves the worst state elsewhere, so the worst
