@@ -7,12 +7,11 @@ import datetime
 import functools
 import itertools
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from cotune import ROOT, kitcells, shown
+from cotune import ROOT, kitcells, shown, spice
 from cotune.leakage import OPTIONS, LeakageError, read_table, summary
 from cotune.rules import RuleError, load_cells
 from cotune.spice import SpiceError, load_corners
@@ -122,28 +121,9 @@ def kit_area(name):
 # Run record
 # ------------------------------------------------------------------------------
 
-def command_output(arguments):
-    try:
-        done = subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise CompareError(f"{arguments[0]} is not installed") from None
-    if done.returncode != 0:
-        raise CompareError(f"{' '.join(arguments)} failed: {done.stderr.strip()}")
-    return done.stdout
-
-
 def run_record():
-    commit = command_output(["git", "rev-parse", "--short", "HEAD"]).strip()
-    changed = command_output(["git", "status", "--porcelain", "--untracked-files=no", "--",
-                              "cotune", "tech", "cells", "signoff", "Makefile"]).strip()
-    version = re.search(r"ngspice-(\S+)", command_output(["ngspice", "-v"]))
-    if not version:
-        raise CompareError("ngspice -v gave no version")
-    return {
-        "commit": commit + (" with uncommitted changes" if changed else ""),
-        "date": datetime.date.today().isoformat(),
-        "ngspice": version.group(1),
-    }
+    return {"sources": spice.sources(), "date": datetime.date.today().isoformat(),
+            "ngspice": spice.version()}
 
 
 # ------------------------------------------------------------------------------
@@ -195,9 +175,9 @@ def document(leakage_rows, area_rows, record, corners):
               ""]
     lines += [grid(["Run", "Item", "Value"], [
         [RUN, "commands", "make leakage, then python -m cotune.compare"],
-        ["", "sources", f"commit {record['commit']}"],
+        ["", "sources", record["sources"]],
         ["", "date", record["date"]],
-        ["", "simulator", f"ngspice {record['ngspice']}, one thread"],
+        ["", "simulator", f"{record['ngspice']}, one thread"],
         ["", "models", "sky130A libs.tech/combined"],
         ["", "corners", ", ".join(f"{entry.name} ({entry.vdd:.2f} V, {entry.temp:g} C)"
                                   for entry in corners)],

@@ -4,11 +4,9 @@
 
 import datetime
 import re
-import subprocess
 import sys
 import textwrap
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 
 from cotune import ROOT, shown, spice
@@ -151,18 +149,14 @@ def stop_reason(error, job, runs):
 
 
 def run_sessions(sessions, runs=spice.RUNS, run=spice.run, count=None):
-    count = count or spice.workers()
-    with ThreadPoolExecutor(max_workers=count) as pool:
-        futures = [pool.submit(run, item.job, runs) for item in sessions]
+    outcomes = spice.run_each([item.job for item in sessions], runs, run, count)
 
     failures = []
-    for item, future in zip(sessions, futures):
-        try:
-            figures = future.result()
-        except SpiceError as error:
-            item.stopped = stop_reason(error, item.job, runs)
+    for item, figures in zip(sessions, outcomes):
+        if isinstance(figures, SpiceError):
+            item.stopped = stop_reason(figures, item.job, runs)
             if item.stopped is None:
-                failures.append(str(error))
+                failures.append(str(figures))
             continue
         item.currents = {width: {terminal: figures[f"w{index}.{terminal}"]
                                  for terminal in TERMINALS}
@@ -192,29 +186,6 @@ def marked(bins, sessions):
 # ------------------------------------------------------------------------------
 # Run record
 # ------------------------------------------------------------------------------
-
-def output(command):
-    try:
-        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise SpiceError(f"{command[0]} is not installed") from None
-    if done.returncode != 0:
-        raise SpiceError(f"{' '.join(command)} failed: {done.stderr.strip()}")
-    return done.stdout
-
-
-def sources():
-    commit = output(["git", "rev-parse", "--short", "HEAD"]).strip()
-    changed = output(["git", "status", "--porcelain", "--", "cotune", "tech", "signoff"])
-    return f"commit {commit}" + (" with local changes" if changed.strip() else "")
-
-
-def ngspice_version():
-    match = re.search(r"ngspice-(\S+)", output(["ngspice", "-v"]))
-    if not match:
-        raise SpiceError("ngspice -v gave no version")
-    return f"ngspice-{match.group(1)}"
-
 
 # ------------------------------------------------------------------------------
 # Document
@@ -345,8 +316,8 @@ def render_doc(sessions, command, run):
 
 
 def write_doc(sessions, command=COMMAND, path=DOC_PATH, kit_name=None):
-    run = {"date": datetime.date.today().isoformat(), "sources": sources(),
-           "ngspice": ngspice_version(), "kit": kit_name or kit_path().name}
+    run = {"date": datetime.date.today().isoformat(), "sources": spice.sources(),
+           "ngspice": spice.version(), "kit": kit_name or kit_path().name}
     path.write_text(render_doc(sessions, command, run))
 
 

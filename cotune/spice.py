@@ -217,20 +217,58 @@ def workers():
     return int(value)
 
 
-def run_all(jobs, runs=RUNS, ngspice="ngspice", count=None):
-    """Figures of every job, in job order. Every failure is named."""
+def run_each(jobs, runs=RUNS, runner=run, count=None):
+    """Figures or the SpiceError of every job, in job order."""
     places = [folder(job, runs) for job in jobs]
     if len(set(places)) != len(places):
         raise SpiceError("two jobs share one run folder")
-    count = count or workers()
-    with ThreadPoolExecutor(max_workers=count) as pool:
-        futures = [pool.submit(run, job, runs, ngspice) for job in jobs]
-    results, failures = [], []
+    with ThreadPoolExecutor(max_workers=count or workers()) as pool:
+        futures = [pool.submit(runner, job, runs) for job in jobs]
+    outcomes = []
     for future in futures:
         try:
-            results.append(future.result())
+            outcomes.append(future.result())
         except SpiceError as error:
-            failures.append(str(error))
+            outcomes.append(error)
+    return outcomes
+
+
+def run_all(jobs, runs=RUNS, ngspice="ngspice", count=None):
+    """Figures of every job, in job order. Every failure is named."""
+    outcomes = run_each(jobs, runs, lambda job, place: run(job, place, ngspice), count)
+    failures = [str(outcome) for outcome in outcomes if isinstance(outcome, SpiceError)]
     if failures:
         raise SpiceError("\n".join(failures))
-    return results
+    return outcomes
+
+
+# ------------------------------------------------------------------------------
+# Run record
+# ------------------------------------------------------------------------------
+
+SOURCES = ("cotune", "tech", "cells", "signoff", "Makefile")
+
+
+def command_output(arguments):
+    try:
+        done = subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SpiceError(f"{arguments[0]} is not installed") from None
+    if done.returncode != 0:
+        raise SpiceError(f"{' '.join(arguments)} failed: {done.stderr.strip()}")
+    return done.stdout
+
+
+def sources():
+    """The commit that a generated figure comes from."""
+    commit = command_output(["git", "rev-parse", "--short", "HEAD"]).strip()
+    changed = command_output(["git", "status", "--porcelain", "--untracked-files=no",
+                              "--", *SOURCES]).strip()
+    return f"commit {commit}" + (" with local changes" if changed else "")
+
+
+def version(ngspice="ngspice"):
+    match = re.search(r"ngspice-(\S+)", command_output([ngspice, "-v"]))
+    if not match:
+        raise SpiceError(f"{ngspice} -v gave no version")
+    return f"ngspice-{match.group(1)}"

@@ -207,3 +207,19 @@ def test_model_lines_name_the_kit_library(monkeypatch, tmp_path):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(SpiceError, match="PDK_ROOT is not set"):
         spice.model_lines(spice.corner("tt"))
+
+
+# ------------------------------------------------------------------------------
+# Run record
+# ------------------------------------------------------------------------------
+
+def test_run_record():
+    assert spice.version().startswith("ngspice-")
+    assert spice.sources().startswith("commit ")
+
+
+def test_run_record_without_its_tools():
+    with pytest.raises(SpiceError, match="is not installed"):
+        spice.version("nokit-ngspice")
+    with pytest.raises(SpiceError, match="failed"):
+        spice.command_output(["git", "rev-parse", "--verify", "nokit-branch"])
