@@ -11,7 +11,7 @@ from dataclasses import dataclass, replace
 
 from cotune import ROOT, shown, spice
 from cotune.kit import kit_bins, kit_path, usable_bins, widths
-from cotune.leakage import OPTIONS
+from cotune.leakage import OPTIONS, option_line
 from cotune.rules import RuleError, load_rules
 from cotune.spice import Figures, Job, SpiceError
 
@@ -112,7 +112,7 @@ def session(entry, corner, rules):
 
     lines = [f"* cotune device leakage map, {entry.box}, {corner.name}"]
     lines += spice.model_lines(corner)
-    lines.append(".option " + " ".join(f"{key}={value:g}" for key, value in OPTIONS.items()))
+    lines.append(option_line({}, card=True))
 
     figures = Figures()
     for index, width in enumerate(across):

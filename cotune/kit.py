@@ -76,16 +76,21 @@ def latchup_reach(rules=None, path=None):
 # ------------------------------------------------------------------------------
 
 def spice_cards(path):
-    cards = []
-    for line in read_text(path).splitlines():
+    return cards(read_text(path).splitlines())
+
+
+def cards(lines):
+    """SPICE cards with continuation lines joined and comments dropped."""
+    found = []
+    for line in lines:
         line = line.strip()
         if not line or line.startswith("*"):
             continue
-        if line.startswith("+") and cards:
-            cards[-1] += " " + line[1:]
+        if line.startswith("+") and found:
+            found[-1] += " " + line[1:]
         else:
-            cards.append(line)
-    return cards
+            found.append(line)
+    return found
 
 
 def defines(path, model):

@@ -15,6 +15,7 @@ from pathlib import Path
 import gdstk
 
 from cotune import ROOT, shown
+from cotune.kit import cards as spice_cards
 from cotune.rules import RuleError, load_cells
 
 KIT         = "sky130A"
@@ -111,16 +112,6 @@ def cut_cell(library, name, source):
 # ------------------------------------------------------------------------------
 # Netlist
 # ------------------------------------------------------------------------------
-
-def spice_cards(lines):
-    cards = []
-    for line in lines:
-        if line.startswith("+") and cards:
-            cards[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            cards.append(line)
-    return cards
-
 
 def parse_subcircuit(lines):
     cards = spice_cards(lines)
