@@ -17,12 +17,12 @@ CELLS := co12t_inv_1 co12t_tap_1 co12t_xor2_1 co12t_xnor2_1 co12t_cmp1_1
 BARE  := co12t_tap_1
 
 .PHONY: library check test netlists layouts extract original kit leakage comparison \
-        views signoff pending liberty sizing block gatesim routes clean
+        views signoff crosscheck pending liberty sizing block gatesim routes clean
 
 library: extract original
 
 check: $(VENV)/installed
-	@$(STAGE) total $(MAKE) --no-print-directory test library leakage signoff
+	@$(STAGE) total $(MAKE) --no-print-directory test library leakage signoff crosscheck
 
 # ------------------------------------------------------------------------------
 # Stages
@@ -71,6 +71,10 @@ views: layouts
 signoff: pending
 	@$(STAGE) signoff $(SIGNOFF) run $(CONFIG)
 	@$(STAGE) stale $(PYTHON) -m cotune.pending
+
+# Bench rows of the last sign-off run against second simulations
+crosscheck: $(VENV)/installed
+	@$(STAGE) crosscheck $(PYTHON) -m cotune.crosscheck
 
 pending:
 	@echo "signoff/pending:"

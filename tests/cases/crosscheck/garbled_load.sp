@@ -1,0 +1,3 @@
+* tie bench with a garbled load
+.param load = 1volt
+.end

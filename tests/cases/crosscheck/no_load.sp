@@ -1,0 +1,3 @@
+* tie bench without a load
+Vdd vdd 0 {vdd}
+.end

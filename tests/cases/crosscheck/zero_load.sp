@@ -1,0 +1,3 @@
+* tie bench with a zero load
+.param load = 0
+.end
