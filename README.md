@@ -55,6 +55,7 @@ Each stage is a make target and prints its wall time.
 | `comparison` | doc/comparison.rst from the last leakage run | Python |
 | `views` | copies of the built LEF files into lef/ | make |
 | `signoff` | build/signoff/cotune/report.json | `signoff run` |
+| `crosscheck` | nothing, it holds the bench rows of the last sign-off run to second simulations | ngspice |
 | `routes` | doc/routes.rst, from c4m-flexcell builds in build/routes/gds/ and their DRC | PDKMaster, c4m-flexcell, `signoff run --only drc` |
 
 The static check (`cotune.static`) holds every cell fully static: in every
@@ -86,7 +87,15 @@ stops `make leakage`:
 
 doc/leakage.rst describes the study and gives the device leakage map of the
 model bins, and doc/comparison.rst sets the central cells against
-sky130_fd_sc_hd. The targets `liberty`, `sizing`, `block` and `gatesim` are
+sky130_fd_sc_hd.
+
+Sign-off also runs two benches of the project's own, each a deck in
+benches/ with its [[spec]] rows in signoff/cotune.toml. `inv_1_dc.sp` sweeps
+the input of co12t_inv_1 and gives its switching threshold, noise margins and
+peak gain, and `conb_1_dc.sp` loads each output of co12t_conb_1 in both
+directions. `make crosscheck` then recomputes every row of both benches at tt
+from a simulation written apart from its deck (doc/benches.rst), and fails
+when one differs by more than 1 %. The targets `liberty`, `sizing`, `block` and `gatesim` are
 not built yet and stop with a message. The cells drawn so far are listed in
 `CELLS` in the Makefile, and every other cell stands on the pending list.
 
