@@ -16,13 +16,17 @@ CELLS := co12t_inv_1 co12t_tap_1 co12t_xor2_1 co12t_xnor2_1 co12t_cmp1_1
 # devices are compared here.
 BARE  := co12t_tap_1
 
-.PHONY: library check test netlists layouts extract original kit leakage comparison \
+# Single-input inverting cells whose delay is measured until the characteriser
+# exists, with the kit cell that co12t_inv_1 is compared with
+INVERTERS := co12t_inv_1 sky130_fd_sc_hd__inv_1
+
+.PHONY: library check test netlists layouts extract original kit leakage delay comparison \
         views signoff pending liberty sizing block gatesim routes clean
 
 library: extract original
 
 check: $(VENV)/installed
-	@$(STAGE) total $(MAKE) --no-print-directory test library leakage signoff
+	@$(STAGE) total $(MAKE) --no-print-directory test library leakage delay signoff
 
 # ------------------------------------------------------------------------------
 # Stages
@@ -59,9 +63,14 @@ kit: $(VENV)/installed
 
 leakage: extract kit
 	@$(STAGE) leakage $(PYTHON) -m cotune.leakage --kit $(CELLS)
+
+# The comparison gates co12t_inv_1 on leakage and delay, so it follows both.
+delay: leakage
+	@$(STAGE) delay $(PYTHON) -m cotune.delay $(INVERTERS)
+	@$(STAGE) second $(PYTHON) -m cotune.delay --check
 	@$(STAGE) compare $(PYTHON) -m cotune.compare --output build/doc/comparison.rst
 
-# Rewrites the committed comparison from the last leakage run
+# Rewrites the committed comparison from the last leakage and delay runs
 comparison:
 	@$(STAGE) compare $(PYTHON) -m cotune.compare
 

@@ -51,8 +51,9 @@ Each stage is a make target and prints its wall time.
 | `extract` | build/extracted/CELL.spice, then the input-pin, static and antenna checks | `signoff extract` |
 | `original` | a comparison of the cells without devices with every kit cell | gdstk |
 | `kit` | build/kit/CELL.gds and .spice for the kit cells of the comparison, then their extraction | gdstk, `signoff extract` |
-| `leakage` | build/leakage/CELL.csv for every drawn cell and kit cell, then build/doc/comparison.rst | ngspice |
-| `comparison` | doc/comparison.rst from the last leakage run | Python |
+| `leakage` | build/leakage/CELL.csv for every drawn cell and kit cell | ngspice |
+| `delay` | build/delay/CELL.csv for co12t_inv_1 and sky130_fd_sc_hd__inv_1, the second-deck check, then build/doc/comparison.rst | ngspice |
+| `comparison` | doc/comparison.rst from the last leakage and delay runs | Python |
 | `views` | copies of the built LEF files into lef/ | make |
 | `signoff` | build/signoff/cotune/report.json | `signoff run` |
 | `routes` | doc/routes.rst, from c4m-flexcell builds in build/routes/gds/ and their DRC | PDKMaster, c4m-flexcell, `signoff run --only drc` |
