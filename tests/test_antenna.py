@@ -11,7 +11,7 @@ from cotune.rules import Cell, load_cells, load_rules
 CASES = ROOT / "tests" / "cases" / "antenna"
 RULES = load_rules()
 CELLS = load_cells()
-SIZES = {"wn": 0.52, "ln": 0.15, "wp": 0.84, "lp": 0.15}
+SIZES = {"wn": 0.52, "ln": 0.15, "wp": 1.00, "lp": 0.18}
 INVERTER = Cell("inv2", ("Y = !A",), ("A", "Y", "VPWR", "VGND", "VPB", "VNB"), True, ())
 
 
@@ -19,15 +19,17 @@ INVERTER = Cell("inv2", ("Y = !A",), ("A", "Y", "VPWR", "VGND", "VPB", "VNB"), T
 # Drawn geometry
 # ------------------------------------------------------------------------------
 
-# A drives both gates: (0.52 + 0.84) x 0.15 = 0.204 um2. Y holds both drains,
-# each 0.265 um long (from the gate edge to the diffusion end), so
-# (0.52 + 0.84) x 0.265 = 0.3604 um2.
+# A drives both gates: 0.52 x 0.15 + 1.00 x 0.18 = 0.258 um2. The drain contact
+# sits 0.18 / 2 + 0.055 + 0.085 = 0.23 um right of the gate centre, and the
+# diffusion ends 0.125 um beyond it, so the nfet drain runs 0.355 - 0.075 =
+# 0.28 um and the pfet drain 0.355 - 0.09 = 0.265 um from the gate edge. Y
+# holds 0.52 x 0.28 + 1.00 x 0.265 = 0.4106 um2.
 def test_inverter_hand_figures():
     canvas = layout.draw("co12t_inv_1", RULES, dict(SIZES))
-    assert areas(canvas) == {"A": (0.204, 0.0), "Y": (0.0, 0.3604)}
+    assert areas(canvas) == {"A": (0.258, 0.0), "Y": (0.0, 0.4106)}
     text = lef.macro_text(canvas, CELLS["co12t_inv_1"])
-    assert "ANTENNAGATEAREA 0.204000 ;" in text.split("END A")[0]
-    assert "ANTENNADIFFAREA 0.360400 ;" in text.split("END A")[1].split("END Y")[0]
+    assert "ANTENNAGATEAREA 0.258000 ;" in text.split("END A")[0]
+    assert "ANTENNADIFFAREA 0.410600 ;" in text.split("END A")[1].split("END Y")[0]
 
 
 # Core pair 0.52 and 0.84 um, inverter pair 0.42 and 0.42 um, all 0.15 um long.
@@ -43,7 +45,7 @@ def test_net_names_on_shapes_are_not_trusted():
     for shape in canvas.shapes:
         if shape.layer == "licon1.drawing":
             shape.net = "A" if shape.net == "Y" else "Y"
-    assert areas(canvas) == {"A": (0.204, 0.0), "Y": (0.0, 0.3604)}
+    assert areas(canvas) == {"A": (0.258, 0.0), "Y": (0.0, 0.4106)}
 
 
 def test_cut_strap_loses_the_drain():
@@ -51,7 +53,7 @@ def test_cut_strap_loses_the_drain():
     canvas.shapes = [shape for shape in canvas.shapes
                      if not (shape.layer == "licon1.drawing" and shape.net == "Y"
                              and shape.box[1] < 1.0)]
-    assert areas(canvas)["Y"] == (0.0, pytest.approx(0.84 * 0.265))
+    assert areas(canvas)["Y"] == (0.0, pytest.approx(1.00 * 0.265))
 
 
 def test_pin_without_li1_fails():

@@ -13,7 +13,7 @@ CELLS = load_cells()
 DRAWN = sorted(layout.GENERATORS)
 SITE = RULES["row"]["site_width"]
 HEIGHT = RULES["row"]["height"]
-SIZES = {"wn": 0.52, "ln": 0.15, "wp": 0.84, "lp": 0.15, "nfn": 1, "nfp": 1}
+SIZES = {"wn": 0.52, "ln": 0.15, "wp": 1.00, "lp": 0.18, "nfn": 1, "nfp": 1}
 
 
 def boxes(canvas, layer, net=None):
@@ -90,6 +90,20 @@ def test_inverter_input_pin_centred_on_the_first_site():
     assert pin[0] <= contact[0] and contact[2] <= pin[2]
 
 
+# The nfet (0.40 to 0.92 um) holds one contact at 0.66 um, and the pfet (2.68
+# to 3.68 um) three on a 0.34 um pitch from 2.84 um. A keeps 0.08 + 0.17 um of
+# li1 clear of the source straps: 0.745 + 0.25 = 0.995 um up to
+# 2.755 - 0.25 = 2.505 um. Y runs from the drain contacts at 0.92 um
+# (0.835 um) to the site centre at 1.15 um (1.235 um), and from
+# 0.575 - 0.08 = 0.495 um to 3.605 + 0.08 = 3.685 um.
+def test_inverter_pin_boxes():
+    canvas = layout.draw("co12t_inv_1", RULES, dict(SIZES))
+    (a_pin,) = boxes(canvas, "li1.pin", "A")
+    (y_pin,) = boxes(canvas, "li1.pin", "Y")
+    assert a_pin == (0.135, 0.995, 0.325, 2.505)
+    assert y_pin == (0.835, 0.495, 1.235, 3.685)
+
+
 def test_via_just_off_the_pin_is_refused():
     assert via_fits((0.145, 0, 0.315, 1), 0.23)
     assert not via_fits((0.155, 0, 0.325, 1), 0.23)
@@ -111,7 +125,7 @@ def test_inverter_rows_at_table_heights():
     assert lows[0] == devices["nfet_bottom"]
     assert highs[0] == pytest.approx(devices["nfet_bottom"] + 0.52)
     assert highs[1] == devices["pfet_top"]
-    assert lows[1] == pytest.approx(devices["pfet_top"] - 0.84)
+    assert lows[1] == pytest.approx(devices["pfet_top"] - 1.00)
 
 
 def test_widest_nfet_fits_and_one_step_more_fails():
