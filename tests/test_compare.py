@@ -6,6 +6,7 @@ import pytest
 
 from cotune import compare
 from cotune.compare import CompareError
+from cotune.delay import DelayError, Edge
 from cotune.rules import load_cells
 
 CELLS = load_cells()
@@ -69,3 +70,107 @@ def test_garbled_lef_fails(tmp_path, text, message):
 def test_missing_lef_fails(tmp_path):
     with pytest.raises(CompareError, match="file not found"):
         compare.our_area("co12t_inv_1", tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Delay and the sizing limits of co12t_inv_1
+# ------------------------------------------------------------------------------
+
+def edges(rise, fall):
+    return {"rise": Edge(rise, 1e-12), "fall": Edge(fall, 1e-12)}
+
+
+def test_slower_edge_in_both_orders():
+    assert compare.slower(edges(80e-12, 50e-12)) == ("rise", 80e-12)
+    assert compare.slower(edges(50e-12, 80e-12)) == ("fall", 80e-12)
+
+
+# The kit side leaks 2.0 pW at tt and 6.0 pW at ss, and its slower edge is
+# 100 ps at both corners.
+KIT_EDGES = edges(100e-12, 60e-12)
+
+
+def verdicts(leakage_tt=0.5e-12, leakage_ss=3e-12, delay_tt=(90e-12, 50e-12),
+             delay_ss=(110e-12, 70e-12)):
+    leakage = {"tt": (leakage_tt, 2e-12), "ss": (leakage_ss, 6e-12)}
+    delays = {"tt": (edges(*delay_tt), KIT_EDGES), "ss": (edges(*delay_ss), KIT_EDGES)}
+    return compare.judge(leakage, delays)
+
+
+def test_every_limit_met_well_inside():
+    found = verdicts()
+    assert [(verdict.limit.figure, verdict.corner) for verdict in found] == [
+        ("worst-state leakage", "tt"), ("worst-state leakage", "ss"),
+        ("slower output edge", "tt"), ("slower output edge", "ss")]
+    assert all(verdict.met for verdict in found)
+    assert compare.misses(found) == []
+
+
+@pytest.mark.parametrize("changes, figure", [
+    ({"leakage_tt": 0.6602e-12}, "worst-state leakage at tt"),
+    ({"leakage_ss": 6.001e-12}, "worst-state leakage at ss"),
+    ({"delay_tt": (120.1e-12, 50e-12)}, "slower output edge at tt"),
+    ({"delay_tt": (50e-12, 120.1e-12)}, "slower output edge at tt"),
+    ({"delay_ss": (120.1e-12, 70e-12)}, "slower output edge at ss"),
+    ({"delay_ss": (70e-12, 120.1e-12)}, "slower output edge at ss"),
+])
+def test_just_past_a_limit_fails(changes, figure):
+    found = compare.misses(verdicts(**changes))
+    assert len(found) == 1
+    assert figure in found[0]
+
+
+@pytest.mark.parametrize("changes", [
+    {"leakage_tt": 0.6598e-12}, {"leakage_ss": 5.999e-12},
+    {"delay_tt": (119.9e-12, 50e-12)}, {"delay_tt": (50e-12, 119.9e-12)},
+    {"delay_ss": (119.9e-12, 70e-12)}, {"delay_ss": (70e-12, 119.9e-12)},
+])
+def test_just_inside_a_limit_passes(changes):
+    assert compare.misses(verdicts(**changes)) == []
+
+
+def test_limits_are_given_once():
+    assert [(limit.figure, limit.corners, limit.ratio) for limit in compare.LIMITS] == [
+        ("worst-state leakage", ("tt",), 0.33), ("worst-state leakage", ("ss",), 1.0),
+        ("slower output edge", ("tt", "ss"), 1.2)]
+
+
+@pytest.mark.parametrize("leakage, delays, message", [
+    ({"tt": (1e-12, 2e-12)}, {}, "no leakage at ss"),
+    ({"tt": (1e-12, 2e-12), "ss": (1e-12, 2e-12)}, {}, "no delay at tt"),
+    ({"tt": (None, 2e-12), "ss": (1e-12, 2e-12)}, {}, "not a number"),
+    ({"tt": (1e-12, 0.0), "ss": (1e-12, 2e-12)}, {}, "not a positive figure"),
+])
+def test_missing_or_garbled_figures_fail(leakage, delays, message):
+    with pytest.raises(CompareError, match=message):
+        compare.judge(leakage, delays)
+
+
+def test_missing_delay_table_fails(tmp_path):
+    (tmp_path / "co12t_inv_1.csv").write_text(
+        "corner,edge,delay_s,transition_s\ntt,rise,8e-11,7e-11\ntt,fall,5e-11,3e-11\n")
+    with pytest.raises(DelayError, match="sky130_fd_sc_hd__inv_1.csv: file not found"):
+        compare.delay_tables(CELLS["co12t_inv_1"], tmp_path)
+
+
+def test_garbled_delay_table_fails(tmp_path):
+    for name in ("co12t_inv_1", "sky130_fd_sc_hd__inv_1"):
+        (tmp_path / f"{name}.csv").write_text(
+            "corner,edge,delay_s,transition_s\ntt,rise,8e-11,7e-11\ntt,fall,late,3e-11\n")
+    with pytest.raises(DelayError, match="'late' is not a number"):
+        compare.delay_tables(CELLS["co12t_inv_1"], tmp_path)
+
+
+def test_delay_against_more_than_one_kit_cell_fails():
+    with pytest.raises(CompareError, match="one kit cell, not 2"):
+        compare.delay_tables(CELLS["co12t_cmp1_1"])
+
+
+def test_miss_stops_the_document(monkeypatch, tmp_path, capsys):
+    tables = compare.Tables([], [], [], [], ("deck.sp", 1e-10, 1e-10, 0.0), [],
+                            verdicts(leakage_tt=0.6602e-12))
+    monkeypatch.setattr(compare, "comparison", lambda: (tables, []))
+    output = tmp_path / "comparison.rst"
+    assert compare.main(["--output", str(output)]) == 1
+    assert not output.exists()
+    assert "worst-state leakage at tt is 0.3301 of the kit's" in capsys.readouterr().err

@@ -85,6 +85,18 @@ stops `make leakage`:
   that state within 5 % at both corners,
 - a tenfold gmin or abstol moves no state of any cell by more than 1 %.
 
+Until the characteriser exists, `cotune.delay` measures co12t_inv_1 and
+sky130_fd_sc_hd__inv_1 with a transient bench on their extracted netlists, at
+tt and ss, in one ngspice session per corner. The input is a straight ramp of
+50 ps from 20 % to 80 %, the output carries 5 fF, and delays run from 50 % to
+50 %. Each edge is taken in the second input cycle from the DC state, and the
+third cycle must agree within 1 %. A second deck in tests/cases/delay, written
+apart from the module, measures co12t_inv_1's rise delay at tt, and
+`make delay` stops when the two differ by more than 3 %. The comparison then
+holds co12t_inv_1 to sky130_fd_sc_hd__inv_1 and stops on a miss: worst-state
+leakage at most 0.33 times the kit's at tt and at most the kit's at ss, and the
+slower output edge at most 1.2 times the kit's at both corners.
+
 doc/leakage.rst describes the study and gives the device leakage map of the
 model bins, and doc/comparison.rst sets the central cells against
 sky130_fd_sc_hd. The targets `liberty`, `sizing`, `block` and `gatesim` are
