@@ -88,8 +88,8 @@ def test_refused(tmp_path, cell, cells, sizes, file, message):
 
 @pytest.mark.parametrize("stops", ["", '"ss"'])
 def test_bin_marks(tmp_path, stops):
-    # The inverter's pfet finger lies in this bin.
-    box = "w_min = 0.840\nw_max = 0.860\nl_min = 0.150\nl_max = 0.180\n"
+    # The inverter's pfet finger lies in this bin, at its lower W edge.
+    box = "w_min = 1.000\nw_max = 1.020\nl_min = 0.180\nl_max = 0.250\n"
     text = BINS.read_text()
     assert text.count(box + "stops = []") == 1
     bins = tmp_path / "bins.toml"
@@ -101,8 +101,8 @@ def test_bin_marks(tmp_path, stops):
         return
     with pytest.raises(NetlistError) as error:
         netlist("co12t_inv_1", output=tmp_path, bins=bins)
-    assert ("XMP finger W=0.84 L=0.15 um lies in bin sky130_fd_pr__pfet_01v8_hvt "
-            "W 0.84-0.86 L 0.15-0.18 um") in str(error.value)
+    assert ("XMP finger W=1 L=0.18 um lies in bin sky130_fd_pr__pfet_01v8_hvt "
+            "W 1-1.02 L 0.18-0.25 um") in str(error.value)
     assert str(error.value).endswith("which stops ngspice at ss")
 
 

@@ -85,3 +85,19 @@ w_max = 0.860
 l_min = 0.150
 l_max = 0.180
 stops = []
+
+[[bin]]
+model = "sky130_fd_pr__pfet_01v8_hvt"
+w_min = 0.980
+w_max = 1.000
+l_min = 0.180
+l_max = 0.250
+stops = []
+
+[[bin]]
+model = "sky130_fd_pr__pfet_01v8_hvt"
+w_min = 1.000
+w_max = 1.020
+l_min = 0.180
+l_max = 0.250
+stops = []
