@@ -140,13 +140,15 @@ class State:
     sure: Paths
     maybe: Paths
     settled: bool
+    assumed: tuple = ()
+    consistent: int = None
 
 
 def levels(sources, driven):
     return set().union(*(driven[source] for source in sources))
 
 
-def evaluate(nets, switches, driven):
+def propagate(nets, switches, driven, assumed):
     fixed = {net: min(found) for net, found in driven.items() if len(found) == 1}
 
     # A device with an unknown gate counts as possibly on, so a node takes a
@@ -157,7 +159,7 @@ def evaluate(nets, switches, driven):
     for _ in range(len(nets) + 1):
         sure, maybe = Paths(nets, driven), Paths(nets, driven)
         for switch in switches:
-            gate = value.get(switch.gate)
+            gate = assumed.get(switch.gate, value.get(switch.gate))
             if gate is None:
                 maybe.connect(switch)
             elif gate == switch.conducts:
@@ -175,6 +177,42 @@ def evaluate(nets, switches, driven):
             return State(value, sure, maybe, True)
         value = update
     return State(value, sure, maybe, False)
+
+
+# Gate nets left without a level sit in feedback (a tie, a latch) or float.
+# Every assignment of them is tried, and one that the switch network
+# reproduces, with no assumed net floating or fighting, is a DC solution. The
+# nets are decided only when exactly one assignment holds, because a latch
+# holds two.
+
+ASSUMED_LIMIT = 8
+
+
+def evaluate(nets, switches, driven):
+    state = propagate(nets, switches, driven, {})
+    if not state.settled:
+        return state
+    gates = tuple(sorted({switch.gate for switch in switches
+                          if switch.gate not in state.value and switch.gate not in driven}))
+    if not gates:
+        return state
+    state.assumed = gates
+    if len(gates) > ASSUMED_LIMIT:
+        return state
+
+    holding = []
+    for assignment in itertools.product((0, 1), repeat=len(gates)):
+        assumed = dict(zip(gates, assignment))
+        trial = propagate(nets, switches, driven, assumed)
+        if trial.settled and all(trial.value.get(gate) == level
+                                 for gate, level in assumed.items()):
+            holding.append(trial)
+    state.consistent = len(holding)
+    if len(holding) != 1:
+        return state
+    (found,) = holding
+    found.assumed, found.consistent = gates, 1
+    return found
 
 
 # ------------------------------------------------------------------------------
@@ -212,9 +250,16 @@ def vector_faults(name, label, nets, checked, switches, origins):
         elif not maybe_sources[net]:
             faults.append(f"{prefix}: node {net} floats")
         else:
-            gates = sorted(unknown.get(state.maybe.find(net), ()))
-            faults.append(f"{prefix}: node {net} is undecided "
-                          f"(gate {', '.join(gates)} has no value)")
+            gates = ", ".join(sorted(unknown.get(state.maybe.find(net), ())))
+            if len(state.assumed) > ASSUMED_LIMIT:
+                reason = (f"{len(state.assumed)} gate nets have no value, more than "
+                          f"the {ASSUMED_LIMIT} that are tried")
+            elif state.consistent and state.consistent > 1:
+                reason = (f"gate {gates} has no value, {state.consistent} of "
+                          f"{2 ** len(state.assumed)} assignments hold")
+            else:
+                reason = f"gate {gates} has no value"
+            faults.append(f"{prefix}: node {net} is undecided ({reason})")
 
     # Sources that meet directly hold no checked node between them.
     for net in sorted(driven):

@@ -21,6 +21,20 @@ def made_cell(name, function, signals):
 
 NAND2 = made_cell("co12t_nand2_1", "Y = !(A & B)", "A B Y")
 EINV = made_cell("co12t_einv_1", "Z = !A", "A TE_B Z")
+LATCH = Cell("co12t_latch_1", ("Q = Q", "QN = !Q"), ("Q", "QN") + SUPPLIES, False, ())
+RING = made_cell("co12t_ring_1", "X = !X", "X")
+
+
+def ties(count):
+    functions = sum(((f"HI{k} = 1", f"LO{k} = 0") for k in range(1, count + 1)), ())
+    ports = sum(((f"HI{k}", f"LO{k}") for k in range(1, count + 1)), ())
+    return Cell(f"co12t_ties{count}_1", functions, ports + SUPPLIES, False, ())
+
+
+def levels_without_inputs(path, cell):
+    net, switches = static.read_cell(path, cell)
+    driven = {net["VPWR"]: {1}, net["VGND"]: {0}}
+    return static.evaluate(sorted(set(net.values())), switches, driven)
 
 
 # ------------------------------------------------------------------------------
@@ -52,6 +66,53 @@ def test_extracted_net_in_two_pieces():
     assert net["x1_n.2"] == "x1_n"
     assert [switch.conducts for switch in switches] == [1, 0, 1, 0]
     assert static.check(CASES / "extracted.spice", CELLS["co12t_buf_2"]) == ([], 2)
+
+
+# ------------------------------------------------------------------------------
+# Nets decided through feedback
+# ------------------------------------------------------------------------------
+
+def test_tie_schematic(tmp_path):
+    path = netlist("co12t_conb_1", output=tmp_path)
+    assert static.check(path, CELLS["co12t_conb_1"]) == ([], 1)
+    state = levels_without_inputs(path, CELLS["co12t_conb_1"])
+    assert (state.value["HI"], state.value["LO"]) == (1, 0)
+    assert (state.assumed, state.consistent) == (("HI", "LO"), 1)
+
+
+def test_latch_holds_two_states():
+    faults, _ = static.check(CASES / "latch.spice", LATCH)
+    assert faults == [
+        "co12t_latch_1: no inputs: node Q is undecided "
+        "(gate QN has no value, 2 of 4 assignments hold)",
+        "co12t_latch_1: no inputs: node QN is undecided "
+        "(gate Q has no value, 2 of 4 assignments hold)"]
+
+
+def test_ring_holds_no_state():
+    faults, _ = static.check(CASES / "ring.spice", RING)
+    assert faults == ["co12t_ring_1: no inputs: node X is undecided (gate b has no value)",
+                      "co12t_ring_1: no inputs: node a is undecided (gate X has no value)",
+                      "co12t_ring_1: no inputs: node b is undecided (gate a has no value)"]
+    state = levels_without_inputs(CASES / "ring.spice", RING)
+    assert (state.assumed, state.consistent) == (("X", "a", "b"), 0)
+
+
+# Four ties leave 8 gate nets without a value, which is the limit. Five leave
+# 10, and they are not tried although exactly one assignment would hold.
+def test_ties_at_the_limit_are_decided():
+    assert static.ASSUMED_LIMIT == 8
+    faults, _ = static.check(CASES / "ties4.spice", ties(4))
+    assert faults == []
+
+
+def test_ties_past_the_limit_fail():
+    faults, _ = static.check(CASES / "ties5.spice", ties(5))
+    assert len(faults) == 10
+    assert faults[0] == ("co12t_ties5_1: no inputs: node HI1 is undecided (10 gate nets "
+                         "have no value, more than the 8 that are tried)")
+    state = levels_without_inputs(CASES / "ties5.spice", ties(5))
+    assert len(state.assumed) == 10 and state.consistent is None
 
 
 # ------------------------------------------------------------------------------
