@@ -10,7 +10,7 @@ CONFIG  := signoff/cotune.toml
 STAGE   := tools/stage
 
 # Cells drawn so far. The others stand in signoff/pending.
-CELLS := co12t_inv_1 co12t_tap_1 co12t_xor2_1 co12t_xnor2_1 co12t_cmp1_1
+CELLS := co12t_inv_1 co12t_conb_1 co12t_tap_1 co12t_xor2_1 co12t_xnor2_1 co12t_cmp1_1
 
 # Sign-off compares only cells with devices against the kit, so cells without
 # devices are compared here.

@@ -35,6 +35,7 @@ LI_WIDTH = 0.17
 MCON = 0.17
 POLY_END = 0.13
 POLY_DIFF_SPACE = 0.075
+POLY_SPACE = 0.21
 DIFF_SPACE = 0.27
 NPC_ENCLOSURE = 0.1
 EDGE_DIFF = 0.135
@@ -309,6 +310,114 @@ def draw_inverter(canvas, sizes):
 def draw_inv_1(rules, sizes):
     canvas = Canvas("co12t_inv_1", 1, rules)
     draw_inverter(canvas, sizes)
+    row_template(canvas)
+    return canvas
+
+
+# ------------------------------------------------------------------------------
+# Tie
+# ------------------------------------------------------------------------------
+
+def site_centre_at_or_before(x, site):
+    centre = snap((math.floor(x / site) + 0.5) * site)
+    return centre if centre <= x + 1e-9 else snap(centre - site)
+
+
+def draw_tie(canvas, sizes):
+    rules = canvas.rules
+    devices = rules["devices"]
+    height = canvas.height
+    site = rules["row"]["site_width"]
+    name = canvas.name
+
+    nfet = Device(size(sizes, "wn", name), size(sizes, "ln", name))
+    pfet = Device(size(sizes, "wp", name), size(sizes, "lp", name))
+    check_device(name, nfet, devices["min_width_pull_down"], rules)
+    check_device(name, pfet, devices["min_width_pull_up"], rules)
+    if sizes.get("nfn", 1) != 1 or sizes.get("nfp", 1) != 1:
+        raise RuleError(f"{name}: the tie generator draws one finger per device")
+    n_low = devices["nfet_bottom"]
+    n_high = snap(n_low + nfet.width)
+    p_high = devices["pfet_top"]
+    p_low = snap(p_high - pfet.width)
+    if n_high > devices["nfet_top_limit"] or p_low < devices["pfet_bottom_limit"]:
+        raise RuleError(f"{name}: devices do not fit the row")
+
+    # The nfet has its source on the left and the pfet on the right, so HI
+    # runs down the left column to the nfet gate and LO up the right column
+    # to the pfet gate, and the two never cross on li1.
+    length = max(nfet.length, pfet.length)
+    offset = length / 2 + LICON_GATE_SPACE + LICON / 2
+    reach = offset + LICON / 2 + LICON_DIFF_SIDE
+    gate_x = site_centre_at_or_after(EDGE_DIFF + reach, site)
+    left_x = snap(gate_x - offset)
+    right_x = snap(gate_x + offset)
+    hi_centre = site_centre_at_or_before(left_x, site)
+    lo_centre = site_centre_at_or_after(right_x, site)
+    hi_left = min(left_x - LICON / 2, hi_centre - MCON / 2)
+    lo_right = max(right_x + LICON / 2, lo_centre + MCON / 2)
+    if hi_left < EDGE_LI - 1e-9:
+        raise RuleError(f"{name}: no room for the HI pin left of the nfet source")
+    canvas.sites = math.ceil(max(gate_x + reach + EDGE_DIFF, lo_right + EDGE_LI) / site
+                             - 1e-9)
+
+    # diffusion and contacts
+    canvas.box("diff.drawing", gate_x - reach, n_low, gate_x + reach, n_high)
+    canvas.box("diff.drawing", gate_x - reach, p_low, gate_x + reach, p_high)
+    n_source = contact_column(canvas, left_x, n_low, n_high, "VGND")
+    n_drain = contact_column(canvas, right_x, n_low, n_high, "LO")
+    p_drain = contact_column(canvas, left_x, p_low, p_high, "HI")
+    p_source = contact_column(canvas, right_x, p_low, p_high, "VPWR")
+
+    # source straps to the rails
+    vgnd_top = n_source[1] + LI_END
+    vpwr_bottom = p_source[0] - LI_END
+    canvas.box("li1.drawing", left_x - LI_WIDTH / 2, 0, left_x + LI_WIDTH / 2,
+               vgnd_top, "VGND")
+    canvas.box("li1.drawing", right_x - LI_WIDTH / 2, vpwr_bottom,
+               right_x + LI_WIDTH / 2, height, "VPWR")
+
+    # Gate contacts sit as close to their own device as the poly contact
+    # spacing to diffusion and the li1 space to the source strap allow.
+    hi_y = snap_up(max(n_high + LICON_POLY_DIFF_SPACE,
+                       vgnd_top + LI_SPACE + LI_END) + LICON / 2)
+    lo_y = snap_down(min(p_low - LICON_POLY_PDIFF_SPACE,
+                         vpwr_bottom - LI_SPACE - LI_END) - LICON / 2)
+    pad = LICON / 2 + LICON_POLY_END
+    if hi_y + pad + POLY_SPACE > lo_y - pad + 1e-9:
+        raise RuleError(f"{name}: no room for both gate contacts between the rows")
+    if (right_x - LICON / 2) - (left_x + LICON / 2) < LI_SPACE - 1e-9:
+        raise RuleError(f"{name}: HI and LO are closer than the li1 space")
+
+    # nfet gate, contacted over the left column
+    canvas.box("poly.drawing", gate_x - nfet.length / 2, n_low - POLY_END,
+               gate_x + nfet.length / 2, hi_y + pad)
+    canvas.box("poly.drawing", left_x - LICON / 2 - LICON_POLY_SIDE, hi_y - pad,
+               gate_x + nfet.length / 2, hi_y + pad)
+    canvas.box("licon1.drawing", left_x - LICON / 2, hi_y - LICON / 2,
+               left_x + LICON / 2, hi_y + LICON / 2, "HI")
+
+    # pfet gate, contacted over the right column
+    canvas.box("poly.drawing", gate_x - pfet.length / 2, lo_y - pad,
+               gate_x + pfet.length / 2, p_high + POLY_END)
+    canvas.box("poly.drawing", gate_x - pfet.length / 2, lo_y - pad,
+               right_x + LICON / 2 + LICON_POLY_SIDE, lo_y + pad)
+    canvas.box("licon1.drawing", right_x - LICON / 2, lo_y - LICON / 2,
+               right_x + LICON / 2, lo_y + LICON / 2, "LO")
+    for x, y in ((left_x, hi_y), (right_x, lo_y)):
+        canvas.box("npc.drawing", x - LICON / 2 - NPC_ENCLOSURE, y - LICON / 2 - NPC_ENCLOSURE,
+                   x + LICON / 2 + NPC_ENCLOSURE, y + LICON / 2 + NPC_ENCLOSURE)
+
+    # Each pin joins a drain to the other gate and widens over its site centre.
+    canvas.pin("HI", hi_left, hi_y - LICON / 2 - LI_END, left_x + LICON / 2,
+               p_drain[1] + LI_END)
+    canvas.pin("LO", right_x - LICON / 2, n_drain[0] - LI_END, lo_right,
+               lo_y + LICON / 2 + LI_END)
+
+
+def draw_conb_1(rules, sizes):
+    canvas = Canvas("co12t_conb_1", 1, rules)
+    draw_tie(canvas, sizes)
     row_template(canvas)
     return canvas
 
@@ -717,6 +826,7 @@ def plan_generator(cell):
 
 GENERATORS = {
     "co12t_inv_1": draw_inv_1,
+    "co12t_conb_1": draw_conb_1,
     "co12t_tap_1": draw_tap_1,
     **{cell: plan_generator(cell) for cell in PLANS},
 }

@@ -6,6 +6,7 @@ import gdstk
 import pytest
 
 from cotune import layout, lef
+from cotune.antenna import areas
 from cotune.rules import RuleError, load_cells, load_rules, on_grid
 
 RULES = load_rules()
@@ -65,12 +66,13 @@ def test_pins_hold_a_via_on_a_site_centre(name):
         assert 0 < pins[0][1] and pins[0][3] < HEIGHT
 
 
-# Output straps and channel lines run past their site centre on one side, so
-# these pins hold a centred via but are not centred as a whole shape.
-@pytest.mark.xfail(strict=True, reason="output straps and channel lines are not "
-                                       "symmetric about their site centre")
-@pytest.mark.parametrize("name", ["co12t_inv_1", "co12t_xor2_1", "co12t_xnor2_1",
-                                  "co12t_cmp1_1"])
+# Output straps, tie straps and channel lines run past their site centre on
+# one side, so these pins hold a centred via but are not centred as a whole
+# shape.
+@pytest.mark.xfail(strict=True, reason="output straps, tie straps and channel lines "
+                                       "are not symmetric about their site centre")
+@pytest.mark.parametrize("name", ["co12t_inv_1", "co12t_conb_1", "co12t_xor2_1",
+                                  "co12t_xnor2_1", "co12t_cmp1_1"])
 def test_every_pin_shape_centred_on_a_site_centre(name):
     canvas = layout.draw(name, RULES)
     for port in CELLS[name].signals:
@@ -152,6 +154,111 @@ def test_garbled_sizes_file_fails(tmp_path):
     path.write_text("wn = 0.52\n")
     with pytest.raises(RuleError, match="no \\[size\\] table"):
         layout.load_sizes("co12t_inv_1", path)
+
+
+# ------------------------------------------------------------------------------
+# Tie
+# ------------------------------------------------------------------------------
+
+TIE_SIZES = {"wn": 0.42, "ln": 0.15, "wp": 0.42, "lp": 0.15, "nfn": 1, "nfp": 1}
+
+
+def test_tie_is_three_sites():
+    assert layout.draw("co12t_conb_1", RULES, dict(TIE_SIZES)).sites == 3
+
+
+def test_tie_pins_hold_a_via_on_the_outer_site_centres():
+    canvas = layout.draw("co12t_conb_1", RULES, dict(TIE_SIZES))
+    (high,) = boxes(canvas, "li1.pin", "HI")
+    (low,) = boxes(canvas, "li1.pin", "LO")
+    assert via_fits(high, 0.5 * SITE) and not via_fits(high, 1.5 * SITE)
+    assert via_fits(low, 2.5 * SITE) and not via_fits(low, 1.5 * SITE)
+    assert low[0] - high[2] >= layout.LI_SPACE
+
+
+def test_tie_rows_at_table_heights():
+    canvas = layout.draw("co12t_conb_1", RULES, dict(TIE_SIZES, wn=0.52, wp=0.84))
+    devices = RULES["devices"]
+    lower, upper = sorted(boxes(canvas, "diff.drawing"), key=lambda box: box[1])
+    assert lower[1] == devices["nfet_bottom"]
+    assert lower[3] == pytest.approx(devices["nfet_bottom"] + 0.52)
+    assert upper[3] == devices["pfet_top"]
+    assert upper[1] == pytest.approx(devices["pfet_top"] - 0.84)
+
+
+def test_tie_fits_the_row():
+    canvas = layout.draw("co12t_conb_1", RULES, dict(TIE_SIZES))
+    devices = RULES["devices"]
+    for layer, edge in (("diff.drawing", layout.EDGE_DIFF), ("poly.drawing", layout.EDGE_POLY),
+                        ("li1.pin", layout.EDGE_LI)):
+        for box in boxes(canvas, layer):
+            assert edge <= box[0] + 1e-9 and box[2] <= canvas.width - edge + 1e-9, layer
+    for box in boxes(canvas, "diff.drawing"):
+        assert devices["nfet_bottom"] <= box[1] and box[3] <= devices["pfet_top"]
+
+
+# With unequal devices the two pins carry different areas, so a gate joined to
+# its own drain would show here: HI holds the nfet gate (0.15 x 0.52 um) and
+# the pfet drain (0.265 x 0.84 um), LO the pfet gate and the nfet drain.
+def test_tie_gates_joined_to_the_other_drain():
+    canvas = layout.draw("co12t_conb_1", RULES, dict(TIE_SIZES, wn=0.52, wp=0.84))
+    found = areas(canvas)
+    assert found["HI"] == pytest.approx((0.078, 0.2226))
+    assert found["LO"] == pytest.approx((0.126, 0.1378))
+    for net in ("HI", "LO"):
+        (contact,) = [box for box in boxes(canvas, "licon1.drawing", net)
+                      if any(poly[0] <= box[0] and box[2] <= poly[2]
+                             and poly[1] <= box[1] and box[3] <= poly[3]
+                             for poly in boxes(canvas, "poly.drawing"))]
+        (pin,) = boxes(canvas, "li1.pin", net)
+        assert pin[0] <= contact[0] and contact[2] <= pin[2]
+
+
+# A wider site moves the gate to 3 x 0.48 / 2 = 0.72 um, and the cell stays
+# three sites wide.
+def test_tie_follows_the_site():
+    canvas = layout.draw("co12t_conb_1", changed("row", "site_width", 0.48),
+                         dict(TIE_SIZES))
+    assert canvas.sites == 3
+    gates = {round((box[0] + box[2]) / 2, 3) for box in boxes(canvas, "poly.drawing")
+             if round(box[2] - box[0], 3) == 0.15}
+    assert gates == {0.72}
+    (high,) = boxes(canvas, "li1.pin", "HI")
+    assert via_fits(high, 0.24)
+
+
+def test_tie_widest_nfet_fits_and_one_step_more_fails():
+    widest = round(RULES["devices"]["nfet_top_limit"] - RULES["devices"]["nfet_bottom"], 3)
+    layout.draw("co12t_conb_1", RULES, dict(TIE_SIZES, wn=widest))
+    with pytest.raises(RuleError, match="do not fit"):
+        layout.draw("co12t_conb_1", RULES, dict(TIE_SIZES, wn=round(widest + 0.005, 3)))
+
+
+# With the widest nfet the HI contact sits at 1.885 um, and its poly ends at
+# 2.05 um. The LO poly must begin 0.21 um higher, at 2.26 um, so the LO contact
+# sits at 2.425 um and the pfet, 0.32 um above it, may be 0.935 um wide.
+def test_tie_gate_contacts_meet_between_wide_rows():
+    widest = round(RULES["devices"]["nfet_top_limit"] - RULES["devices"]["nfet_bottom"], 3)
+    layout.draw("co12t_conb_1", RULES, dict(TIE_SIZES, wn=widest, wp=0.935))
+    with pytest.raises(RuleError, match="no room for both gate contacts"):
+        layout.draw("co12t_conb_1", RULES, dict(TIE_SIZES, wn=widest, wp=0.94))
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("wn", 0.355, "below"),
+    ("lp", 0.152, "off the"),
+    ("nfp", 2, "one finger per device"),
+])
+def test_tie_bad_sizes_fail(key, value, message):
+    with pytest.raises(RuleError, match=message):
+        layout.draw("co12t_conb_1", RULES, dict(TIE_SIZES, **{key: value}))
+
+
+def test_tie_missing_size_names_the_cell():
+    sizes = dict(TIE_SIZES)
+    del sizes["ln"]
+    with pytest.raises(RuleError, match="co12t_conb_1: sizes.toml has no value for ln"):
+        layout.draw("co12t_conb_1", RULES, sizes)
 
 
 # ------------------------------------------------------------------------------
