@@ -35,6 +35,14 @@ SOLVER_TOLERANCE = 0.01
 DEVICE_TOLERANCE = 0.05
 DEVICE_GATED = ("co12t_inv_1",)
 
+# A state in which every device has drain, source and body at one level (a tie
+# with open outputs) draws no modelled current. Its rail figure is rounding
+# across the models' 50 ohm body resistors, where one bit of a 1.8 V node is
+# 4.4e-18 A, and it was read at up to 4.2e-17 A of either sign. Such a state
+# counts as zero within QUIET_BOUND, two decades under the least state of any
+# other cell, and its cross-checks compare against that bound.
+QUIET_BOUND = 1e-15
+
 # BSIM4 operating-point currents, reported as for an nfet
 DEVICE_PARAMETERS = ("id", "ibd", "ibs", "isub", "igidl", "igisl",
                      "igs", "igd", "igb", "igcs", "igcd", "vds")
@@ -185,8 +193,12 @@ def study_job(subjects, corner, name):
 # Worst, least and mean
 # ------------------------------------------------------------------------------
 
-def summary(values):
-    """Worst state, least state and mean of {state: leakage}."""
+def summary(values, silent=()):
+    """Worst state, least state and mean of {state: leakage}.
+
+    States in silent, where every device is quiet, may read down to
+    -QUIET_BOUND.
+    """
     if not values:
         raise LeakageError("no states to summarise")
     for state, value in values.items():
@@ -194,7 +206,7 @@ def summary(values):
             raise LeakageError(f"state {state}: leakage '{value}' is not a number")
         if not math.isfinite(value):
             raise LeakageError(f"state {state}: leakage is {value}")
-        if value < 0:
+        if value < 0 and not (state in silent and value >= -QUIET_BOUND):
             raise LeakageError(f"state {state}: leakage {value:g} W is negative")
     worst = max(values, key=lambda state: values[state])
     least = min(values, key=lambda state: values[state])
@@ -249,6 +261,13 @@ def relative(measured, reference):
     return abs(measured - reference) / abs(reference)
 
 
+def moved(measured, reference, silent):
+    """Relative difference, or none where a quiet state reads zero on both sides."""
+    if silent and abs(measured) <= QUIET_BOUND and abs(reference) <= QUIET_BOUND:
+        return 0.0
+    return relative(measured, reference)
+
+
 # ------------------------------------------------------------------------------
 # One off device alone
 # ------------------------------------------------------------------------------
@@ -277,6 +296,14 @@ def quiet(transistor, net, levels):
     """
     drain, _, source, body = (levels.get(net[node]) for node in transistor.terminals)
     return drain is not None and drain == source == body
+
+
+def all_quiet(item, vector):
+    """True when every device of a co12t cell is quiet in this state."""
+    if item.cell is None or not item.transistors:
+        return False
+    net, _, levels = net_levels(item, vector)
+    return all(quiet(transistor, net, levels) for transistor in item.transistors)
 
 
 def device_job(items, corner, name):
@@ -334,17 +361,21 @@ class Result:
 def collect(item, corner, figures):
     vectors = states(item.inputs)
     shown_ports = [port for port in item.ports if port in SUPPLIES] + list(item.inputs)
-    rows, leakage = [], {}
+    rows, leakage, silent = [], {}, set()
     for number, vector in enumerate(vectors):
         prefix = f"{item.name}.nominal.s{number}"
         currents = {port: figures[f"{prefix}.{port}"] for port in shown_ports}
         value = corner.vdd * sum(currents[port] for port in RAILS if port in currents)
-        if item.transistors and value <= 0:
+        if all_quiet(item, vector):
+            silent.add(number)
+        if item.transistors and value <= 0 and not (number in silent
+                                                    and -value <= QUIET_BOUND):
+            bound = f", beyond the {QUIET_BOUND:g} W of a quiet state" if number in silent else ""
             raise LeakageError(f"{item.name} {corner.name} {label(item.inputs, vector)}: "
-                               f"leakage {value:g} W is not positive")
+                               f"leakage {value:g} W is not positive{bound}")
         leakage[number] = value
         rows.append((label(item.inputs, vector), currents, leakage[number]))
-    worst, least, mean = summary(leakage)
+    worst, least, mean = summary(leakage, silent)
     result = Result(corner, rows, worst, least, mean)
 
     # Accounting in every state, against the figure that is reported. A bench
@@ -352,8 +383,9 @@ def collect(item, corner, figures):
     # state alone would not show it.
     if item.transistors:
         result.accounting = max(
-            relative(corner.vdd * rail_sum(item.transistors, figures,
-                                           f"{item.name}.nominal.s{number}"), rows[number][2])
+            moved(corner.vdd * rail_sum(item.transistors, figures,
+                                        f"{item.name}.nominal.s{number}"),
+                  rows[number][2], number in silent)
             for number in range(len(vectors)))
 
     # solver settings
@@ -364,14 +396,19 @@ def collect(item, corner, figures):
         for number in range(len(vectors)):
             other = corner.vdd * sum(figures[f"{item.name}.{variant}.s{number}.{port}"]
                                      for port in RAILS if port in item.ports)
-            moves.append(relative(other, leakage[number]))
+            moves.append(moved(other, leakage[number], number in silent))
     result.solver = max(moves) if moves else 0.0
     return result
 
 
 def device_check(item, result, figures):
-    """The worst state against the sum of its devices simulated alone."""
+    """The worst state against the sum of its devices simulated alone.
+
+    None when every device of that state is quiet, so nothing was simulated.
+    """
     net, _, levels = net_levels(item, states(item.inputs)[result.worst])
+    if all(quiet(transistor, net, levels) for transistor in item.transistors):
+        return None
     alone = 0.0
     for transistor in item.transistors:
         if quiet(transistor, net, levels):
@@ -463,19 +500,21 @@ def study(names, corners=None, extracted=EXTRACTED, output=OUTPUT, runs=spice.RU
     subjects = [subject(name, extracted) for name in names]
     checked = [item for item in subjects if item.cell is not None and item.transistors]
 
+    # A deck of quiet devices alone would print nothing, so it is left out.
+    # device_check then finds no figure for any device that is not quiet.
     jobs = [study_job(subjects, corner, f"leakage/{corner.name}") for corner in corners]
     if checked:
-        jobs += [device_job(checked, corner, f"leakage/{corner.name}-alone")
-                 for corner in corners]
-    figures = spice.run_all(jobs, runs)
+        jobs += [job for job in (device_job(checked, corner, f"leakage/{corner.name}-alone")
+                                 for corner in corners) if job.figures]
+    figures = dict(zip((job.name for job in jobs), spice.run_all(jobs, runs)))
 
     results, found = {}, []
-    for number, corner in enumerate(corners):
+    for corner in corners:
         for item in subjects:
-            result = collect(item, corner, figures[number])
+            result = collect(item, corner, figures[f"leakage/{corner.name}"])
             if item in checked:
-                result.device = device_check(item, result,
-                                             figures[len(corners) + number])
+                result.device = device_check(
+                    item, result, figures.get(f"leakage/{corner.name}-alone", {}))
             results.setdefault(item.name, []).append(result)
 
     for item in subjects:

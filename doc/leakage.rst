@@ -52,6 +52,16 @@ The study checks itself as given in the following table, and a miss stops
      - 1 %
      - solver settings that set the figure
 
+A state in which every device has drain, source and body at one level draws
+no modelled current, because the kit's models leave gate tunnelling out. The
+tie co12t_conb_1 with its outputs open is such a state. Its rail figure is
+rounding across the models' 50 ohm body resistors, read at up to 4.2e-17 A of
+either sign, so it is taken as zero within 1e-15 W and reported as read. The
+terminal sum and the runs at tenfold gmin and abstol pass there when both of
+their figures lie within that bound. A quiet state under -1e-15 W, and every
+other state at or below zero, stops the study. Quiet devices are not simulated
+alone, so such a state has no devices-alone figure.
+
 The devices-alone figure is also printed for the other drawn cells, summed
 over every device whose drain, source and body are not at one level, but it is
 not gated there. A node that a pfet passes to 0 or an nfet passes to 1 sits

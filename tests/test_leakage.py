@@ -302,3 +302,147 @@ def test_quiet_devices():
     on, off = item.transistors[1], item.transistors[0]
     assert leakage.quiet(on, net, levels)
     assert not leakage.quiet(off, net, levels)
+
+
+# ------------------------------------------------------------------------------
+# Tie, with every device quiet
+# ------------------------------------------------------------------------------
+
+BOUND = leakage.QUIET_BOUND
+
+
+def tie():
+    return leakage.subject("co12t_conb_1", extracted=CASES)
+
+
+def tie_figures(value=0.0, moved=None, terminals=0.0):
+    """Figures of a study run on the tie case at tt, its state drawing value W."""
+    figures = {}
+    for variant in leakage.VARIANTS:
+        current = value if variant != "gmin10" or moved is None else moved
+        supplies = {"VPWR": current / TT.vdd, "VPB": 0.0, "VGND": -current / TT.vdd,
+                    "VNB": 0.0}
+        for port, level in supplies.items():
+            figures[f"co12t_conb_1.{variant}.s0.{port}"] = level
+
+    # Only the pfet has terminals on VPWR or VPB. Its drawn drain is VPWR.
+    for key, level in device(id=-terminals / TT.vdd, vds=1e-16).items():
+        figures[f"co12t_conb_1.nominal.s0.X1.{key}"] = level
+    return figures
+
+
+def test_tie_levels():
+    item = tie()
+    net, _, levels = leakage.net_levels(item, ())
+    assert (levels[net["HI"]], levels[net["LO"]]) == (1, 0)
+    assert all(leakage.quiet(transistor, net, levels) for transistor in item.transistors)
+    assert leakage.all_quiet(item, ())
+    assert not leakage.all_quiet(inverter(), (0,))
+
+
+def test_quiet_state_at_zero_passes():
+    result = leakage.collect(tie(), TT, tie_figures())
+    assert [row[0] for row in result.rows] == ["none"]
+    assert (result.worst, result.least, result.mean) == (0, 0, 0.0)
+    assert (result.accounting, result.solver) == (0.0, 0.0)
+
+
+@pytest.mark.parametrize("share", [0.99, -0.99])
+def test_quiet_state_within_the_bound_is_reported_as_read(share):
+    result = leakage.collect(tie(), TT, tie_figures(share * BOUND, terminals=share * BOUND))
+    assert result.rows[0][2] == pytest.approx(share * BOUND)
+    assert result.mean == pytest.approx(share * BOUND)
+    assert leakage.problems(tie(), result) == []
+
+
+def test_quiet_state_just_past_the_bound_fails():
+    with pytest.raises(LeakageError, match="not positive, beyond the 1e-15 W of a quiet state"):
+        leakage.collect(tie(), TT, tie_figures(-1.01 * BOUND))
+
+
+def test_state_that_is_not_quiet_fails_at_zero_and_below():
+    for value in (0.0, -1e-20):
+        figures = inverter_figures()
+        figures["co12t_inv_1.nominal.s1.VPWR"] = value / TT.vdd
+        figures["co12t_inv_1.nominal.s1.VPB"] = 0.0
+        with pytest.raises(LeakageError, match="A=1: leakage .* W is not positive$"):
+            leakage.collect(inverter(), TT, figures)
+
+
+@pytest.mark.parametrize("share, fails", [(0.99, False), (1.01, True),
+                                          (-0.99, False), (-1.01, True)])
+def test_quiet_state_solver_move_against_the_bound(share, fails):
+    item = tie()
+    result = leakage.collect(item, TT, tie_figures(moved=share * BOUND))
+    assert any("tenfold" in problem for problem in leakage.problems(item, result)) == fails
+
+
+@pytest.mark.parametrize("share, fails", [(0.99, False), (1.01, True)])
+def test_quiet_state_accounting_against_the_bound(share, fails):
+    item = tie()
+    result = leakage.collect(item, TT, tie_figures(terminals=share * BOUND))
+    assert any("terminals" in problem for problem in leakage.problems(item, result)) == fails
+
+
+def test_quiet_state_above_the_bound_is_measured_as_any_other():
+    item = tie()
+    result = leakage.collect(item, TT, tie_figures(2 * BOUND, moved=2.1 * BOUND,
+                                                   terminals=2 * BOUND))
+    assert result.solver == pytest.approx(0.05)
+    assert result.accounting == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("values, worst, least", [
+    ({0: -0.5 * BOUND, 1: 2e-12}, 1, 0),
+    ({0: 2e-12, 1: -0.5 * BOUND}, 0, 1),
+])
+def test_worst_least_with_a_quiet_state_below_zero(values, worst, least):
+    quiet = {number for number, value in values.items() if value < 0}
+    assert leakage.summary(values, quiet)[:2] == (worst, least)
+
+
+@pytest.mark.parametrize("values, silent", [
+    ({0: -0.5 * BOUND, 1: 2e-12}, set()),
+    ({0: -1.01 * BOUND, 1: 2e-12}, {0}),
+    ({0: -0.5 * BOUND, 1: 2e-12}, {1}),
+])
+def test_worst_least_refuses_negative_states_that_are_not_quiet(values, silent):
+    with pytest.raises(LeakageError, match="negative"):
+        leakage.summary(values, silent)
+
+
+def test_tie_adds_nothing_to_the_devices_alone():
+    assert leakage.device_job([tie()], TT, "alone").figures == []
+    both = leakage.device_job([inverter(), tie()], TT, "alone")
+    assert both.figures == leakage.device_job([inverter()], TT, "alone").figures
+    assert "c1s0" not in both.deck
+    result = leakage.collect(tie(), TT, tie_figures())
+    assert leakage.device_check(tie(), result, {}) is None
+    assert leakage.problems(tie(), result) == []
+
+
+def test_study_of_the_tie_alone_runs_no_device_deck(monkeypatch, tmp_path):
+    decks = []
+
+    def run_all(jobs, runs):
+        decks.extend(job.name for job in jobs)
+        return [tie_figures() for _ in jobs]
+
+    monkeypatch.setattr(leakage.spice, "run_all", run_all)
+    results, found = leakage.study(["co12t_conb_1"], [TT], extracted=CASES,
+                                   output=tmp_path, runs=tmp_path)
+    assert decks == ["leakage/tt"]
+    assert results["co12t_conb_1"][0].device is None
+    assert found == []
+    assert "co12t_conb_1" in leakage.report(results)
+    assert leakage.read_table(tmp_path / "co12t_conb_1.csv")["tt"]["worst"] == ("none", 0.0)
+
+
+def test_study_misses_a_figure_of_a_device_that_is_not_quiet(monkeypatch, tmp_path):
+    def run_all(jobs, runs):
+        return [inverter_figures() if job.name == "leakage/tt" else {} for job in jobs]
+
+    monkeypatch.setattr(leakage.spice, "run_all", run_all)
+    with pytest.raises(LeakageError, match="no figure of X1 alone"):
+        leakage.study(["co12t_inv_1"], [TT], extracted=CASES, output=tmp_path,
+                      runs=tmp_path)
