@@ -60,7 +60,9 @@ Each stage is a make target and prints its wall time.
 The static check (`cotune.static`) holds every cell fully static: in every
 input state each node must reach exactly one rail through conducting
 transistors. It runs on the schematic netlists and again on the extracted
-ones. The LEF gives every signal pin its gate area (ANTENNAGATEAREA) and diffusion
+ones. Nets that drive each other's gates (the tie's HI and LO) are decided
+only when exactly one assignment of up to 8 such gate nets reproduces itself,
+so a latch, which holds two, still fails. The LEF gives every signal pin its gate area (ANTENNAGATEAREA) and diffusion
 area (ANTENNADIFFAREA), traced from the drawn shapes. After extraction the
 antenna check (`cotune.antenna`) holds both to the device sizes in Magic's
 netlist within 1e-4 um2. Sign-off compares only cells with devices against the
@@ -124,7 +126,11 @@ plan in `cotune/layout.py`.
 
 Every signal pin is an li1 shape that holds a via on a site centre, with at
 least half a via of pin on both sides of that centre. The inverter's gate is
-placed on a site centre, and its input pin is centred on the first site. Every
+placed on a site centre, and its input pin is centred on the first site. The
+tie co12t_conb_1 is three sites wide, like sky130_fd_sc_hd__conb_1. Its nfet
+has the source on the left and its pfet on the right, so HI runs down the left
+column to the nfet gate contact and LO up the right column to the pfet gate
+contact, and the two pins hold vias on the outer site centres. Every
 row number the generators use (site, track pitch, rails, wells, device rows and
 tap diffusion) is read from tech/co12t.toml, and kit rule values are kept in
 `cotune/layout.py`.
