@@ -202,7 +202,7 @@ def tie_job(cell, path, corner, name, load):
     control = ["op"]
     for figure, (output, sign) in TIE_CASES.items():
         device = devices[output]
-        rail = "supply" if output == "HI" else "0"
+        rail = "v(supply)" if output == "HI" else "0"
         tag = figure.split("_mv")[0]
         nodes = []
         for terminal, net in zip(("d", "g", "s", "b"), device.terminals):
@@ -218,7 +218,7 @@ def tie_job(cell, path, corner, name, load):
         parameters = " ".join(f"{key}={value}" for key, value in device.parameters.items())
         lines.append(f"x{tag} {' '.join(nodes)} {device.model} {parameters}")
         lines.append(f"i{tag} 0 {tag}_out {sign * load:g}")
-        control += figures.add(figure, f"{1000 * sign:g} * (v({tag}_out) - v({rail}))")
+        control += figures.add(figure, f"{1000 * sign:g} * (v({tag}_out) - {rail})")
     lines += [".control", *control, ".endc", ".end", ""]
     return Job(name, "\n".join(lines), figures.names)
 

@@ -131,6 +131,17 @@ def test_compare_catches_a_sign_error():
     assert found and "conb_hi_sink" in found[0]
 
 
+# The sink and source loads of one tie output move it by nearly the same
+# amount, so a deck that exchanges their figures stays inside the limit.
+# Figures of co12t_conb_1 at tt.
+@pytest.mark.xfail(strict=True, reason="listed miss: sink and source moves of one tie "
+                                       "output differ by 0.8 % (HI), under the 1 % limit")
+def test_compare_catches_exchanged_loads_of_one_output():
+    rows = [Row("conb_hi_sink", "hi_sink_mv", 10.407, 10.491),
+            Row("conb_hi_source", "hi_source_mv", 10.491, 10.407)]
+    assert len(crosscheck.compare(rows)) == 2
+
+
 def test_compare_of_a_zero_second_figure():
     assert crosscheck.compare([Row("row", "figure", 0.0, 0.0)]) == []
     assert crosscheck.compare([Row("row", "figure", 1e-9, 0.0)])
@@ -203,7 +214,7 @@ def test_tie_job_loads_each_output_in_its_sense():
     assert any(line.startswith("xhi_sink hi_sink_out 0 supply supply ") for line in lines)
     assert any(line.startswith("xlo_sink lo_sink_out supply 0 0 ") for line in lines)
     assert "let cotune_0 = -1000 * (v(hi_sink_out) - v(supply))" in lines
-    assert "let cotune_2 = 1000 * (v(lo_source_out) - v(0))" in lines
+    assert "let cotune_2 = 1000 * (v(lo_source_out) - 0)" in lines
     assert job.figures == list(crosscheck.TIE_CASES)
 
 
