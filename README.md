@@ -124,8 +124,9 @@ The repository is laid out as follows.
 | tech/ | the rule table `co12t.toml`, the cell table `cells.toml` and the generated model bins `bins.toml` |
 | cells/CELL/ | xschem schematic and symbol, and `sizes.toml` |
 | lef/ | committed LEF views and the site, equal to the built ones |
+| benches/ | ngspice decks that sign-off runs as [[bench]] entries |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table, route table, leakage study and comparison with the kit |
+| doc/ | design review table, route table, leakage study, comparison with the kit and DC benches |
 | tests/ | pytest tests, with inputs written here in cases/, files taken from elsewhere in fixtures/ and deliberate test bugs in faults/ |
 | tools/ | the stage timer |
 
