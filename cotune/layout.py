@@ -218,11 +218,25 @@ def site_centre_at_or_after(x, site):
     return centre if centre >= x - 1e-9 else snap(centre + site)
 
 
-def draw_inverter(canvas, sizes):
+@dataclass
+class Pair:
+    nfet: Device
+    pfet: Device
+    n_low: float
+    n_high: float
+    p_low: float
+    p_high: float
+    length: float
+    reach: float
+    gate_x: float
+    left_x: float
+    right_x: float
+
+
+def device_pair(canvas, sizes, kind):
+    """One nfet and one pfet finger under a shared gate column."""
     rules = canvas.rules
     devices = rules["devices"]
-    height = canvas.height
-    site = rules["row"]["site_width"]
     name = canvas.name
 
     nfet = Device(size(sizes, "wn", name), size(sizes, "ln", name))
@@ -230,7 +244,7 @@ def draw_inverter(canvas, sizes):
     check_device(name, nfet, devices["min_width_pull_down"], rules)
     check_device(name, pfet, devices["min_width_pull_up"], rules)
     if sizes.get("nfn", 1) != 1 or sizes.get("nfp", 1) != 1:
-        raise RuleError(f"{name}: the inverter generator draws one finger per device")
+        raise RuleError(f"{name}: the {kind} generator draws one finger per device")
     n_low = devices["nfet_bottom"]
     n_high = snap(n_low + nfet.width)
     p_high = devices["pfet_top"]
@@ -238,15 +252,29 @@ def draw_inverter(canvas, sizes):
     if n_high > devices["nfet_top_limit"] or p_low < devices["pfet_bottom_limit"]:
         raise RuleError(f"{name}: devices do not fit the row")
 
-    # The gate sits on the first site centre that keeps the source diffusion
-    # clear of the left edge. The output pin takes the next site centre to
-    # the right of the drain, and the cell is as many sites as that needs.
+    # The gate sits on the first site centre that keeps the left diffusion
+    # clear of the cell edge.
     length = max(nfet.length, pfet.length)
     offset = length / 2 + LICON_GATE_SPACE + LICON / 2
     reach = offset + LICON / 2 + LICON_DIFF_SIDE
-    gate_x = site_centre_at_or_after(EDGE_DIFF + reach, site)
-    source_x = snap(gate_x - offset)
-    drain_x = snap(gate_x + offset)
+    gate_x = site_centre_at_or_after(EDGE_DIFF + reach, rules["row"]["site_width"])
+    return Pair(nfet, pfet, n_low, n_high, p_low, p_high, length, reach, gate_x,
+                snap(gate_x - offset), snap(gate_x + offset))
+
+
+def draw_inverter(canvas, sizes):
+    rules = canvas.rules
+    height = canvas.height
+    site = rules["row"]["site_width"]
+    name = canvas.name
+
+    pair = device_pair(canvas, sizes, "inverter")
+    nfet, pfet, length, gate_x = pair.nfet, pair.pfet, pair.length, pair.gate_x
+    n_low, n_high, p_low, p_high = pair.n_low, pair.n_high, pair.p_low, pair.p_high
+    source_x, drain_x = pair.left_x, pair.right_x
+
+    # The output pin takes the next site centre to the right of the drain,
+    # and the cell is as many sites as that needs.
     left = source_x - LICON / 2 - LICON_DIFF_SIDE
     right = drain_x + LICON / 2 + LICON_DIFF_SIDE
     y_pin_x = site_centre_at_or_after(drain_x, site)
@@ -324,34 +352,17 @@ def site_centre_at_or_before(x, site):
 
 
 def draw_tie(canvas, sizes):
-    rules = canvas.rules
-    devices = rules["devices"]
     height = canvas.height
-    site = rules["row"]["site_width"]
+    site = canvas.rules["row"]["site_width"]
     name = canvas.name
-
-    nfet = Device(size(sizes, "wn", name), size(sizes, "ln", name))
-    pfet = Device(size(sizes, "wp", name), size(sizes, "lp", name))
-    check_device(name, nfet, devices["min_width_pull_down"], rules)
-    check_device(name, pfet, devices["min_width_pull_up"], rules)
-    if sizes.get("nfn", 1) != 1 or sizes.get("nfp", 1) != 1:
-        raise RuleError(f"{name}: the tie generator draws one finger per device")
-    n_low = devices["nfet_bottom"]
-    n_high = snap(n_low + nfet.width)
-    p_high = devices["pfet_top"]
-    p_low = snap(p_high - pfet.width)
-    if n_high > devices["nfet_top_limit"] or p_low < devices["pfet_bottom_limit"]:
-        raise RuleError(f"{name}: devices do not fit the row")
 
     # The nfet has its source on the left and the pfet on the right, so HI
     # runs down the left column to the nfet gate and LO up the right column
     # to the pfet gate, and the two never cross on li1.
-    length = max(nfet.length, pfet.length)
-    offset = length / 2 + LICON_GATE_SPACE + LICON / 2
-    reach = offset + LICON / 2 + LICON_DIFF_SIDE
-    gate_x = site_centre_at_or_after(EDGE_DIFF + reach, site)
-    left_x = snap(gate_x - offset)
-    right_x = snap(gate_x + offset)
+    pair = device_pair(canvas, sizes, "tie")
+    nfet, pfet, reach, gate_x = pair.nfet, pair.pfet, pair.reach, pair.gate_x
+    n_low, n_high, p_low, p_high = pair.n_low, pair.n_high, pair.p_low, pair.p_high
+    left_x, right_x = pair.left_x, pair.right_x
     hi_centre = site_centre_at_or_before(left_x, site)
     lo_centre = site_centre_at_or_after(right_x, site)
     hi_left = min(left_x - LICON / 2, hi_centre - MCON / 2)
