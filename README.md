@@ -64,14 +64,14 @@ input state each node must reach exactly one rail through conducting
 transistors. It runs on the schematic netlists and again on the extracted
 ones. Nets that drive each other's gates (the tie's HI and LO) are decided
 only when exactly one assignment of up to 8 such gate nets reproduces itself,
-so a latch, which holds two, still fails. The LEF gives every signal pin its gate area (ANTENNAGATEAREA) and diffusion
-area (ANTENNADIFFAREA), traced from the drawn shapes. After extraction the
-antenna check (`cotune.antenna`) holds both to the device sizes in Magic's
-netlist within 1e-4 um2. Sign-off compares only cells with devices against the
-kit, so `cotune.original` compares the tap cell (and later the fill cell) with
-every cell of sky130_fd_sc_hd and sky130_fd_sc_hdll on diff, tap, licon1, li1,
-mcon and met1, with the rail bands taken out and every position and
-orientation tried.
+so a latch, which holds two, still fails. The LEF gives every signal pin its
+gate area (ANTENNAGATEAREA) and diffusion area (ANTENNADIFFAREA), traced from
+the drawn shapes. After extraction the antenna check (`cotune.antenna`) holds
+both to the device sizes in Magic's netlist within 1e-4 um2. Sign-off compares
+only cells with devices against the kit, so `cotune.original` compares the tap
+cell (and later the fill cell) with every cell of sky130_fd_sc_hd and
+sky130_fd_sc_hdll on diff, tap, licon1, li1, mcon and met1, with the rail
+bands taken out and every position and orientation tried.
 
 The leakage study (`cotune.leakage`) holds every input state of every cell in
 a DC operating point on the extracted netlist, at tt and ss, and takes VDD
@@ -104,15 +104,17 @@ doc/leakage.rst describes the study and gives the device leakage map of the
 model bins, and doc/comparison.rst sets the central cells against
 sky130_fd_sc_hd.
 
-Sign-off also runs two benches of the project's own, each a deck in
-benches/ with its [[spec]] rows in signoff/cotune.toml. `inv_1_dc.sp` sweeps
-the input of co12t_inv_1 and gives its switching threshold, noise margins and
-peak gain, and `conb_1_dc.sp` loads each output of co12t_conb_1 in both
-directions. `make crosscheck` then recomputes every row of both benches at tt
-from a simulation written apart from its deck (doc/benches.rst), and fails
-when one differs by more than 1 %. The targets `liberty`, `sizing`, `block` and `gatesim` are
-not built yet and stop with a message. The cells drawn so far are listed in
-`CELLS` in the Makefile, and every other cell stands on the pending list.
+Sign-off also runs two benches of the project's own, each a deck in benches/
+with its [[spec]] rows in signoff/cotune.toml. `inv_1_dc.sp` sweeps the input
+of co12t_inv_1 and gives its switching threshold, noise margins and peak gain,
+and `conb_1_dc.sp` loads each output of co12t_conb_1 in both directions.
+`make crosscheck` then recomputes every row of both benches at tt from a
+simulation written apart from its deck (doc/benches.rst), and fails when one
+differs by more than 1 %.
+
+The targets `liberty`, `sizing`, `block` and `gatesim` are not built yet and
+stop with a message. The cells drawn so far are listed in `CELLS` in the
+Makefile, and every other cell stands on the pending list.
 
 ## 4. Folders
 
