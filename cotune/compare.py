@@ -15,6 +15,7 @@ from cotune import ROOT, delay, kitcells, shown, spice
 from cotune.delay import DelayError, read_second
 from cotune.layout import load_sizes
 from cotune.leakage import OPTIONS, LeakageError, read_table, summary
+from cotune.netlist import finger_model
 from cotune.rules import RuleError, load_cells, load_rules
 from cotune.spice import SpiceError, load_corners
 
@@ -271,16 +272,11 @@ def picoseconds(value):
 def sizing_rows(sizes, rules):
     devices = rules["devices"]
     rows = []
-    for device, kind in (("pull-down", "n"), ("pull-up", "p")):
+    for device, kind, drawn in (("pull-down", "n", "pull_down"), ("pull-up", "p", "pull_up")):
         width, length = sizes[f"w{kind}"], sizes[f"l{kind}"]
-        if kind == "p":
-            model = devices["pull_up"]
-        elif width < devices["narrow_below"]:
-            model = devices["narrow_pull_down"]
-        else:
-            model = devices["pull_down"]
-        rows.append([device, model, f"{width:.2f}", f"{length:.2f}",
-                     str(sizes.get(f"nf{kind}", 1))])
+        fingers = sizes.get(f"nf{kind}", 1)
+        model = finger_model(devices[drawn], width / fingers, devices)
+        rows.append([device, model, f"{width:.2f}", f"{length:.2f}", str(fingers)])
     return rows
 
 

@@ -240,6 +240,17 @@ def number(value):
     return format(value.normalize(), "f")
 
 
+def finger_model(model, finger, kinds):
+    """Model of one drawn finger.
+
+    Magic extracts an nfet narrower than narrow_below as the special model, so
+    the netlist must name the same model for LVS and simulation.
+    """
+    if model == kinds["pull_down"] and Decimal(str(finger)) < Decimal(str(kinds["narrow_below"])):
+        return kinds["narrow_pull_down"]
+    return model
+
+
 def expand(cell, schematic, sizes_path, sizes, rules, bins_path, bins, device):
     kinds = rules["devices"]
     if device.model not in (kinds["pull_up"], kinds["pull_down"]):
@@ -259,11 +270,7 @@ def expand(cell, schematic, sizes_path, sizes, rules, bins_path, bins, device):
         fail(cell, sizes_path, f"{device.name} finger width {width} / {fingers} "
                                f"um is off the {grid} um grid")
 
-    # Magic extracts an nfet narrower than narrow_below as the special
-    # model, so the netlist must name the same model for LVS and simulation.
-    model = device.model
-    if model == kinds["pull_down"] and finger < Decimal(str(kinds["narrow_below"])):
-        model = kinds["narrow_pull_down"]
+    model = finger_model(device.model, finger, kinds)
 
     holding = [entry for entry in bins
                if entry.model == model and entry.holds(float(finger), float(length))]

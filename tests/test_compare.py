@@ -7,7 +7,7 @@ import pytest
 from cotune import compare
 from cotune.compare import CompareError
 from cotune.delay import DelayError, Edge
-from cotune.rules import load_cells
+from cotune.rules import load_cells, load_rules
 
 CELLS = load_cells()
 XNOR = "sky130_fd_sc_hd__xnor2_1"
@@ -174,3 +174,22 @@ def test_miss_stops_the_document(monkeypatch, tmp_path, capsys):
     assert compare.main(["--output", str(output)]) == 1
     assert not output.exists()
     assert "worst-state leakage at tt is 0.3301 of the kit's" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Device table
+# ------------------------------------------------------------------------------
+
+# The model is named per drawn finger, as the netlister names it, so a folded
+# 0.80 um pull-down of two 0.40 um fingers is the special nfet.
+@pytest.mark.parametrize("width, fingers, model", [
+    (0.52, 1, "sky130_fd_pr__nfet_01v8"),
+    (0.80, 2, "sky130_fd_pr__special_nfet_01v8"),
+    (0.84, 2, "sky130_fd_pr__nfet_01v8"),
+    (0.36, 1, "sky130_fd_pr__special_nfet_01v8"),
+])
+def test_device_table_names_the_model_per_finger(width, fingers, model):
+    sizes = {"wn": width, "ln": 0.15, "nfn": fingers, "wp": 1.0, "lp": 0.18}
+    pull_down, pull_up = compare.sizing_rows(sizes, load_rules())
+    assert pull_down[1] == model and pull_down[4] == str(fingers)
+    assert pull_up[1] == "sky130_fd_pr__pfet_01v8_hvt"
