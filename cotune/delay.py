@@ -243,14 +243,18 @@ def number(text, path, line, what):
     return value
 
 
+def csv_rows(path):
+    try:
+        with open(path, newline="") as handle:
+            return list(csv.reader(handle))
+    except FileNotFoundError:
+        raise DelayError(f"{shown(path)}: file not found (run make delay)") from None
+
+
 def read_table(path):
     """{corner: {edge: Edge}} of a written delay table."""
     path = Path(path)
-    try:
-        with open(path, newline="") as handle:
-            rows = list(csv.reader(handle))
-    except FileNotFoundError:
-        raise DelayError(f"{shown(path)}: file not found (run make delay)") from None
+    rows = csv_rows(path)
     header = ["corner", "edge", "delay_s", "transition_s"]
     if not rows or rows[0] != header:
         raise DelayError(f"{shown(path)}: not a delay table")
@@ -420,11 +424,7 @@ def check(deck=SECOND_DECK, tables=OUTPUT, extracted=EXTRACTED, runs=spice.RUNS,
 def read_second(path=SECOND):
     """Module figure, second deck figure and their difference, as written by check."""
     path = Path(path)
-    try:
-        with open(path, newline="") as handle:
-            rows = list(csv.reader(handle))
-    except FileNotFoundError:
-        raise DelayError(f"{shown(path)}: file not found (run make delay)") from None
+    rows = csv_rows(path)
     header = ["deck", "cell", "corner", "edge", "module_s", "second_s", "difference"]
     if len(rows) != 2 or rows[0] != header or len(rows[1]) != len(header):
         raise DelayError(f"{shown(path)}: not a second-deck record")
