@@ -477,13 +477,11 @@ def draw_tap_1(rules, sizes):
 # (outputs, inverter outputs) cross the channel on met1, so no li1 strap ever
 # blocks a track.
 
-TRACKS = 6
 MET1_SPACE = 0.14
 MCON_SIDE = 0.06
 MCON_END = 0.03
 PAD_WIDTH = LICON + 2 * LICON_POLY_SIDE
 PAD_HEIGHT = LICON + 2 * LICON_POLY_END
-CHANNEL_CONTACT_SPACE = 0.335
 
 
 @dataclass
@@ -586,7 +584,25 @@ def place(name, plan, sizes, rules):
     return positions, columns, blocks
 
 
-def channel_tracks(name, blocks, rules):
+def plan_tracks(name, plan):
+    """Channel track count and the lowest and highest gate tracks of a plan."""
+    used = list(plan.gate_tracks.values()) + [line[1] for line in plan.lines]
+    for track in used:
+        if not isinstance(track, int) or isinstance(track, bool) or track < 1:
+            raise RuleError(f"{name}: track {track!r} is not a track number, "
+                            f"tracks count from 1")
+    gates = plan.gate_tracks.values()
+    if not gates:
+        raise RuleError(f"{name}: the plan has no gate tracks")
+    return max(used), min(gates), max(gates)
+
+
+def channel_contact_space():
+    """Height from a strap contact's top to the centre of the track beyond it."""
+    return LI_END + LI_SPACE + LI_WIDTH / 2
+
+
+def channel_tracks(name, plan, blocks, rules):
     """Track heights, centred in the room the device rows leave."""
     devices = rules["devices"]
     n_low = devices["nfet_bottom"]
@@ -595,19 +611,21 @@ def channel_tracks(name, blocks, rules):
     p_low = min(snap(p_high - upper.width) for _, upper in blocks)
     if n_high > devices["nfet_top_limit"] or p_low < devices["pfet_bottom_limit"]:
         raise RuleError(f"{name}: devices do not fit the row")
+    count, lowest_gate, highest_gate = plan_tracks(name, plan)
     pitch = rules["row"]["track_pitch"]
-    span = (TRACKS - 1) * pitch
+    space = channel_contact_space()
+
     # A poly contact keeps 0.19 um to N-diffusion but 0.235 um to P-diffusion,
     # because psdm around the pfets must also clear it.
-    lowest = max(n_low + LICON_DIFF_END + LICON + CHANNEL_CONTACT_SPACE,
-                 n_high + LICON / 2 + LICON_POLY_DIFF_SPACE - pitch)
-    highest = min(p_high - LICON_DIFF_END - LICON - CHANNEL_CONTACT_SPACE - span,
-                  p_low - LICON / 2 - LICON_POLY_PDIFF_SPACE - (TRACKS - 2) * pitch)
+    lowest = max(n_low + LICON_DIFF_END + LICON + space,
+                 n_high + LICON / 2 + LICON_POLY_DIFF_SPACE - (lowest_gate - 1) * pitch)
+    highest = min(p_high - LICON_DIFF_END - LICON - space - (count - 1) * pitch,
+                  p_low - LICON / 2 - LICON_POLY_PDIFF_SPACE - (highest_gate - 1) * pitch)
     if lowest > highest + 1e-9:
         raise RuleError(f"{name}: devices do not fit the row, the channel needs "
-                        f"{TRACKS} tracks")
+                        f"{count} tracks")
     first = max(snap_down((lowest + highest) / 2), snap_up(lowest))
-    return [None] + [snap(first + index * pitch) for index in range(TRACKS)]
+    return [None] + [snap(first + index * pitch) for index in range(count)]
 
 
 def covers_site_centre(left, right, site):
@@ -634,7 +652,7 @@ def draw_plan(canvas, plan, sizes, inputs):
     height = canvas.height
     name = canvas.name
     positions, columns, blocks = place(name, plan, sizes, rules)
-    tracks = channel_tracks(name, blocks, rules)
+    tracks = channel_tracks(name, plan, blocks, rules)
 
     # cell width and left offset
     content = positions[-1].x + LICON / 2 + LICON_DIFF_SIDE + EDGE_DIFF
@@ -647,8 +665,8 @@ def draw_plan(canvas, plan, sizes, inputs):
 
     n_low = devices["nfet_bottom"]
     p_high = devices["pfet_top"]
-    lower_limit = tracks[1] - LI_WIDTH / 2 - LI_SPACE - LI_END
-    upper_limit = tracks[TRACKS] + LI_WIDTH / 2 + LI_SPACE + LI_END
+    lower_limit = tracks[1] - channel_contact_space()
+    upper_limit = tracks[-1] + channel_contact_space()
     rail_edge = rules["rails"]["metal_width"] / 2
     y_lower = snap(rail_edge + MET1_SPACE + MCON / 2 + MCON_END)
     y_upper = snap(height - rail_edge - MET1_SPACE - MCON / 2 - MCON_END)

@@ -410,6 +410,56 @@ def test_longer_gates_widen_the_pitch(lp, pitch):
     assert first("B") - first("A") == pytest.approx(pitch)
 
 
+# A strap contact's li1 end, the li1 space and half a line lie between the
+# contact and the track beyond it, 0.335 um in all. Each rule 0.01 um wider
+# lifts the track band as much, so the widest pfet shrinks from 1.035 um to
+# 1.025 um.
+@pytest.mark.parametrize("rule, value", [
+    ("LI_END", 0.09), ("LI_SPACE", 0.18), ("LI_WIDTH", 0.19),
+])
+def test_channel_contact_space_follows_the_kit_rules(rule, value, monkeypatch):
+    assert layout.channel_contact_space() == pytest.approx(0.335)
+    monkeypatch.setattr(layout, rule, value)
+    assert layout.channel_contact_space() == pytest.approx(0.345)
+    layout.draw("co12t_xor2_1", RULES, dict(XOR_SIZES, wp=1.025))
+    with pytest.raises(RuleError, match="do not fit"):
+        layout.draw("co12t_xor2_1", RULES, dict(XOR_SIZES, wp=1.03))
+
+
+# The plan of co12t_xor2_1 moved to run p on a seventh track. The band then
+# lies from 0.965 um to 3.68 - 0.06 - 0.17 - 0.335 - 6 x 0.34 = 1.075 um, so it
+# starts at 1.02 um and p runs at 1.02 + 6 x 0.34 = 3.06 um. The second track
+# must keep its poly contact 0.19 um above the nfet diffusion, so the nfet may
+# reach 1.075 + 0.34 - 0.085 - 0.19 = 1.14 um, a width of 0.74 um, where six
+# tracks allow 0.825 um.
+def test_track_count_follows_the_plan(monkeypatch):
+    import copy
+    plan = copy.deepcopy(layout.PLANS["co12t_xor2_1"])
+    plan.lines = [(net, 7 if net == "p" else track, references)
+                  for net, track, references in plan.lines]
+    monkeypatch.setitem(layout.PLANS, "co12t_xor2_1", plan)
+    canvas = layout.draw("co12t_xor2_1", RULES, dict(XOR_SIZES))
+    (x_pin,) = boxes(canvas, "li1.pin", "X")
+    assert (x_pin[1] + x_pin[3]) / 2 == pytest.approx(1.02)
+    lines = [box for box in boxes(canvas, "li1.drawing", "p")
+             if round(box[3] - box[1], 3) == layout.LI_WIDTH]
+    assert [(box[1] + box[3]) / 2 for box in lines] == [pytest.approx(3.06)]
+    layout.draw("co12t_xor2_1", RULES, dict(XOR_SIZES, wn=0.74))
+    with pytest.raises(RuleError, match="needs 7 tracks"):
+        layout.draw("co12t_xor2_1", RULES, dict(XOR_SIZES, wn=0.745))
+
+
+# The track count is the highest track of the plan, and the band is bounded by
+# its lowest and highest gate tracks, whatever order the plan lists them in.
+@pytest.mark.parametrize("gate_tracks, lines", [
+    ({"An": 2, "A": 3, "Bn": 4, "B": 5}, [("m", 1, []), ("p", 6, [])]),
+    ({"B": 5, "Bn": 4, "A": 3, "An": 2}, [("p", 6, []), ("m", 1, [])]),
+])
+def test_plan_tracks_in_either_order(gate_tracks, lines):
+    plan = layout.Plan(blocks=[], gate_tracks=gate_tracks, lines=lines)
+    assert layout.plan_tracks("co12t_xor2_1", plan) == (6, 2, 5)
+
+
 def test_missing_core_size_names_the_cell():
     sizes = dict(XOR_SIZES)
     del sizes["wp_inv"]
@@ -424,6 +474,9 @@ def test_missing_core_size_names_the_cell():
     (lambda plan: plan.verticals.append(("An", 5, [3])), "not its own"),
     (lambda plan: plan.gate_tracks.pop("Bn"), "gate Bn has no track"),
     (lambda plan: plan.blocks[0].gates.pop(), "needs 4 positions per row"),
+    (lambda plan: plan.gate_tracks.update(An=0), "track 0 is not a track number"),
+    (lambda plan: plan.lines.append(("m", "1", ["L1"])), "track '1' is not a track number"),
+    (lambda plan: plan.gate_tracks.clear(), "no gate tracks"),
 ])
 def test_broken_plans_fail(change, message, monkeypatch):
     import copy
