@@ -325,6 +325,34 @@ def test_unused_keys_are_gone():
 CHANNEL = sorted(layout.PLANS)
 XOR_SIZES = {"wn": 0.52, "ln": 0.15, "wp": 0.84, "lp": 0.15,
              "wn_inv": 0.42, "ln_inv": 0.15, "wp_inv": 0.42, "lp_inv": 0.15}
+CMP_SIZES = dict(XOR_SIZES, wn_gt=0.52, ln_gt=0.15, wp_gt=0.84, lp_gt=0.15)
+LATER_BLOCKS = [("co12t_xor2_1", "_inv"), ("co12t_xnor2_1", "_inv"),
+                ("co12t_cmp1_1", "_gt"), ("co12t_cmp1_1", "_inv")]
+
+
+def inside(inner, outer):
+    return (outer[0] <= inner[0] + 1e-9 and inner[2] <= outer[2] + 1e-9
+            and outer[1] <= inner[1] + 1e-9 and inner[3] <= outer[3] + 1e-9)
+
+
+def crosses(first, second):
+    return (first[0] < second[2] and second[0] < first[2]
+            and first[1] < second[3] and second[1] < first[3])
+
+
+def gate_contacts(canvas):
+    polys = boxes(canvas, "poly.drawing")
+    return [box for box in boxes(canvas, "licon1.drawing")
+            if any(inside(box, poly) for poly in polys)]
+
+
+def device_rows(canvas):
+    devices = RULES["devices"]
+    diffusion = boxes(canvas, "diff.drawing")
+    nfets = [box for box in diffusion if box[1] == devices["nfet_bottom"]]
+    pfets = [box for box in diffusion if box[3] == devices["pfet_top"]]
+    assert nfets and pfets and len(nfets) + len(pfets) == len(diffusion)
+    return nfets, pfets
 
 
 @pytest.mark.parametrize("name, sites", [
@@ -390,6 +418,61 @@ def test_widest_nfet_of_the_channel_fits_and_one_step_more_fails():
         layout.draw("co12t_xor2_1", RULES, dict(XOR_SIZES, wn=0.83))
 
 
+# The core devices are at the minimum and one later block is widened to the
+# widest nfet or pfet of the channel, so the track band must clear that block
+# and not only the first one.
+@pytest.mark.parametrize("name, suffix", LATER_BLOCKS)
+def test_widest_nfet_of_a_later_block_sets_the_channel(name, suffix):
+    sizes = dict(CMP_SIZES, wn=0.42, wn_inv=0.42, wn_gt=0.42)
+    sizes["wn" + suffix] = 0.825
+    canvas = layout.draw(name, RULES, sizes)
+    nfets, _ = device_rows(canvas)
+    assert max(box[3] for box in nfets) == pytest.approx(1.225)
+    contacts = gate_contacts(canvas)
+    assert contacts
+    for contact in contacts:
+        for nfet in nfets:
+            assert contact[1] - nfet[3] >= layout.LICON_POLY_DIFF_SPACE - 1e-9
+    with pytest.raises(RuleError, match="do not fit"):
+        layout.draw(name, RULES, dict(sizes, **{"wn" + suffix: 0.83}))
+
+
+@pytest.mark.parametrize("name, suffix", LATER_BLOCKS)
+def test_widest_pfet_of_a_later_block_sets_the_channel(name, suffix):
+    sizes = dict(CMP_SIZES, wp=0.42, wp_inv=0.42, wp_gt=0.42)
+    sizes["wp" + suffix] = 1.035
+    canvas = layout.draw(name, RULES, sizes)
+    _, pfets = device_rows(canvas)
+    assert min(box[1] for box in pfets) == pytest.approx(2.645)
+    contacts = gate_contacts(canvas)
+    assert contacts
+    for contact in contacts:
+        for pfet in pfets:
+            assert pfet[1] - contact[3] >= layout.LICON_POLY_PDIFF_SPACE - 1e-9
+    with pytest.raises(RuleError, match="do not fit"):
+        layout.draw(name, RULES, dict(sizes, **{"wp" + suffix: 1.04}))
+
+
+# One device of a block is 0.25 um long and the other 0.15 um, in both orders.
+# Every diffusion contact must keep 0.055 um from every gate on its diffusion.
+@pytest.mark.parametrize("name, suffix", [("co12t_xor2_1", "")] + LATER_BLOCKS)
+@pytest.mark.parametrize("key", ["ln", "lp"])
+def test_contacts_clear_the_longer_gate(name, suffix, key):
+    canvas = layout.draw(name, RULES, dict(CMP_SIZES, **{key + suffix: 0.25}))
+    diffusion = boxes(canvas, "diff.drawing")
+    contacts = [box for box in boxes(canvas, "licon1.drawing")
+                if any(inside(box, diff) for diff in diffusion)]
+    gates = [(poly, diff) for poly in boxes(canvas, "poly.drawing")
+             for diff in diffusion if crosses(poly, diff)]
+    assert any(round(poly[2] - poly[0], 3) == 0.25 for poly, _ in gates)
+    assert contacts
+    for contact in contacts:
+        for poly, diff in gates:
+            if inside(contact, diff):
+                gap = max(poly[0] - contact[2], contact[0] - poly[2])
+                assert gap >= layout.LICON_GATE_SPACE - 1e-9, (contact, poly)
+
+
 # With the default sizes the first track may lie from 0.965 um up to 1.16 um,
 # and the middle of that room, 1.0625 um, is rounded down to 1.06 um.
 def test_tracks_are_centred_in_the_room_left():
@@ -402,10 +485,12 @@ def test_tracks_are_centred_in_the_room_left():
 
 # Columns with a contact between them sit L + 2 x 0.055 + 0.17 um apart, so the
 # first two core columns (A, then B) are 0.43 um apart at L 0.15 um and 0.53 um
-# apart once the pfets are 0.25 um long.
-@pytest.mark.parametrize("lp, pitch", [(0.15, 0.43), (0.25, 0.53)])
-def test_longer_gates_widen_the_pitch(lp, pitch):
-    canvas = layout.draw("co12t_xor2_1", RULES, dict(XOR_SIZES, lp=lp))
+# apart once either the pfets or the nfets are 0.25 um long.
+@pytest.mark.parametrize("key, length, pitch", [
+    ("lp", 0.15, 0.43), ("lp", 0.25, 0.53), ("ln", 0.25, 0.53),
+])
+def test_longer_gates_widen_the_pitch(key, length, pitch):
+    canvas = layout.draw("co12t_xor2_1", RULES, dict(XOR_SIZES, **{key: length}))
     first = lambda net: min((box[0] + box[2]) / 2 for box in boxes(canvas, "licon1.drawing", net))
     assert first("B") - first("A") == pytest.approx(pitch)
 
