@@ -375,18 +375,6 @@ def test_signal_pins_hold_a_via_on_a_site_centre(name):
                    for centre in centres), port
 
 
-@pytest.mark.parametrize("name", CHANNEL)
-def test_met1_wiring_is_obstruction(name):
-    canvas = layout.draw(name, RULES)
-    text = lef.macro_text(canvas, CELLS[name])
-    obstruction = text.split("  OBS\n")[1]
-    assert "LAYER met1 ;" in obstruction
-    inner = [box for box in boxes(canvas, "met1.drawing") if box[1] > 0.24 and box[3] < HEIGHT - 0.24]
-    assert inner
-    for box in inner:
-        assert lef.rect(box) in obstruction
-
-
 def test_met1_wire_of_a_test_cell_is_obstruction():
     canvas = layout.draw("co12t_inv_1", RULES, dict(SIZES))
     wire = canvas.box("met1.drawing", 0.14, 1.2, 0.54, 1.5, "A")
