@@ -69,8 +69,10 @@ def test_pins_hold_a_via_on_a_site_centre(name):
 # Output straps, tie straps and channel lines run past their site centre on
 # one side, so these pins hold a centred via but are not centred as a whole
 # shape.
-@pytest.mark.xfail(strict=True, reason="output straps, tie straps and channel lines "
-                                       "are not symmetric about their site centre")
+@pytest.mark.xfail(strict=True, reason="listed miss, pending row "
+                                       "layout:pin_shapes_at_site_centres: output straps, "
+                                       "tie straps and channel lines are not symmetric "
+                                       "about their site centre")
 @pytest.mark.parametrize("name", ["co12t_inv_1", "co12t_conb_1", "co12t_xor2_1",
                                   "co12t_xnor2_1", "co12t_cmp1_1"])
 def test_every_pin_shape_centred_on_a_site_centre(name):
