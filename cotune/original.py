@@ -9,7 +9,6 @@
 
 import argparse
 import math
-import os
 import sys
 from dataclasses import dataclass
 from functools import cached_property
@@ -19,27 +18,19 @@ import gdstk
 import numpy as np
 
 from cotune import ROOT, shown
+from cotune.kit import kit_path
 from cotune.rules import RuleError, load_rules
 
-KIT_LIBRARIES = (
-    Path("sky130A", "libs.ref", "sky130_fd_sc_hd", "gds", "sky130_fd_sc_hd.gds"),
-    Path("sky130_fd_sc_hdll", "gds", "sky130_fd_sc_hdll.gds"),
-)
+# The hdll library is installed beside the kit in PDK_ROOT, not inside it.
+KIT_LIBRARY  = Path("libs.ref", "sky130_fd_sc_hd", "gds", "sky130_fd_sc_hd.gds")
+ROOT_LIBRARY = Path("sky130_fd_sc_hdll", "gds", "sky130_fd_sc_hdll.gds")
 
-LAYERS = {
-    "diff":   (65, 20),
-    "tap":    (65, 44),
-    "licon1": (66, 44),
-    "li1":    (67, 20),
-    "mcon":   (67, 44),
-    "met1":   (68, 20),
-}
+# layers compared, by their rule-table names
+LAYERS = ("diff.drawing", "tap.drawing", "licon1.drawing", "li1.drawing",
+          "mcon.drawing", "met1.drawing")
 
 # The kit cells carry only areaid.standardc, the co12t cells carry both.
-BOUNDARIES = {
-    "prBoundary":       (235, 4),
-    "areaid.standardc": (81, 4),
-}
+BOUNDARIES = ("prBoundary.boundary", "areaid.standardc")
 
 ORIENTATIONS = [(rotation, mirror) for rotation in range(4) for mirror in (False, True)]
 
@@ -53,10 +44,28 @@ class OriginalError(Exception):
 # ------------------------------------------------------------------------------
 
 def kit_libraries():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise OriginalError("PDK_ROOT is not set")
-    return [Path(root) / path for path in KIT_LIBRARIES]
+    try:
+        kit = kit_path()
+    except RuleError as error:
+        raise OriginalError(str(error)) from None
+    return [kit / KIT_LIBRARY, kit.parent / ROOT_LIBRARY]
+
+
+def layer_numbers(rules, names):
+    """GDS layer and datatype of each named layer of the rule table."""
+    table = rules["layers"]
+    numbers = {}
+    for name in names:
+        if name not in table:
+            raise OriginalError(f"rule table [layers]: no {name}")
+        pair = table[name]
+        if (not isinstance(pair, list) or len(pair) != 2
+                or not all(isinstance(value, int) and not isinstance(value, bool)
+                           for value in pair)):
+            raise OriginalError(f"rule table [layers]: {name} = {pair} is not a "
+                                "layer and datatype pair")
+        numbers[name] = tuple(pair)
+    return numbers
 
 
 def read_library(path):
@@ -92,9 +101,10 @@ def rail_band(rules):
     return rules["rails"]["metal_width"] / 2
 
 
-def rails(cell):
+def rails(cell, rules):
     """Bottom and top edge of the cell boundary, where the rails are centred."""
-    boxes = [polygon.bounding_box() for layer, datatype in BOUNDARIES.values()
+    boxes = [polygon.bounding_box()
+             for layer, datatype in layer_numbers(rules, BOUNDARIES).values()
              for polygon in cell.get_polygons(layer=layer, datatype=datatype)]
     if not boxes:
         raise OriginalError(f"{cell.name}: no prBoundary or areaid.standardc box")
@@ -142,15 +152,17 @@ class Outline:
     shapes: dict
     bands: tuple
     grid: float
+    numbers: dict
 
     @classmethod
     def of(cls, cell, rules):
-        bottom, top = rails(cell)
+        numbers = layer_numbers(rules, LAYERS)
+        bottom, top = rails(cell, rules)
         half = rail_band(rules)
         shapes = {name: cell.get_polygons(layer=layer, datatype=datatype)
-                  for name, (layer, datatype) in LAYERS.items()}
+                  for name, (layer, datatype) in numbers.items()}
         return cls(cell.name, shapes, ((bottom - half, bottom + half),
-                                       (top - half, top + half)), rules["grid"])
+                                       (top - half, top + half)), rules["grid"], numbers)
 
     def clear_of_rails(self, box):
         return all(box[1][1] <= low or box[0][1] >= high for low, high in self.bands)
@@ -184,7 +196,7 @@ class Outline:
         bands = [gdstk.rectangle((left, low), (right, high)) for low, high in self.bands]
         return {name: gdstk.boolean(self.shapes[name], bands, "not",
                                     layer=layer, datatype=datatype)
-                for name, (layer, datatype) in LAYERS.items()}
+                for name, (layer, datatype) in self.numbers.items()}
 
     @cached_property
     def layers(self):

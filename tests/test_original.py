@@ -8,13 +8,16 @@ import gdstk
 import pytest
 
 from cotune import layout
-from cotune.original import (LAYERS, OriginalError, Outline, equal_cells, main,
-                             read_cell, read_kit)
-from cotune.rules import load_rules
+from cotune.original import (OriginalError, Outline, equal_cells, kit_libraries, main,
+                             rails, read_cell, read_kit, same_layers)
+from cotune.rules import RULES_PATH, load_rules
 
 KIT_TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
+KIT_INVERTER = "sky130_fd_sc_hd__inv_1"
 GRID = 0.005
 LIFT = 0.68
+LI1 = '"li1.drawing"       = [67, 20]'
+MARKER = '"areaid.standardc"  = [81, 4]'
 
 
 @pytest.fixture(scope="module")
@@ -60,6 +63,14 @@ def planted(shapes, rules, rotation=0, mirror=False, offsets=None):
     return cell
 
 
+def table_copy(tmp_path, old, new):
+    text = RULES_PATH.read_text()
+    assert old in text
+    path = tmp_path / "co12t.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
 def write_cell(cell, path):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(cell)
@@ -84,7 +95,20 @@ def test_planted_kit_tap_is_equal(kit, rules, rotation, mirror):
     assert KIT_TAP in equal_cells(cell, kit, rules)
 
 
-@pytest.mark.parametrize("layer, axis", [("tap", "x"), ("licon1", "y"), ("li1", "y")])
+# The kit tap looks the same mirrored, so the mirror step is held to the kit
+# inverter, which no turn alone maps onto its mirror image.
+@pytest.mark.parametrize("rotation, axis", [(0, "y"), (2, "x")])
+def test_mirrored_kit_inverter_is_equal(kit, rules, rotation, axis):
+    shapes = kit_shapes(kit, KIT_INVERTER)
+    mirrored = Outline.of(planted(shapes, rules, 0, True), rules).layers
+    turned = [Outline.of(planted(shapes, rules, turn), rules).layers for turn in range(4)]
+    assert not any(same_layers(mirrored, layers) for layers in turned)
+    cell = planted(shapes, rules, rotation, mirror=True)
+    assert KIT_INVERTER in equal_cells(cell, kit, rules)
+
+
+@pytest.mark.parametrize("layer, axis", [("tap.drawing", "x"), ("licon1.drawing", "y"),
+                                         ("li1.drawing", "y")])
 def test_one_layer_one_step_off_is_not_equal(kit, rules, layer, axis):
     offset = (GRID, 0) if axis == "x" else (0, GRID)
     cell = planted(kit_shapes(kit), rules, offsets={layer: offset})
@@ -102,9 +126,64 @@ def test_rails_only_fails(kit, rules):
 
 def test_cell_without_boundary_fails(kit, rules):
     cell = gdstk.Cell("co12t_loose")
-    cell.add(gdstk.rectangle((0, 1), (0.29, 2), *LAYERS["li1"]))
+    cell.add(gdstk.rectangle((0, 1), (0.29, 2), *rules["layers"]["li1.drawing"]))
     with pytest.raises(OriginalError, match="no prBoundary"):
         equal_cells(cell, kit, rules)
+
+
+# ------------------------------------------------------------------------------
+# Layer numbers
+# ------------------------------------------------------------------------------
+
+# li1 one step off is seen on the rule table's li1 and missed once the table
+# moves li1 to a datatype that nothing is drawn on.
+def test_shape_layers_follow_the_rule_table(kit, rules, tmp_path):
+    moved = load_rules(table_copy(tmp_path, LI1, '"li1.drawing"       = [67, 21]'))
+    reference = planted(kit_shapes(kit), rules)
+    shifted = planted(kit_shapes(kit), rules, offsets={"li1.drawing": (0, GRID)})
+    assert equal_cells(shifted, [Outline.of(reference, rules)], rules) == []
+    assert equal_cells(shifted, [Outline.of(reference, moved)], moved) == ["co12t_planted"]
+
+
+def test_boundary_layers_follow_the_rule_table(rules, tmp_path):
+    cell = gdstk.Cell("co12t_marked")
+    cell.add(gdstk.rectangle((0, 0), (0.46, 4.08), *rules["layers"]["areaid.standardc"]))
+    assert rails(cell, rules) == (0, 4.08)
+    moved = load_rules(table_copy(tmp_path, MARKER, '"areaid.standardc"  = [81, 5]'))
+    with pytest.raises(OriginalError, match="no prBoundary or areaid.standardc box"):
+        rails(cell, moved)
+
+
+@pytest.mark.parametrize("new, message", [
+    ("", "no li1.drawing"),
+    ('"li1.drawing"       = [67]', "is not a layer and datatype pair"),
+    ('"li1.drawing"       = ["67", 20]', "is not a layer and datatype pair"),
+    ('"li1.drawing"       = [67, 20, 0]', "is not a layer and datatype pair"),
+])
+def test_missing_or_garbled_layer_fails(kit, rules, tmp_path, new, message):
+    garbled = load_rules(table_copy(tmp_path, LI1, new))
+    with pytest.raises(OriginalError, match=message):
+        equal_cells(planted(kit_shapes(kit), rules), kit, garbled)
+
+
+def test_kit_libraries_follow_the_kit_variable(monkeypatch, tmp_path, rules):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setenv("PDK", "nokit")
+    hd, hdll = kit_libraries()
+    with pytest.raises(OriginalError, match="nokit/libs.ref/.*: file not found"):
+        read_kit(rules=rules)
+
+    cell = gdstk.Cell("nokit_cell")
+    cell.add(gdstk.rectangle((0, 0), (0.46, 2.72), *rules["layers"]["areaid.standardc"]))
+    cell.add(gdstk.rectangle((0.1, 1), (0.3, 2), *rules["layers"]["li1.drawing"]))
+    for path in (hd, hdll):
+        path.parent.mkdir(parents=True)
+        write_cell(cell, path)
+    assert [outline.name for outline in read_kit(rules=rules)] == ["nokit_cell"] * 2
+
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(OriginalError, match="PDK_ROOT is not set"):
+        kit_libraries()
 
 
 # ------------------------------------------------------------------------------
