@@ -8,11 +8,13 @@ import functools
 import itertools
 import re
 import sys
+import textwrap
 from dataclasses import dataclass
 from pathlib import Path
 
 from cotune import ROOT, delay, kitcells, shown, spice
 from cotune.delay import DelayError, read_second
+from cotune.kit import kit_path
 from cotune.layout import load_sizes
 from cotune.leakage import OPTIONS, LeakageError, read_table, summary
 from cotune.netlist import finger_model
@@ -25,6 +27,7 @@ LEF = ROOT / "lef"
 OUTPUT = ROOT / "doc" / "comparison.rst"
 RUN = "L1"
 DELAY_RUN = "D1"
+WRAP = 74
 
 # ------------------------------------------------------------------------------
 # Sizing limits of co12t_inv_1
@@ -49,12 +52,6 @@ LIMITS = (
     Limit("worst-state leakage",  ("ss",),       1.00),
     Limit("slower output edge",   ("tt", "ss"),  1.20),
 )
-
-# Kit pins driven by another co12t input than their namesake. GT = A & !B is
-# nor2b_1 (Y = !A & B_N) with its A on B and its B_N on A.
-KIT_PINS = {
-    ("co12t_cmp1_1", "sky130_fd_sc_hd__nor2b_1"): {"A": "B", "B_N": "A"},
-}
 
 
 class CompareError(Exception):
@@ -90,8 +87,12 @@ def kit_states(cell, kit_names, tables, corner):
         levels = dict(zip(cell.inputs, vector))
         total = 0.0
         for name in kit_names:
-            pins = KIT_PINS.get((cell.name, name), {})
+            pins = cell.drivers(name)
             inputs = kit_inputs(name)
+            stray = [pin for pin in pins if pin not in inputs]
+            if stray:
+                raise CompareError(f"{cell.name}: kit_pins gives {name} the pins "
+                                   f"{' '.join(stray)}, which are not its inputs")
             drivers = [pins.get(pin, pin) for pin in inputs]
             unknown = [pin for pin in drivers if pin not in levels]
             if unknown:
@@ -225,7 +226,7 @@ def kit_area(name):
 
 def run_record():
     return {"sources": spice.sources(), "date": datetime.date.today().isoformat(),
-            "ngspice": spice.version()}
+            "ngspice": spice.version(), "kit": kit_path().name}
 
 
 # ------------------------------------------------------------------------------
@@ -263,6 +264,7 @@ class Tables:
     second: tuple
     sizes: dict
     verdicts: list
+    cells: tuple = ()
 
 
 def picoseconds(value):
@@ -293,6 +295,29 @@ def verdict_rows(verdicts):
     return rows
 
 
+def pairings(cells):
+    """Sentences on the cells set against more than one kit cell or on other pins."""
+    sentences = []
+    for cell in cells:
+        if len(cell.kit) < 2 and not cell.kit_pins:
+            continue
+        text = f"{cell.name} is set against {' and '.join(cell.kit)}"
+        if len(cell.kit) > 1:
+            text += " together, summed state by state"
+        pins = []
+        for name, drives in cell.kit_pins:
+            short = name.replace("sky130_fd_sc_hd__", "")
+            pins += [f"the {pin} pin of {short} on {driver}" if index == 0
+                     else f"its {pin} pin on {driver}"
+                     for index, (pin, driver) in enumerate(drives)]
+        if len(pins) > 1:
+            text += ", with " + ", ".join(pins[:-1]) + " and " + pins[-1]
+        elif pins:
+            text += ", with " + pins[0]
+        sentences.append(text + ".")
+    return " ".join(sentences)
+
+
 def document(tables, record, corners):
     options = ", ".join(f"{key} {value:g}" for key, value in OPTIONS.items())
     rule = "   " + "-" * 75
@@ -302,14 +327,15 @@ def document(tables, record, corners):
              "   edited by hand.", ""]
     lines += title("Comparison with sky130_fd_sc_hd", "=")
     lines += title("1. Method", "-")
+    method = [
+        "Every central cell is set against its nearest sky130_fd_sc_hd cell after "
+        "extraction. The kit cells are cut from the kit's GDS into build/kit, "
+        "extracted by 'signoff extract' through signoff/kit.toml, and measured by "
+        "the same leakage study as the co12t cells, in one ngspice session per corner.",
+        pairings(tables.cells), "A ratio below 1 favours co12t."]
+    lines += textwrap.wrap(" ".join(part for part in method if part), WRAP,
+                           break_long_words=False, break_on_hyphens=False)
     lines += [
-        "Every central cell is set against its nearest sky130_fd_sc_hd cell after",
-        "extraction. The kit cells are cut from the kit's GDS into build/kit,",
-        "extracted by 'signoff extract' through signoff/kit.toml, and measured by",
-        "the same leakage study as the co12t cells, in one ngspice session per",
-        "corner. co12t_cmp1_1 is set against sky130_fd_sc_hd__xnor2_1 and",
-        "sky130_fd_sc_hd__nor2b_1 together, summed state by state, with the A pin",
-        "of nor2b_1 on B and its B_N pin on A. A ratio below 1 favours co12t.",
         "",
         f"The delay of {SIZED} and its kit cell is measured on a transient bench",
         "of their own (section 5) until the characteriser exists. Switching",
@@ -324,7 +350,7 @@ def document(tables, record, corners):
         ["", "sources", record["sources"]],
         ["", "date", record["date"]],
         ["", "simulator", f"{record['ngspice']}, one thread"],
-        ["", "models", "sky130A libs.tech/combined"],
+        ["", "models", f"{record['kit']} libs.tech/combined"],
         ["", "corners", ", ".join(f"{entry.name} ({entry.vdd:.2f} V, {entry.temp:g} C)"
                                   for entry in corners)],
         ["", "solver", options],
@@ -332,7 +358,7 @@ def document(tables, record, corners):
         ["", "sources", record["sources"]],
         ["", "date", record["date"]],
         ["", "simulator", f"{record['ngspice']}, one thread"],
-        ["", "models", "sky130A libs.tech/combined"],
+        ["", "models", f"{record['kit']} libs.tech/combined"],
         ["", "corners", "as in " + RUN],
         ["", "solver", f"ngspice defaults, maximum step {delay.MAX_STEP * 1e12:g} ps"],
     ]), ""]
@@ -458,7 +484,8 @@ def comparison(tables=TABLES, lef=LEF, delays=DELAYS, second=None):
 
     return Tables(leakage_rows, area_rows, delay_rows, transition_rows,
                   read_second(second or Path(delays) / "second.csv"),
-                  sizing_rows(load_sizes(SIZED), load_rules()), judge(worst, edges)), corners
+                  sizing_rows(load_sizes(SIZED), load_rules()), judge(worst, edges),
+                  tuple(cells)), corners
 
 
 def main(argv=None):

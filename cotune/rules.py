@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from decimal import Decimal
 from pathlib import Path
 
@@ -89,6 +89,11 @@ class Cell:
     ports: tuple
     central: bool
     kit: tuple
+    kit_pins: tuple = ()
+
+    def drivers(self, kit_cell):
+        """{kit pin: co12t input} of the kit pins not driven by their namesake."""
+        return dict(dict(self.kit_pins).get(kit_cell, ()))
 
     @property
     def signals(self):
@@ -121,10 +126,29 @@ def load_cells(path=CELLS_PATH):
         for output in cell.outputs:
             if output not in ports:
                 raise RuleError(f"{where}: output {output} is not a port")
+        cell = replace(cell, kit_pins=kit_pins(entry.get("kit_pins", {}), cell, where))
         if entry["name"] in cells:
             raise RuleError(f"{where}: cell listed twice")
         cells[entry["name"]] = cell
     return cells
+
+
+def kit_pins(table, cell, where):
+    """Kit pin map of a cell entry as ((kit cell, ((kit pin, co12t input), ...)), ...)."""
+    if not isinstance(table, dict):
+        raise RuleError(f"{where}: kit_pins must be a table of kit cells")
+    found = []
+    for kit_cell, pins in table.items():
+        if kit_cell not in cell.kit:
+            raise RuleError(f"{where}: kit_pins names {kit_cell}, which is not in kit")
+        if not isinstance(pins, dict) or not pins:
+            raise RuleError(f"{where}: kit_pins {kit_cell} must be a table of kit pins")
+        for pin, driver in pins.items():
+            if driver not in cell.inputs:
+                raise RuleError(f"{where}: kit_pins {kit_cell} {pin} = {driver!r}, "
+                                "which is not an input")
+        found.append((kit_cell, tuple(pins.items())))
+    return tuple(found)
 
 
 def cell(name, path=CELLS_PATH):

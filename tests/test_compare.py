@@ -2,30 +2,61 @@
 # test_compare.py : comparison with the kit tests
 # ------------------------------------------------------------------------------
 
+from types import SimpleNamespace
+
 import pytest
 
-from cotune import compare
+from cotune import ROOT, compare
 from cotune.compare import CompareError
 from cotune.delay import DelayError, Edge
-from cotune.rules import load_cells, load_rules
+from cotune.rules import CELLS_PATH, load_cells, load_rules
 
 CELLS = load_cells()
 XNOR = "sky130_fd_sc_hd__xnor2_1"
 NOR2B = "sky130_fd_sc_hd__nor2b_1"
+PINS = 'kit_pins = { sky130_fd_sc_hd__nor2b_1 = { A = "B", B_N = "A" } }'
+XNOR_STATES = {"A=0 B=0": 1.0, "A=0 B=1": 2.0, "A=1 B=0": 3.0, "A=1 B=1": 4.0}
+NOR2B_STATES = {"A=0 B_N=0": 10.0, "A=0 B_N=1": 20.0, "A=1 B_N=0": 30.0, "A=1 B_N=1": 40.0}
 
 
 def tables(xnor, nor2b):
     return {XNOR: {"tt": {"state": xnor}}, NOR2B: {"tt": {"state": nor2b}}}
 
 
+def comparator(tmp_path, pins):
+    text = CELLS_PATH.read_text()
+    assert PINS in text
+    path = tmp_path / "cells.toml"
+    path.write_text(text.replace(PINS, pins))
+    return load_cells(path)["co12t_cmp1_1"]
+
+
 def test_comparator_against_xnor2_and_nor2b_state_by_state():
-    xnor = {"A=0 B=0": 1.0, "A=0 B=1": 2.0, "A=1 B=0": 3.0, "A=1 B=1": 4.0}
-    nor2b = {"A=0 B_N=0": 10.0, "A=0 B_N=1": 20.0, "A=1 B_N=0": 30.0, "A=1 B_N=1": 40.0}
     found = compare.kit_states(CELLS["co12t_cmp1_1"], (XNOR, NOR2B),
-                               tables(xnor, nor2b), "tt")
+                               tables(XNOR_STATES, NOR2B_STATES), "tt")
 
     # nor2b_1 A is driven by B and B_N by A
     assert found == {"A=0 B=0": 11.0, "A=0 B=1": 32.0, "A=1 B=0": 23.0, "A=1 B=1": 44.0}
+
+
+def test_kit_pins_follow_the_cell_table(tmp_path):
+    cell = comparator(tmp_path, 'kit_pins = { sky130_fd_sc_hd__nor2b_1 = { B_N = "B" } }')
+    found = compare.kit_states(cell, (XNOR, NOR2B), tables(XNOR_STATES, NOR2B_STATES), "tt")
+    assert found == {"A=0 B=0": 11.0, "A=0 B=1": 22.0, "A=1 B=0": 33.0, "A=1 B=1": 44.0}
+    assert compare.pairings([cell]) == (
+        f"co12t_cmp1_1 is set against {XNOR} and {NOR2B} together, summed state by "
+        "state, with the B_N pin of nor2b_1 on B.")
+
+
+@pytest.mark.parametrize("pins, message", [
+    ("", "no co12t input drives B_N"),
+    ('kit_pins = { sky130_fd_sc_hd__nor2b_1 = { A = "B", C = "A" } }',
+     "gives sky130_fd_sc_hd__nor2b_1 the pins C, which are not its inputs"),
+])
+def test_kit_pins_that_miss_the_kit_cell_fail(tmp_path, pins, message):
+    cell = comparator(tmp_path, pins)
+    with pytest.raises(CompareError, match=message):
+        compare.kit_states(cell, (XNOR, NOR2B), tables(XNOR_STATES, NOR2B_STATES), "tt")
 
 
 def test_missing_kit_state_fails():
@@ -174,6 +205,41 @@ def test_miss_stops_the_document(monkeypatch, tmp_path, capsys):
     assert compare.main(["--output", str(output)]) == 1
     assert not output.exists()
     assert "worst-state leakage at tt is 0.3301 of the kit's" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Document
+# ------------------------------------------------------------------------------
+
+CORNERS = [SimpleNamespace(name="tt", vdd=1.8, temp=25.0)]
+
+
+def rendered(record):
+    tables = compare.Tables([], [], [], [], ("deck.sp", 1e-10, 1e-10, 0.0), [], [],
+                            tuple(cell for cell in CELLS.values() if cell.central))
+    return compare.document(tables, record, CORNERS)
+
+
+def section(text, heading, following):
+    return text.split(heading, 1)[1].split(following, 1)[0]
+
+
+def test_method_names_the_pins_of_the_cell_table():
+    text = rendered({"sources": "commit 0000000", "date": "2026-01-01",
+                     "ngspice": "ngspice-45", "kit": "sky130A"})
+    committed = (ROOT / "doc" / "comparison.rst").read_text()
+    method = section(text, "1. Method", "2. Runs")
+    assert method == section(committed, "1. Method", "2. Runs")
+    assert "with the A pin of nor2b_1 on B and its B_N pin on A." in " ".join(method.split())
+
+
+def test_run_record_names_the_kit_variable(monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
+    record = compare.run_record()
+    assert record["kit"] == "nokit"
+    runs = section(rendered(record), "2. Runs", "3. Leakage")
+    assert runs.count("| nokit libs.tech/combined ") == 2
+    assert "sky130A" not in runs
 
 
 # ------------------------------------------------------------------------------

@@ -9,6 +9,7 @@ from cotune.rules import (BINS_PATH, CELLS_PATH, RULES_PATH, Bin, RuleError, loa
                           load_cells, load_rules)
 
 PFET = "sky130_fd_pr__pfet_01v8_hvt"
+PINS = 'kit_pins = { sky130_fd_sc_hd__nor2b_1 = { A = "B", B_N = "A" } }'
 BIN_TEXT = f"""\
 [[bin]]
 model = "{PFET}"
@@ -56,12 +57,26 @@ def test_bad_rule_table_fails(edit, message, tmp_path):
     (lambda text: text.replace('["Y = !A"]', '["Z = !A"]', 1), "output Z is not a port"),
     (lambda text: text.replace("[[cell]]", "[[cell]", 1), "cells.toml"),
     (lambda text: "", "no \\[\\[cell\\]\\] entries"),
+    (lambda text: text.replace(PINS, 'kit_pins = "A"'), "kit_pins must be a table"),
+    (lambda text: text.replace(PINS, PINS.replace("nor2b_1", "nor2b_2")),
+     "kit_pins names sky130_fd_sc_hd__nor2b_2, which is not in kit"),
+    (lambda text: text.replace(PINS, 'kit_pins = { sky130_fd_sc_hd__nor2b_1 = {} }'),
+     "must be a table of kit pins"),
+    (lambda text: text.replace(PINS, PINS.replace('B_N = "A"', 'B_N = "GT"')),
+     "B_N = 'GT', which is not an input"),
 ])
 def test_bad_cell_table_fails(edit, message, tmp_path):
     path = tmp_path / "cells.toml"
     path.write_text(edit(CELLS_PATH.read_text()))
     with pytest.raises(RuleError, match=message):
         load_cells(path)
+
+
+def test_kit_pins_reach_the_cell_record():
+    cells = load_cells()
+    assert cells["co12t_cmp1_1"].drivers("sky130_fd_sc_hd__nor2b_1") == {"A": "B", "B_N": "A"}
+    assert cells["co12t_cmp1_1"].drivers("sky130_fd_sc_hd__xnor2_1") == {}
+    assert [name for name, cell in cells.items() if cell.kit_pins] == ["co12t_cmp1_1"]
 
 
 def test_missing_tables_fail(tmp_path):
