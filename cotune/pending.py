@@ -42,8 +42,18 @@ def read_report(path):
         raise PendingError(f"{path}: file not found") from None
     except json.JSONDecodeError as error:
         raise PendingError(f"{path}: {error}") from None
-    if not isinstance(report.get("checks"), dict) or "name" not in report:
+    if (not isinstance(report, dict) or not isinstance(report.get("checks"), dict)
+            or "name" not in report):
         raise PendingError(f"{path}: no checks in the report")
+    for check, entry in report["checks"].items():
+        items = entry.get("items", []) if isinstance(entry, dict) else None
+        if not isinstance(items, list):
+            raise PendingError(f"{path}: check {check} has no list of items")
+        for number, piece in enumerate(items, 1):
+            if not (isinstance(piece, dict) and isinstance(piece.get("name"), str)
+                    and isinstance(piece.get("status"), str)):
+                raise PendingError(f"{path}: item {number} of check {check} has no "
+                                   "name and status")
     return report
 
 
