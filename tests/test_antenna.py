@@ -87,6 +87,7 @@ def test_extracted_hand_figures():
     ("garbled_area.spice", "ad=0.1u0 is not a number"),
     ("no_source_area.spice", "X1: no as"),
     ("resistor.spice", "resistors in the netlist are not traced"),
+    ("no_port.spice", "no_port.spice: A is not a port"),
     ("empty.spice", "no subcircuit inv2"),
     ("missing.spice", "netlist not found"),
 ])
