@@ -20,10 +20,11 @@ from pathlib import Path
 import gdstk
 
 from cotune import ROOT, shown
-from cotune import layout, pending
+from cotune import layout, pending, spice
 from cotune.kit import kit_path, read_text
 from cotune.pending import PendingError
 from cotune.rules import RuleError, load_cells, load_rules
+from cotune.spice import SpiceError
 
 RUNS     = ROOT / "build" / "routes"
 GDS      = RUNS / "gds"
@@ -596,6 +597,7 @@ def title(text, mark, over=False):
 @dataclass
 class Run:
     date: str
+    sources: str
     command: str
     versions: dict
     signoff: str = ""
@@ -628,7 +630,7 @@ def render(attempts, run, settings):
         *title("Layout routes", "=", over=True),
         "",
         ":Generated: by ``make routes`` (cotune.routes), do not edit",
-        f":Run: {run.date}, ``{run.command}``",
+        f":Run: {run.date}, sources at {run.sources}, ``{run.command}``",
         ":Packages: " + ", ".join(f"{name} {version}"
                                   for name, version in run.versions.items()),
         f":Sign-off: signoff {run.signoff}" if run.signoff else ":Sign-off: not run",
@@ -721,7 +723,7 @@ def main(argv=None):
     try:
         rules = load_rules()
         cells = load_cells()
-        run = Run(datetime.date.today().isoformat(),
+        run = Run(datetime.date.today().isoformat(), spice.sources(),
                   " ".join(["python -m cotune.routes", *words]), versions())
         row, raised = build(list(cells), rules)
 
@@ -750,7 +752,7 @@ def main(argv=None):
         output = Path(arguments.output)
         output.parent.mkdir(parents=True, exist_ok=True)
         output.write_text(render(attempts, run, canvas_settings(rules)))
-    except (RouteError, RuleError) as error:
+    except (RouteError, RuleError, SpiceError) as error:
         print(f"routes: {error}", file=sys.stderr)
         return 1
 

@@ -2,6 +2,7 @@
 # test_routes.py : tests of the c4m-flexcell route table
 # ------------------------------------------------------------------------------
 
+import datetime
 import json
 import subprocess
 import sys
@@ -14,6 +15,7 @@ from cotune.routes import (Attempt, Built, Call, Drc, RouteError, Run, canvas_se
                            kit_sites, own_sites, read_drc, render, template_findings,
                            try_call)
 from cotune.rules import RuleError, load_cells, load_rules
+from cotune.spice import SpiceError
 
 CASES = ROOT / "tests" / "cases" / "routes"
 
@@ -299,7 +301,7 @@ def table_rows(text, heading):
     return rows
 
 
-RUN = Run("2026-01-01", "python -m cotune.routes",
+RUN = Run("2026-01-01", "commit 0123abc", "python -m cotune.routes",
           {"PDKMaster": "0.12.1", "c4m-flexcell": "0.4.7", "c4m-pdk-sky130": "0.2.7"},
           "1.6c", ("antenna rules are not run",))
 
@@ -351,10 +353,37 @@ def test_header(rules):
     lines = text.splitlines()
     assert lines[2].startswith("   routes.rst : ")
     assert ":Generated: by ``make routes`` (cotune.routes), do not edit" in lines
-    assert ":Run: 2026-01-01, ``python -m cotune.routes``" in lines
+    assert ":Run: 2026-01-01, sources at commit 0123abc, ``python -m cotune.routes``" in lines
     assert ":Packages: PDKMaster 0.12.1, c4m-flexcell 0.4.7, c4m-pdk-sky130 0.2.7" in lines
     assert ("In this run 3 of 5 cells build on the row canvas, and co12t_fill_1 takes "
             "the c4m-flexcell route.") in " ".join(lines)
+
+
+@pytest.fixture
+def unbuilt(monkeypatch):
+    """main() with no cell built, so neither PDKMaster nor signoff is run."""
+    monkeypatch.setattr(routes, "versions", lambda: dict(RUN.versions))
+    monkeypatch.setattr(routes, "build", lambda names, rules: (
+        {name: Built(routes.NO_CALL) for name in names}, {}))
+
+
+def test_run_line_names_the_sources(unbuilt, monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(routes.spice, "sources", lambda: "commit feedbee")
+    output = tmp_path / "routes.rst"
+    assert routes.main(["--output", str(output)]) == 0
+    run = [line for line in output.read_text().splitlines() if line.startswith(":Run:")]
+    assert run == [f":Run: {datetime.date.today().isoformat()}, sources at commit feedbee, "
+                   f"``python -m cotune.routes --output {output}``"]
+
+
+def test_sources_without_git_fail(unbuilt, monkeypatch, tmp_path, capsys):
+    def missing():
+        raise SpiceError("git is not installed")
+    monkeypatch.setattr(routes.spice, "sources", missing)
+    output = tmp_path / "routes.rst"
+    assert routes.main(["--output", str(output)]) == 1
+    assert capsys.readouterr().err == "routes: git is not installed\n"
+    assert not output.exists()
 
 
 def test_committed_document_is_generated():
