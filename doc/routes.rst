@@ -8,7 +8,7 @@ Layout routes
 =============
 
 :Generated: by ``make routes`` (cotune.routes), do not edit
-:Run: 2026-12-20, ``python -m cotune.routes --signoff signoff``
+:Run: 2026-12-20, sources at commit fdb37e5, ``python -m cotune.routes --signoff signoff``
 :Packages: PDKMaster 0.12.1, c4m-flexcell 0.4.7, c4m-pdk-sky130 0.2.7
 :Sign-off: signoff 1.6c
 
@@ -165,7 +165,7 @@ nearest sky130_fd_sc_hd cells, added up where there are two.
      - gdstk
      - builds (zeroone_x1)
      - Magic 124, KLayout 7
-     - not drawn yet
+     - 3
      - 3
      - Its rails are li1 strips inside the cell edge, not met1 rails centred
        on the edge. It carries its own well taps. Its labels are one, vdd,

@@ -4,6 +4,7 @@
 
 import datetime
 import json
+import re
 import subprocess
 import sys
 
@@ -389,6 +390,7 @@ def test_sources_without_git_fail(unbuilt, monkeypatch, tmp_path, capsys):
 def test_committed_document_is_generated():
     text = (ROOT / "doc" / "routes.rst").read_text()
     assert "``make routes`` (cotune.routes)" in text
+    assert re.search(r"^:Run: \d{4}-\d\d-\d\d, sources at commit [0-9a-f]{7,}, ``", text, re.M)
     assert ":Packages: PDKMaster" in text
     rows = table_rows(text, "3. Routes")
     assert [row[0] for row in rows[1:]] == list(load_cells())
