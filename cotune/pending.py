@@ -46,7 +46,9 @@ def read_report(path):
             or "name" not in report):
         raise PendingError(f"{path}: no checks in the report")
     for check, entry in report["checks"].items():
-        items = entry.get("items", []) if isinstance(entry, dict) else None
+        if not isinstance(entry, dict) or not isinstance(entry.get("status"), str):
+            raise PendingError(f"{path}: check {check} has no status")
+        items = entry.get("items", [])
         if not isinstance(items, list):
             raise PendingError(f"{path}: check {check} has no list of items")
         for number, piece in enumerate(items, 1):

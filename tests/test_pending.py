@@ -40,7 +40,9 @@ def test_row_without_reason_fails():
     ("missing.json", "file not found"),
     ("pending", "Expecting value"),
     ("report_no_checks.json", "no checks in the report"),
-    ("report_no_items.json", "check drc has no list of items"),
+    ("report_no_items.json", "check drc has no status"),
+    ("report_no_item_list.json", "check drc has no list of items"),
+    ("report_no_check_status.json", "check lock has no status"),
     ("report_no_status.json", "item 2 of check drc has no name and status"),
 ])
 def test_bad_report_fails(name, message):
