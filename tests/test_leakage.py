@@ -115,8 +115,9 @@ def inverter():
     return leakage.subject("co12t_inv_1", extracted=CASES)
 
 
-def inverter_figures(vpb_lost=False, move=0.0):
-    """Figures of a study run on the inverter case at tt."""
+def inverter_figures(vpb_lost=False, move=0.0, moved_variant="gmin10"):
+    """Figures of a study run on the inverter case at tt, with every state of
+    one variant moved by a share."""
     supplies = {
         0: {"VPWR": 6.57625e-14, "VPB": 0.0, "VGND": -6.57625e-14, "VNB": 0.0,
             "A": 0.0},
@@ -131,7 +132,7 @@ def inverter_figures(vpb_lost=False, move=0.0):
         supplies[1]["VPB"] = 0.0
     figures = {}
     for variant in leakage.VARIANTS:
-        scale = 1 + move if variant == "gmin10" else 1
+        scale = 1 + move if variant == moved_variant else 1
         for number, currents in supplies.items():
             for port, value in currents.items():
                 figures[f"co12t_inv_1.{variant}.s{number}.{port}"] = value * scale
@@ -159,11 +160,46 @@ def test_bench_that_loses_vpb_fails_the_accounting():
                for problem in leakage.problems(item, result))
 
 
-@pytest.mark.parametrize("move, fails", [(0.0098, False), (0.0102, True),
-                                         (-0.0098, False), (-0.0102, True)])
-def test_solver_move_limit(move, fails):
+MOVES = [(0.0098, False), (0.0102, True), (-0.0098, False), (-0.0102, True)]
+
+
+@pytest.mark.parametrize("variant", ["gmin10", "abstol10"])
+@pytest.mark.parametrize("move, fails", MOVES)
+def test_solver_move_limit(variant, move, fails):
     item = inverter()
-    result = leakage.collect(item, TT, inverter_figures(move=move))
+    result = leakage.collect(item, TT, inverter_figures(move=move, moved_variant=variant))
+    assert result.solver == pytest.approx(abs(move), rel=1e-3)
+    assert any("tenfold" in problem for problem in leakage.problems(item, result)) == fails
+
+
+def two_input_cell():
+    """Four states and no devices, so collect reads nothing but the figures."""
+    ports = ("A", "B", "Y", "VPWR", "VGND", "VPB", "VNB")
+    return leakage.Subject("co12t_xor2_1", ports, ("A", "B"), CASES / "unread.spice", ())
+
+
+def two_input_figures(moved_variant, moved_state, move):
+    """Four states with s1 the worst and s3 the least, one state of one variant
+    moved by a share."""
+    values = {0: 1e-12, 1: 3e-12, 2: 2e-12, 3: 0.5e-12}
+    figures = {}
+    for variant in leakage.VARIANTS:
+        for number, value in values.items():
+            scale = 1 + move if (variant, number) == (moved_variant, moved_state) else 1
+            current = value * scale / TT.vdd
+            supplies = {"VPWR": 0.25 * current, "VPB": 0.75 * current,
+                        "VGND": -current, "VNB": 0.0, "A": 0.0, "B": 0.0}
+            for port, level in supplies.items():
+                figures[f"co12t_xor2_1.{variant}.s{number}.{port}"] = level
+    return figures
+
+
+@pytest.mark.parametrize("variant", ["gmin10", "abstol10"])
+@pytest.mark.parametrize("move, fails", MOVES)
+def test_solver_move_in_one_state_alone(variant, move, fails):
+    item = two_input_cell()
+    result = leakage.collect(item, TT, two_input_figures(variant, 2, move))
+    assert (result.worst, result.least) == (1, 3)
     assert result.solver == pytest.approx(abs(move), rel=1e-3)
     assert any("tenfold" in problem for problem in leakage.problems(item, result)) == fails
 
