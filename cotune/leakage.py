@@ -356,6 +356,7 @@ class Result:
     accounting: float = None
     solver: float = None
     device: float = None
+    device_state: int = None
 
 
 def collect(item, corner, figures):
@@ -402,23 +403,36 @@ def collect(item, corner, figures):
 
 
 def device_check(item, result, figures):
-    """The worst state against the sum of its devices simulated alone.
+    """Largest difference of a state from the sum of its devices simulated alone.
 
-    None when every device of that state is quiet, so nothing was simulated.
+    Returns the difference and the state that sets it, or None twice when
+    every device of every state is quiet, so nothing was simulated.
     """
-    net, _, levels = net_levels(item, states(item.inputs)[result.worst])
-    if all(quiet(transistor, net, levels) for transistor in item.transistors):
-        return None
-    alone = 0.0
-    for transistor in item.transistors:
-        if quiet(transistor, net, levels):
+    largest, where = None, None
+    for number, vector in enumerate(states(item.inputs)):
+        net, _, levels = net_levels(item, vector)
+        active = [transistor for transistor in item.transistors
+                  if not quiet(transistor, net, levels)]
+        if not active:
             continue
-        name = f"{item.name}.s{result.worst}.{transistor.name}"
-        if name not in figures:
-            raise LeakageError(f"{item.name} {result.corner.name}: no figure of "
-                               f"{transistor.name} alone")
-        alone += figures[name]
-    return relative(result.corner.vdd * alone, result.rows[result.worst][2])
+
+        alone = 0.0
+        context = f"{item.name} {result.corner.name} {label(item.inputs, vector)}"
+        for transistor in active:
+            name = f"{item.name}.s{number}.{transistor.name}"
+            if name not in figures:
+                raise LeakageError(f"{context}: no figure of {transistor.name} alone")
+            value = figures[name]
+            if (isinstance(value, bool) or not isinstance(value, (int, float))
+                    or not math.isfinite(value)):
+                raise LeakageError(f"{context}: {transistor.name} alone reads '{value}', "
+                                   f"not a number")
+            alone += value
+
+        difference = relative(result.corner.vdd * alone, result.rows[number][2])
+        if largest is None or difference > largest:
+            largest, where = difference, number
+    return largest, where
 
 
 def problems(item, result):
@@ -432,7 +446,8 @@ def problems(item, result):
                      f"{100 * result.solver:.2f} %")
     if (item.name in DEVICE_GATED and result.device is not None
             and result.device > DEVICE_TOLERANCE):
-        found.append(f"{where}: its devices alone differ from the worst state by "
+        state = result.rows[result.device_state][0]
+        found.append(f"{where}: state {state} differs from its devices alone by "
                      f"{100 * result.device:.2f} %")
     return found
 
@@ -513,7 +528,7 @@ def study(names, corners=None, extracted=EXTRACTED, output=OUTPUT, runs=spice.RU
         for item in subjects:
             result = collect(item, corner, figures[f"leakage/{corner.name}"])
             if item in checked:
-                result.device = device_check(
+                result.device, result.device_state = device_check(
                     item, result, figures.get(f"leakage/{corner.name}-alone", {}))
             results.setdefault(item.name, []).append(result)
 
@@ -530,17 +545,18 @@ def share(value, mark=""):
 
 def report(results):
     lines = [f"{'cell':34} {'corner':6} {'worst W':>10} {'least W':>10} {'mean W':>10} "
-             f"{'terminals':>9} {'solver':>7} {'alone':>8}"]
+             f"{'terminals':>9} {'solver':>7} {'alone':>8}  in state"]
     printed = False
     for name, entries in results.items():
         mark = "" if name in DEVICE_GATED else "*"
         for result in entries:
             printed |= bool(mark) and result.device is not None
+            state = "-" if result.device_state is None else result.rows[result.device_state][0]
             lines.append(f"{name:34} {result.corner.name:6} "
                          f"{result.rows[result.worst][2]:10.4g} "
                          f"{result.rows[result.least][2]:10.4g} {result.mean:10.4g} "
                          f"{share(result.accounting):>9} {share(result.solver):>7} "
-                         f"{share(result.device, mark):>8}")
+                         f"{share(result.device, mark):>8}  {state}")
     if printed:
         lines.append("* printed, not gated: the devices alone sit at rail levels, and a "
                      "node passed by a pfet to 0 or an nfet to 1 does not")

@@ -221,15 +221,57 @@ def test_inverter_levels():
     assert levels[net["Y"]] == 0
 
 
+def inverter_alone(result, ratios):
+    """Devices-alone figures of the inverter case, each state at a ratio to the study."""
+    devices = {0: "X0", 1: "X1"}
+    return {f"co12t_inv_1.s{number}.{devices[number]}": ratio * result.rows[number][2] / TT.vdd
+            for number, ratio in ratios.items()}
+
+
+# The worst state is A=1, so a move at A=0 is missed by a check of the worst
+# state, and a move at A=1 by a check of state 0.
+@pytest.mark.parametrize("state", [0, 1])
 @pytest.mark.parametrize("ratio, fails", [(0.951, False), (0.949, True),
                                           (1.049, False), (1.051, True)])
-def test_device_alone_limit(ratio, fails):
+def test_device_alone_limit_in_each_state(state, ratio, fails):
     item = inverter()
     result = leakage.collect(item, TT, inverter_figures())
-    alone = {"co12t_inv_1.s1.X1": ratio * result.rows[1][2] / TT.vdd}
-    result.device = leakage.device_check(item, result, alone)
+    assert result.worst == 1
+    ratios = {0: 1.0, 1: 1.0}
+    ratios[state] = ratio
+    result.device, result.device_state = leakage.device_check(
+        item, result, inverter_alone(result, ratios))
     assert result.device == pytest.approx(abs(ratio - 1), rel=1e-6)
-    assert any("alone" in problem for problem in leakage.problems(item, result)) == fails
+    assert result.device_state == state
+    found = [problem for problem in leakage.problems(item, result) if "alone" in problem]
+    assert bool(found) == fails
+    if fails:
+        assert f"state A={state} differs from its devices alone" in found[0]
+
+
+@pytest.mark.parametrize("ratios, state", [
+    ({0: 1.03, 1: 0.96}, 1),
+    ({0: 0.96, 1: 1.03}, 0),
+])
+def test_device_alone_names_the_state_of_the_largest_difference(ratios, state):
+    item = inverter()
+    result = leakage.collect(item, TT, inverter_figures())
+    result.device, result.device_state = leakage.device_check(
+        item, result, inverter_alone(result, ratios))
+    assert result.device_state == state
+    assert result.device == pytest.approx(0.04, rel=1e-6)
+    assert leakage.report({"co12t_inv_1": [result]}).splitlines()[1].endswith(
+        f"4.00%  A={state}")
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, "6.6e-14", None, True])
+def test_device_alone_figure_that_is_not_a_number(value):
+    item = inverter()
+    result = leakage.collect(item, TT, inverter_figures())
+    alone = inverter_alone(result, {0: 1.0, 1: 1.0})
+    alone["co12t_inv_1.s0.X0"] = value
+    with pytest.raises(LeakageError, match="A=0: X0 alone reads .* not a number"):
+        leakage.device_check(item, result, alone)
 
 
 def test_device_deck_biases_each_device_at_its_state():
@@ -246,11 +288,14 @@ def test_device_deck_biases_each_device_at_its_state():
     assert "w=0.84 l=0.15" in deck
 
 
-def test_devices_alone_miss_a_figure():
+@pytest.mark.parametrize("state, device", [(0, "X0"), (1, "X1")])
+def test_devices_alone_miss_a_figure(state, device):
     item = inverter()
     result = leakage.collect(item, TT, inverter_figures())
-    with pytest.raises(LeakageError, match="no figure of X1 alone"):
-        leakage.device_check(item, result, {"co12t_inv_1.s1.X0": 1e-12})
+    alone = inverter_alone(result, {0: 1.0, 1: 1.0})
+    del alone[f"co12t_inv_1.s{state}.{device}"]
+    with pytest.raises(LeakageError, match=f"A={state}: no figure of {device} alone"):
+        leakage.device_check(item, result, alone)
 
 
 def test_study_deck_covers_every_state_and_variant():
@@ -326,7 +371,7 @@ def test_missing_table(tmp_path):
 def test_devices_alone_gate_only_the_inverter():
     item = replace(inverter(), name="co12t_xor2_1")
     result = leakage.collect(inverter(), TT, inverter_figures())
-    result.device = 0.6
+    result.device, result.device_state = 0.6, 1
     assert not any("alone" in problem for problem in leakage.problems(item, result))
     assert any("alone" in problem for problem in leakage.problems(inverter(), result))
     assert "60.00%*" in leakage.report({"co12t_xor2_1": [result]})
@@ -453,7 +498,7 @@ def test_tie_adds_nothing_to_the_devices_alone():
     assert both.figures == leakage.device_job([inverter()], TT, "alone").figures
     assert "c1s0" not in both.deck
     result = leakage.collect(tie(), TT, tie_figures())
-    assert leakage.device_check(tie(), result, {}) is None
+    assert leakage.device_check(tie(), result, {}) == (None, None)
     assert leakage.problems(tie(), result) == []
 
 
@@ -469,6 +514,7 @@ def test_study_of_the_tie_alone_runs_no_device_deck(monkeypatch, tmp_path):
                                    output=tmp_path, runs=tmp_path)
     assert decks == ["leakage/tt"]
     assert results["co12t_conb_1"][0].device is None
+    assert results["co12t_conb_1"][0].device_state is None
     assert found == []
     assert "co12t_conb_1" in leakage.report(results)
     assert leakage.read_table(tmp_path / "co12t_conb_1.csv")["tt"]["worst"] == ("none", 0.0)
@@ -479,6 +525,7 @@ def test_study_misses_a_figure_of_a_device_that_is_not_quiet(monkeypatch, tmp_pa
         return [inverter_figures() if job.name == "leakage/tt" else {} for job in jobs]
 
     monkeypatch.setattr(leakage.spice, "run_all", run_all)
-    with pytest.raises(LeakageError, match="no figure of X1 alone"):
+    with pytest.raises(LeakageError, match="A=0: no figure of X0 alone"):
         leakage.study(["co12t_inv_1"], [TT], extracted=CASES, output=tmp_path,
                       runs=tmp_path)
+
