@@ -11,6 +11,7 @@ import pytest
 from cotune import leakage
 from cotune.leakage import LeakageError
 from cotune.spice import Corner
+from faultcopy import patched_copy, run_python
 
 CASES = Path(__file__).parent / "cases" / "leakage"
 TT = Corner("tt", "tt", 1.8, 25.0)
@@ -529,3 +530,35 @@ def test_study_misses_a_figure_of_a_device_that_is_not_quiet(monkeypatch, tmp_pa
         leakage.study(["co12t_inv_1"], [TT], extracted=CASES, output=tmp_path,
                       runs=tmp_path)
 
+
+# ------------------------------------------------------------------------------
+# Test bugs on a copy
+# ------------------------------------------------------------------------------
+
+STUDY = """
+import sys
+from pathlib import Path
+from cotune import leakage, spice
+
+results, found = leakage.study(["co12t_inv_1"], [spice.corner("tt")],
+                               extracted=Path("tests/cases/leakage").resolve(),
+                               output=Path("build/leakage").resolve(),
+                               runs=Path("build/runs").resolve())
+result = results["co12t_inv_1"][0]
+print("worst", result.rows[result.worst][0])
+for problem in found:
+    print("problem", problem)
+sys.exit(1 if found else 0)
+"""
+
+
+def test_lost_vpb_fails_the_devices_alone(tmp_path):
+    root = patched_copy(tmp_path, "leakage_lost_vpb.patch",
+                        ("cotune", "tech", "signoff", "tests/cases/leakage"))
+    done = run_python(root, STUDY)
+    assert done.returncode == 1, done.stdout + done.stderr
+    lines = done.stdout.splitlines()
+    assert lines[0] == "worst A=0"
+    assert len(lines) == 2
+    assert lines[1].startswith("problem co12t_inv_1 tt: state A=1 differs from its "
+                               "devices alone by ")
