@@ -49,6 +49,11 @@ CHATTER = [re.compile(pattern) for pattern in (
 CHECKING = re.compile(r"^Checking parameters for BSIM [\d.]+ model \S+$")
 MODEL_WARNING = re.compile(r"^Warning: \w+ = \S+ is (negative|not positive|larger than|smaller than)\b.*$")
 
+# Where Newton fails from the first guess, ngspice steps gmin down and then
+# solves once more without it, so a completed stepping leaves the same
+# operating point. A stepping that does not complete is a failure.
+STEPPING = ("Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed")
+
 
 class SpiceError(Exception):
     pass
@@ -139,15 +144,23 @@ class Job:
 
 def parse(text, errors, job, deck):
     where = shown(deck)
-    checking = False
+    checking = stepping = False
     for line in errors.splitlines():
         line = line.strip()
         if not line:
             continue
-        if CHECKING.match(line):
+        if stepping:
+            if line != STEPPING[1]:
+                raise SpiceError(f"{where}: ngspice said: {STEPPING[0]}, then: {line}")
+            stepping = False
+        elif line == STEPPING[0]:
+            stepping = True
+        elif CHECKING.match(line):
             checking = True
         elif not (checking and MODEL_WARNING.match(line)):
             raise SpiceError(f"{where}: ngspice said: {line}")
+    if stepping:
+        raise SpiceError(f"{where}: ngspice said: {STEPPING[0]}, and it did not complete")
     values = {}
     for line in text.splitlines():
         line = line.rstrip()

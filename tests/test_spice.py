@@ -146,6 +146,29 @@ def test_model_fatal_or_stray_message_fails(errors):
         parsed("cotune x 1\n", errors)
 
 
+def test_completed_gmin_stepping_passes():
+    errors = ("Checking parameters for BSIM 4.5 model x1:nshort_model.48\n"
+              "Warning: Eta0 = -0.0286127 is negative.\n"
+              "Note: Starting dynamic gmin stepping\n"
+              "Note: Dynamic gmin stepping completed\n"
+              "Note: Starting dynamic gmin stepping\n"
+              "Note: Dynamic gmin stepping completed\n")
+    assert parsed("cotune x 1\n", errors) == {"x": 1.0}
+
+
+@pytest.mark.parametrize("errors", [
+    "Note: Starting dynamic gmin stepping\n",
+    "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+    "Note: Starting true gmin stepping\n",
+    "Note: Starting dynamic gmin stepping\nWarning: Eta0 = -0.0286127 is negative.\n"
+    "Note: Dynamic gmin stepping completed\n",
+    "Note: Dynamic gmin stepping completed\n",
+])
+def test_gmin_stepping_that_does_not_complete_fails(errors):
+    with pytest.raises(SpiceError, match="ngspice said"):
+        parsed("cotune x 1\n", errors)
+
+
 # ------------------------------------------------------------------------------
 # Figures, workers and corners
 # ------------------------------------------------------------------------------
