@@ -79,7 +79,8 @@ def subject(name, extracted=EXTRACTED, cells=None):
             raise LeakageError(f"{name}: neither a co12t cell nor a kit cell ({error})") from None
         cell, ports, inputs = None, tuple(found.ports), tuple(found.inputs)
 
-    path = Path(extracted) / f"{name}.spice"
+    # The deck includes the netlist from the run folder, so the path is absolute.
+    path = Path(extracted).resolve() / f"{name}.spice"
     if not path.is_file():
         raise LeakageError(f"{shown(path)}: extracted netlist not found (run make extract)")
     try:

@@ -325,6 +325,12 @@ def test_missing_netlist(tmp_path):
         leakage.subject("co12t_inv_1", extracted=tmp_path)
 
 
+def test_netlist_from_a_relative_folder_is_absolute(monkeypatch):
+    monkeypatch.chdir(CASES.parent)
+    item = leakage.subject("co12t_inv_1", extracted=Path("leakage"))
+    assert item.netlist == CASES / "co12t_inv_1.spice"
+
+
 def test_ports_that_differ_from_the_cell_table():
     with pytest.raises(LeakageError, match="differ from"):
         leakage.subject("co12t_xor2_1", extracted=CASES)
