@@ -9,7 +9,7 @@ import textwrap
 import time
 from dataclasses import dataclass, replace
 
-from cotune import ROOT, shown, spice
+from cotune import ROOT, layout, shown, spice
 from cotune.kit import kit_bins, kit_path, usable_bins, widths
 from cotune.leakage import OPTIONS, option_line
 from cotune.rules import RuleError, load_rules
@@ -19,7 +19,6 @@ DOC_PATH = ROOT / "doc" / "leakage.rst"
 COMMAND = "python -m cotune.devicemap"
 
 TERMINALS = ("drain", "gate", "source", "body")
-DIFFUSION_LENGTH = 0.29
 
 STUDY_TEXT = """\
 Every drawn cell, and every kit cell that a central cell is compared with, is
@@ -106,6 +105,11 @@ def number(value):
     return f"{value:.6f}".rstrip("0").rstrip(".")
 
 
+def diffusion_length():
+    """Drain or source diffusion from the gate edge, as the generator draws it."""
+    return round(layout.LICON_GATE_SPACE + layout.LICON + layout.LICON_DIFF_SIDE, 3)
+
+
 def biases(pfet, vdd):
     if pfet:
         return {"drain": 0.0, "gate": vdd, "source": vdd, "body": vdd}
@@ -125,9 +129,10 @@ def session(entry, corner, rules):
     lines.append(option_line({}, card=True))
 
     figures = Figures()
+    diffusion = diffusion_length()
     for index, width in enumerate(across):
-        area = number(width * DIFFUSION_LENGTH)
-        perimeter = number(2 * (width + DIFFUSION_LENGTH))
+        area = number(width * diffusion)
+        perimeter = number(2 * (width + diffusion))
         lines += ["", f"* W {number(width)} um"]
         for terminal in TERMINALS:
             lines.append(f"v{terminal[0]}{index} {terminal[0]}{index} 0 "
@@ -262,7 +267,7 @@ def render_doc(sessions, command, run):
     models = list(dict.fromkeys(item.bin.model for item in sessions))
     stopped = [item for item in sessions if item.stopped is not None]
     options = ", ".join(f"{key} {value:g}" for key, value in OPTIONS.items())
-    diffusion = number(DIFFUSION_LENGTH)
+    diffusion = number(diffusion_length())
 
     lines = ["..", BANNER, "   leakage.rst : off-state leakage of the co12t devices",
              BANNER, ""]
@@ -285,9 +290,11 @@ def render_doc(sessions, command, run):
         "simulated at its lower L and at up to three finger widths, which are the "
         "narrowest that the row can draw in the bin, the widest below the upper W "
         "of the bin and one between them. Every device is a single finger with "
-        f"drain and source diffusions {diffusion} um long, so AD and AS are "
-        f"{diffusion} W and PD and PS are 2 (W + {diffusion}). The solver settings "
-        f"are {options}.")
+        f"drain and source diffusions {diffusion} um long, which is how far the "
+        "layout generator draws an end diffusion past the gate (the contact's "
+        "space to the gate, the contact and the diffusion's enclosure of it). AD "
+        f"and AS are therefore {diffusion} W, and PD and PS are 2 (W + {diffusion}). "
+        f"The solver settings are {options}.")
     lines += paragraph(
         "One ngspice session holds the widths of one bin at one corner. A session "
         "that ends with a Fatal model message or a non-zero exit marks its bin as "

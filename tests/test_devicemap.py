@@ -6,10 +6,11 @@ from functools import partial
 
 import pytest
 
-from cotune import ROOT, spice
-from cotune.devicemap import STUDY_TEXT, marked, picoamps, render_doc, survey
+from cotune import ROOT, layout, spice
+from cotune.devicemap import (STUDY_TEXT, TERMINALS, diffusion_length, marked, picoamps,
+                              render_doc, session, survey)
 from cotune.rules import Bin, load_rules
-from cotune.spice import SpiceError
+from cotune.spice import Job, SpiceError
 
 CASES = ROOT / "tests" / "cases" / "devicemap"
 PFET = "sky130_fd_pr__pfet_01v8_hvt"
@@ -17,6 +18,7 @@ NFET = "sky130_fd_pr__nfet_01v8"
 RULES = load_rules()
 CORNERS = spice.load_corners()
 TT = next(corner for corner in CORNERS if corner.name == "tt")
+SS = next(corner for corner in CORNERS if corner.name == "ss")
 
 NARROW = Bin(PFET, 0.42, 0.55, 0.5, 1.0)
 WIDE = Bin(PFET, 0.55, 1.0, 0.5, 1.0)
@@ -110,14 +112,124 @@ def test_document(tmp_path):
 
 
 # ------------------------------------------------------------------------------
-# One real run
+# Diffusion length
 # ------------------------------------------------------------------------------
 
-def test_off_pfet_leaks_into_its_body(tmp_path):
+def end_diffusions(cell):
+    """Diffusion past the gate on either side of every device the generator draws."""
+    shapes = layout.draw(cell).shapes
+    ends = []
+    for diffusion in (shape.box for shape in shapes if shape.layer == "diff.drawing"):
+        gates = [shape.box for shape in shapes if shape.layer == "poly.drawing"
+                 and shape.box[1] <= diffusion[1] and shape.box[3] >= diffusion[3]
+                 and shape.box[0] > diffusion[0] and shape.box[2] < diffusion[2]]
+        assert len(gates) == 1
+        ends += [round(gates[0][0] - diffusion[0], 3), round(diffusion[2] - gates[0][2], 3)]
+    return ends
+
+
+@pytest.mark.parametrize("cell", ["co12t_inv_1", "co12t_conb_1"])
+def test_shortest_drawn_end_is_the_map_diffusion(cell):
+    # co12t_inv_1's nfet ends are 0.015 um longer, because its 0.15 um gate
+    # shares the contact columns of the 0.18 um pfet gate.
+    assert min(end_diffusions(cell)) == diffusion_length() == 0.265
+
+
+def test_map_diffusion_follows_the_contact_rules(monkeypatch):
+    entry = Bin(PFET, 1.0, 3.0, 0.15, 0.18)
+    deck = session(entry, TT, RULES).job.deck
+    assert "W=1 L=0.15 nf=1 ad=0.265 as=0.265 pd=2.53 ps=2.53" in deck
+
+    monkeypatch.setattr(layout, "LICON_DIFF_SIDE", 0.06)
+    deck = session(entry, TT, RULES).job.deck
+    assert "W=1 L=0.15 nf=1 ad=0.285 as=0.285 pd=2.57 ps=2.57" in deck
+    assert "W=1.55 L=0.15 nf=1 ad=0.44175 as=0.44175 pd=3.67 ps=3.67" in deck
+
+
+# ------------------------------------------------------------------------------
+# Second deck
+# ------------------------------------------------------------------------------
+
+SECOND_DECK = CASES / "off_pair.sp"
+AGREEMENT = 0.02
+SECOND_DEVICES = {"pfet": (Bin(PFET, 1.0, 3.0, 0.15, 0.18), 1.0),
+                  "nfet": (Bin(NFET, 0.55, 1.0, 0.15, 0.18), 0.55)}
+
+
+def second_job(corner, path=SECOND_DECK):
+    text = path.read_text()
+    for token in ("@CORNER@", "@VDD@"):
+        if text.count(token) != 1:
+            raise SpiceError(f"{path}: {token} must stand exactly once")
+    text = (text.replace("@CORNER@", "\n".join(spice.model_lines(corner)))
+                .replace("@VDD@", f"{corner.vdd:g}"))
+    figures = [f"{device}.{terminal}" for device in SECOND_DEVICES for terminal in TERMINALS]
+    return Job(f"second/{corner.name}", text, figures)
+
+
+def agrees(ours, second):
+    """Within 2 % of the second deck's figure, with no floor below it."""
+    return abs(ours - second) <= AGREEMENT * abs(second)
+
+
+@pytest.fixture(scope="module")
+def both_decks(tmp_path_factory):
+    """Map and second-deck currents of each device, terminal and corner."""
+    runs = tmp_path_factory.mktemp("second")
+    corners = [TT, SS]
+    sessions = survey([entry for entry, _ in SECOND_DEVICES.values()], RULES, corners, runs)
+    second = dict(zip(corners, spice.run_all([second_job(corner) for corner in corners],
+                                             runs)))
+    figures = {}
+    for item in sessions:
+        device, width = next((device, width) for device, (entry, width)
+                             in SECOND_DEVICES.items() if entry == item.bin)
+        for terminal in TERMINALS:
+            figures[item.corner.name, device, terminal] = (
+                item.currents[width][terminal], second[item.corner][f"{device}.{terminal}"])
+    return figures
+
+
+@pytest.mark.parametrize("ours, second, expected", [
+    (1.0199e-12, 1.0e-12, True),
+    (1.0201e-12, 1.0e-12, False),
+    (0.9801e-12, 1.0e-12, True),
+    (0.9799e-12, 1.0e-12, False),
+    (-1.0201e-12, -1.0e-12, False),
+    (-0.9801e-12, -1.0e-12, True),
+    (1.0e-12, -1.0e-12, False),
+    (0.0, 0.0, True),
+    (0.0, 1e-18, False),
+    (1e-18, 0.0, False),
+])
+def test_agreement_at_its_limit(ours, second, expected):
+    assert agrees(ours, second) is expected
+
+
+def test_second_deck_without_its_tokens_fails(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(SECOND_DECK.read_text().replace("@VDD@", "1.8"))
+    with pytest.raises(SpiceError, match="@VDD@ must stand exactly once"):
+        second_job(TT, deck)
+
+
+# Every terminal is held to 2 % of its own second-deck figure with no absolute
+# floor, so a terminal far below the others, such as the pfet source at tt
+# near 0.005 pA, is held as tightly as the drain. abstol (1e-20 A) lies far
+# below 2 % of the smallest non-zero figure, the nfet body at tt near 7e-16 A.
+# The kit's models give the gates no current, so both decks read 0 there.
+@pytest.mark.parametrize("terminal", TERMINALS)
+@pytest.mark.parametrize("device", SECOND_DEVICES)
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_map_agrees_with_second_deck(both_decks, corner, device, terminal):
+    ours, second = both_decks[corner, device, terminal]
+    assert agrees(ours, second), (f"{device} {terminal} at {corner}: map {ours:.6g} A, "
+                                  f"second deck {second:.6g} A")
+
+
+def test_off_pfet_leaks_into_its_body(both_decks):
     # Hand figure: GIDL of the off pfet_01v8_hvt, about 1.5 pA at W 1.0 um,
     # L 0.15 um and tt, almost all of it into the body.
-    sessions = survey([Bin(PFET, 1.0, 3.0, 0.15, 0.18)], RULES, [TT], tmp_path)
-    currents = sessions[0].currents[1.0]
-    drain = -currents["drain"]
+    drain = -both_decks["tt", "pfet", "drain"][0]
     assert 0.75e-12 < drain < 3.0e-12
-    assert currents["body"] > 0.9 * drain
+    assert both_decks["tt", "pfet", "body"][0] > 0.9 * drain
