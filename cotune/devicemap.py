@@ -81,8 +81,9 @@ Once Liberty exists, one state per cell is also held to the leakage that
 sign-off simulates on its own. The comparison with sky130_fd_sc_hd is given in
 the comparison document."""
 
-# A session that fails in one of these ways was stopped by the model. Every
-# other failure is a fault of the deck or of the flow.
+# A session marks its bin only when the first complaint of ngspice is a Fatal
+# message, which is how BSIM4's parameter check stops a run. Any other failure
+# is an error.
 STOPPED = re.compile(r": (ngspice exited with -?\d+: Fatal|ngspice said: Fatal|"
                      r"line not understood: 'Fatal)")
 
@@ -297,9 +298,12 @@ def render_doc(sessions, command, run):
         f"The solver settings are {options}.")
     lines += paragraph(
         "One ngspice session holds the widths of one bin at one corner. A session "
-        "that ends with a Fatal model message or a non-zero exit marks its bin as "
-        "stopping at that corner, and the netlister refuses every device in that "
-        "bin. Such a bin shows 'stops ngspice' in place of its currents.")
+        "whose first complaint from ngspice is a Fatal message, which is how "
+        "BSIM4's parameter check stops a run, marks its bin as stopping at that "
+        "corner, and the netlister refuses every device in that bin. Such a bin "
+        "shows 'stops ngspice' in place of its currents. Any other failure of a "
+        "session, whatever the exit status of ngspice, is an error that stops the "
+        "map before a file is written.")
     lines += paragraph("The library corners are given in the following table.")
     lines += table("Library corners",
                         ["Corner", "Process", "VDD (V)", "Temperature (C)"],
