@@ -20,13 +20,14 @@ BARE  := co12t_tap_1
 # exists, with the kit cell that co12t_inv_1 is compared with
 INVERTERS := co12t_inv_1 sky130_fd_sc_hd__inv_1
 
-.PHONY: library check test netlists layouts extract original kit leakage delay comparison \
-        views signoff crosscheck pending liberty sizing block gatesim routes clean
+.PHONY: library check test devicemap netlists layouts extract original kit leakage delay \
+        comparison views signoff crosscheck pending liberty sizing block gatesim routes clean
 
 library: extract original
 
 check: $(VENV)/installed
-	@$(STAGE) total $(MAKE) --no-print-directory test library leakage delay signoff crosscheck
+	@$(STAGE) total $(MAKE) --no-print-directory test devicemap library leakage delay signoff \
+	    crosscheck
 
 # ------------------------------------------------------------------------------
 # Stages
@@ -39,6 +40,12 @@ $(VENV)/installed: pyproject.toml
 
 test: $(VENV)/installed
 	@$(STAGE) test $(PYTHON) -m pytest -q
+
+# Reruns the device map into build/devicemap and fails when a box or stop mark
+# of tech/bins.toml differs from it. 'python -m cotune.devicemap' rewrites
+# tech/bins.toml and doc/leakage.rst.
+devicemap: $(VENV)/installed
+	@$(STAGE) devicemap $(PYTHON) -m cotune.devicemap --check
 
 netlists: $(VENV)/installed
 	@$(STAGE) netlists $(PYTHON) -m cotune.netlist $(CELLS)

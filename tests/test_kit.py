@@ -2,14 +2,12 @@
 # test_kit.py : tests of the kit readers
 # ------------------------------------------------------------------------------
 
-from dataclasses import replace
-
 import pytest
 
 from cotune import ROOT
-from cotune.kit import (finger_spans, kit_bins, kit_path, latchup_reach, read_bins,
-                        render_bins, usable, usable_bins, widths)
-from cotune.rules import BINS_PATH, Bin, RuleError, load_bins, load_rules
+from cotune.kit import (finger_spans, kit_bins, latchup_reach, read_bins, usable,
+                        usable_bins, widths)
+from cotune.rules import Bin, RuleError, load_rules
 
 CASES = ROOT / "tests" / "cases" / "kit"
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -89,15 +87,6 @@ def test_kit_bins():
     assert any(entry.w_min == 0.42 for entry in bins if entry.model == NFET)
 
 
-def test_bins_file_is_current():
-    # The stops marks come from an ngspice run of every bin at every corner,
-    # which is too slow for the unit tests. Only the boxes are held to the kit
-    # here, and 'python -m cotune.kit bins' must be run to refresh the marks.
-    committed = load_bins()
-    assert [replace(entry, stops=()) for entry in committed] == usable_bins(kit_bins())
-    assert BINS_PATH.read_text() == render_bins(committed, kit_path().name)
-
-
 # ------------------------------------------------------------------------------
 # Bins the row can draw
 # ------------------------------------------------------------------------------
@@ -151,14 +140,6 @@ def test_widths_across_a_bin(entry, expected):
 def test_bin_without_a_drawable_width():
     with pytest.raises(RuleError, match="no finger width of the row"):
         widths(Bin(PFET, 1.6, 3.0, 0.15, 0.18), RULES)
-
-
-def test_marks_rendered():
-    text = render_bins([Bin(PFET, 0.42, 0.55, 0.5, 1.0, ("ss",)),
-                        Bin(PFET, 0.55, 1.0, 0.5, 1.0)], "sky130A")
-    assert 'l_max = 1.000\nstops = ["ss"]\n' in text
-    assert text.endswith('l_max = 1.000\nstops = []\n')
-
 
 
 def test_unset_kit_root(monkeypatch):

@@ -46,6 +46,7 @@ Each stage is a make target and prints its wall time.
 
 | Target | Writes | Tool |
 |---|---|---|
+| `devicemap` | build/devicemap/bins.toml and leakage.rst, a rerun of the device leakage map that must agree with tech/bins.toml | ngspice |
 | `netlists` | build/spice/CELL.spice from cells/CELL/CELL.sch and sizes.toml, then the static check | xschem, Python |
 | `layouts` | build/gds/CELL.gds and build/lef/CELL.lef | gdstk |
 | `extract` | build/extracted/CELL.spice, then the input-pin, static and antenna checks | `signoff extract` |
@@ -102,7 +103,12 @@ slower output edge at most 1.2 times the kit's at both corners.
 
 doc/leakage.rst describes the study and gives the device leakage map of the
 model bins, and doc/comparison.rst sets the central cells against
-sky130_fd_sc_hd.
+sky130_fd_sc_hd. The map simulates every model bin that the row can draw with
+its device held off, and `python -m cotune.devicemap` rewrites both
+doc/leakage.rst and tech/bins.toml from it. The netlister refuses every device
+in a bin that tech/bins.toml marks as stopping ngspice. `make devicemap` runs
+the map again into build/devicemap and fails when a box or stop mark differs
+from the committed table.
 
 Sign-off also runs two benches of the project's own, each a deck in benches/
 with its [[spec]] rows in signoff/cotune.toml. `inv_1_dc.sp` sweeps the input
