@@ -1,0 +1,7 @@
+# ------------------------------------------------------------------------------
+# first.py : imports second, which reaches back through third
+# ------------------------------------------------------------------------------
+
+import os
+
+from fake import ROOT, second
