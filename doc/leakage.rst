@@ -7,8 +7,8 @@
 co12t device leakage
 ====================
 
-:Generated: by ``python -m cotune.kit bins`` (cotune.devicemap), do not edit
-:Run: 2026-12-20, sources at commit 474e8cb
+:Generated: by ``python -m cotune.devicemap``, do not edit
+:Run: 2026-12-20, sources at commit f87dd17
 :Simulator: ngspice-45, kit sky130A
 
 1. Leakage study
@@ -83,14 +83,21 @@ body at 0 V. A pfet has its drain at 0 V and its gate, source and body at VDD.
 Each terminal is driven by its own source. A bin is simulated at its lower L
 and at up to three finger widths, which are the narrowest that the row can
 draw in the bin, the widest below the upper W of the bin and one between them.
-Every device is a single finger with drain and source diffusions 0.29 um long,
-so AD and AS are 0.29 W and PD and PS are 2 (W + 0.29). The solver settings
-are gmin 1e-18, abstol 1e-20, vntol 1e-15.
+Every device is a single finger with drain and source diffusions 0.265 um
+long, which is how far the layout generator draws an end diffusion past the
+gate (the contact's space to the gate, the contact and the diffusion's
+enclosure of it). AD and AS are therefore 0.265 W, and PD and PS are 2 (W +
+0.265). The solver settings are gmin 1e-18, abstol 1e-20, vntol 1e-15.
 
-One ngspice session holds the widths of one bin at one corner. A session that
-ends with a Fatal model message or a non-zero exit marks its bin as stopping
-at that corner, and the netlister refuses every device in that bin. Such a bin
-shows 'stops ngspice' in place of its currents.
+One ngspice session holds the widths of one bin at one corner. A session whose
+first complaint from ngspice is a Fatal message, which is how BSIM4's
+parameter check stops a run, marks its bin as stopping at that corner, and the
+netlister refuses every device in that bin. Such a bin shows 'stops ngspice'
+in place of its currents. Any other failure of a session, whatever the exit
+status of ngspice, is an error that stops the map before a file is written.
+
+``make devicemap`` runs the map again into build/devicemap and fails when the
+stop marks or the boxes of a bin differ from tech/bins.toml.
 
 The library corners are given in the following table.
 
@@ -116,78 +123,78 @@ The off currents of sky130_fd_pr__nfet_01v8 are given in the following table.
    ==========  ==========  ======  ======  ======  ==========  =========  ===========  =========
    W bin (um)  L bin (um)  W (um)  L (um)  Corner  Drain (pA)  Gate (pA)  Source (pA)  Body (pA)
    ==========  ==========  ======  ======  ======  ==========  =========  ===========  =========
-   0.42-0.55   0.15-0.18   0.42    0.15    tt      0.0307      0          -0.0302      -5.27e-4
-   0.42-0.55   0.15-0.18   0.48    0.15    tt      0.0524      0          -0.0518      -5.88e-4
-   0.42-0.55   0.15-0.18   0.545   0.15    tt      0.0734      0          -0.0727      -6.52e-4
-   0.42-0.55   0.15-0.18   0.42    0.15    ss      1.12        0          -0.0950      -1.02
-   0.42-0.55   0.15-0.18   0.48    0.15    ss      1.58        0          -0.461       -1.12
-   0.42-0.55   0.15-0.18   0.545   0.15    ss      2.66        0          -1.45        -1.22
-   0.42-0.55   0.18-0.25   0.42    0.18    tt      0.00332     0          -0.00281     -5.07e-4
-   0.42-0.55   0.18-0.25   0.48    0.18    tt      0.0309      0          -0.0303      -6.07e-4
-   0.42-0.55   0.18-0.25   0.545   0.18    tt      0.209       0          -0.208       -0.00115
-   0.42-0.55   0.18-0.25   0.42    0.18    ss      1.08        0          -0.0548      -1.02
-   0.42-0.55   0.18-0.25   0.48    0.18    ss      1.55        0          -0.436       -1.12
-   0.42-0.55   0.18-0.25   0.545   0.18    ss      3.18        0          -1.96        -1.22
-   0.42-0.55   0.25-0.5    0.42    0.25    tt      0.214       0          -0.214       -7.01e-4
-   0.42-0.55   0.25-0.5    0.48    0.25    tt      0.237       0          -0.236       -9.51e-4
-   0.42-0.55   0.25-0.5    0.545   0.25    tt      0.267       0          -0.266       -0.00108
-   0.42-0.55   0.25-0.5    0.42    0.25    ss      5.20        0          -4.18        -1.02
-   0.42-0.55   0.25-0.5    0.48    0.25    ss      5.71        0          -4.60        -1.12
-   0.42-0.55   0.25-0.5    0.545   0.25    ss      6.27        0          -5.05        -1.22
-   0.42-0.55   0.5-1       0.42    0.5     tt      0.0962      0          -0.0956      -5.55e-4
-   0.42-0.55   0.5-1       0.48    0.5     tt      0.0720      0          -0.0714      -6.00e-4
-   0.42-0.55   0.5-1       0.545   0.5     tt      0.0568      0          -0.0562      -6.31e-4
-   0.42-0.55   0.5-1       0.42    0.5     ss      4.36        0          -3.34        -1.02
-   0.42-0.55   0.5-1       0.48    0.5     ss      3.70        0          -2.59        -1.12
-   0.42-0.55   0.5-1       0.545   0.5     ss      3.34        0          -2.12        -1.22
-   0.55-1      0.15-0.18   0.55    0.15    tt      0.0748      0          -0.0741      -6.56e-4
-   0.55-1      0.15-0.18   0.77    0.15    tt      0.152       0          -0.151       -8.78e-4
-   0.55-1      0.15-0.18   0.995   0.15    tt      0.205       0          -0.204       -0.00109
-   0.55-1      0.15-0.18   0.55    0.15    ss      4.09        0          -2.86        -1.22
-   0.55-1      0.15-0.18   0.77    0.15    ss      4.20        0          -2.64        -1.56
-   0.55-1      0.15-0.18   0.995   0.15    ss      4.27        0          -2.36        -1.90
-   0.55-1      0.18-0.25   0.55    0.18    tt      0.240       0          -0.239       -0.00125
-   0.55-1      0.18-0.25   0.77    0.18    tt      0.0343      0          -0.0334      -8.23e-4
-   0.55-1      0.18-0.25   0.995   0.18    tt      0.0104      0          -0.00943     -9.43e-4
-   0.55-1      0.18-0.25   0.55    0.18    ss      8.72        0          -7.49        -1.23
-   0.55-1      0.18-0.25   0.77    0.18    ss      3.34        0          -1.78        -1.56
-   0.55-1      0.18-0.25   0.995   0.18    ss      2.72        0          -0.812       -1.90
-   0.55-1      0.25-0.5    0.55    0.25    tt      0.269       0          -0.268       -0.00109
-   0.55-1      0.25-0.5    0.77    0.25    tt      0.0540      0          -0.0531      -8.52e-4
-   0.55-1      0.25-0.5    0.995   0.25    tt      0.0314      0          -0.0304      -9.53e-4
-   0.55-1      0.25-0.5    0.55    0.25    ss      9.29        0          -8.07        -1.23
-   0.55-1      0.25-0.5    0.77    0.25    ss      3.98        0          -2.42        -1.56
-   0.55-1      0.25-0.5    0.995   0.25    ss      3.59        0          -1.68        -1.90
-   0.55-1      0.5-1       0.55    0.5     tt      0.0559      0          -0.0553      -6.34e-4
-   0.55-1      0.5-1       0.77    0.5     tt      0.0814      0          -0.0806      -8.57e-4
-   0.55-1      0.5-1       0.995   0.5     tt      0.107       0          -0.106       -0.00101
-   0.55-1      0.5-1       0.55    0.5     ss      2.94        0          -1.71        -1.22
-   0.55-1      0.5-1       0.77    0.5     ss      4.14        0          -2.58        -1.56
-   0.55-1      0.5-1       0.995   0.5     ss      5.38        0          -3.48        -1.90
-   1-3         0.15-0.18   1       0.15    tt      0.206       0          -0.205       -0.00109
-   1-3         0.15-0.18   1.105   0.15    tt      0.267       0          -0.266       -0.00121
-   1-3         0.15-0.18   1.21    0.15    tt      0.332       0          -0.330       -0.00134
-   1-3         0.15-0.18   1       0.15    ss      3.88        0          -1.97        -1.91
-   1-3         0.15-0.18   1.105   0.15    ss      4.91        0          -2.83        -2.07
-   1-3         0.15-0.18   1.21    0.15    ss      6.05        0          -3.81        -2.23
-   1-3         0.18-0.25   1       0.18    tt      0.0102      0          -0.00922     -9.47e-4
-   1-3         0.18-0.25   1.105   0.18    tt      0.0158      0          -0.0148      -0.00103
-   1-3         0.18-0.25   1.21    0.18    tt      0.0227      0          -0.0216      -0.00111
-   1-3         0.18-0.25   1       0.18    ss      2.51        0          -0.602       -1.91
-   1-3         0.18-0.25   1.105   0.18    ss      2.99        0          -0.915       -2.07
-   1-3         0.18-0.25   1.21    0.18    ss      3.55        0          -1.31        -2.23
-   1-3         0.25-0.5    1       0.25    tt      0.0311      0          -0.0302      -9.56e-4
-   1-3         0.25-0.5    1.105   0.25    tt      0.0400      0          -0.0389      -0.00106
-   1-3         0.25-0.5    1.21    0.25    tt      0.0500      0          -0.0488      -0.00116
-   1-3         0.25-0.5    1       0.25    ss      3.37        0          -1.46        -1.91
-   1-3         0.25-0.5    1.105   0.25    ss      3.93        0          -1.86        -2.07
-   1-3         0.25-0.5    1.21    0.25    ss      4.52        0          -2.29        -2.23
-   1-3         0.5-1       1       0.5     tt      0.108       0          -0.107       -0.00101
-   1-3         0.5-1       1.105   0.5     tt      0.112       0          -0.111       -0.00112
-   1-3         0.5-1       1.21    0.5     tt      0.116       0          -0.115       -0.00121
-   1-3         0.5-1       1       0.5     ss      5.46        0          -3.55        -1.91
-   1-3         0.5-1       1.105   0.5     ss      5.92        0          -3.85        -2.07
-   1-3         0.5-1       1.21    0.5     ss      6.38        0          -4.14        -2.23
+   0.42-0.55   0.15-0.18   0.42    0.15    tt      0.0307      0          -0.0302      -4.95e-4
+   0.42-0.55   0.15-0.18   0.48    0.15    tt      0.0524      0          -0.0518      -5.54e-4
+   0.42-0.55   0.15-0.18   0.545   0.15    tt      0.0733      0          -0.0727      -6.15e-4
+   0.42-0.55   0.15-0.18   0.42    0.15    ss      1.05        0          -0.0950      -0.960
+   0.42-0.55   0.15-0.18   0.48    0.15    ss      1.51        0          -0.461       -1.05
+   0.42-0.55   0.15-0.18   0.545   0.15    ss      2.59        0          -1.45        -1.14
+   0.42-0.55   0.18-0.25   0.42    0.18    tt      0.00329     0          -0.00281     -4.75e-4
+   0.42-0.55   0.18-0.25   0.48    0.18    tt      0.0309      0          -0.0303      -5.73e-4
+   0.42-0.55   0.18-0.25   0.545   0.18    tt      0.209       0          -0.208       -0.00111
+   0.42-0.55   0.18-0.25   0.42    0.18    ss      1.01        0          -0.0548      -0.960
+   0.42-0.55   0.18-0.25   0.48    0.18    ss      1.48        0          -0.436       -1.05
+   0.42-0.55   0.18-0.25   0.545   0.18    ss      3.11        0          -1.96        -1.14
+   0.42-0.55   0.25-0.5    0.42    0.25    tt      0.214       0          -0.214       -6.69e-4
+   0.42-0.55   0.25-0.5    0.48    0.25    tt      0.237       0          -0.236       -9.17e-4
+   0.42-0.55   0.25-0.5    0.545   0.25    tt      0.267       0          -0.266       -0.00104
+   0.42-0.55   0.25-0.5    0.42    0.25    ss      5.14        0          -4.18        -0.960
+   0.42-0.55   0.25-0.5    0.48    0.25    ss      5.65        0          -4.60        -1.05
+   0.42-0.55   0.25-0.5    0.545   0.25    ss      6.19        0          -5.05        -1.14
+   0.42-0.55   0.5-1       0.42    0.5     tt      0.0962      0          -0.0956      -5.24e-4
+   0.42-0.55   0.5-1       0.48    0.5     tt      0.0720      0          -0.0714      -5.66e-4
+   0.42-0.55   0.5-1       0.545   0.5     tt      0.0568      0          -0.0562      -5.95e-4
+   0.42-0.55   0.5-1       0.42    0.5     ss      4.30        0          -3.34        -0.960
+   0.42-0.55   0.5-1       0.48    0.5     ss      3.64        0          -2.59        -1.05
+   0.42-0.55   0.5-1       0.545   0.5     ss      3.26        0          -2.12        -1.14
+   0.55-1      0.15-0.18   0.55    0.15    tt      0.0747      0          -0.0741      -6.20e-4
+   0.55-1      0.15-0.18   0.77    0.15    tt      0.152       0          -0.151       -8.33e-4
+   0.55-1      0.15-0.18   0.995   0.15    tt      0.205       0          -0.204       -0.00103
+   0.55-1      0.15-0.18   0.55    0.15    ss      4.01        0          -2.86        -1.15
+   0.55-1      0.15-0.18   0.77    0.15    ss      4.11        0          -2.64        -1.47
+   0.55-1      0.15-0.18   0.995   0.15    ss      4.16        0          -2.36        -1.80
+   0.55-1      0.18-0.25   0.55    0.18    tt      0.240       0          -0.239       -0.00121
+   0.55-1      0.18-0.25   0.77    0.18    tt      0.0342      0          -0.0334      -7.78e-4
+   0.55-1      0.18-0.25   0.995   0.18    tt      0.0103      0          -0.00943     -8.90e-4
+   0.55-1      0.18-0.25   0.55    0.18    ss      8.65        0          -7.49        -1.15
+   0.55-1      0.18-0.25   0.77    0.18    ss      3.25        0          -1.78        -1.47
+   0.55-1      0.18-0.25   0.995   0.18    ss      2.61        0          -0.812       -1.80
+   0.55-1      0.25-0.5    0.55    0.25    tt      0.269       0          -0.268       -0.00105
+   0.55-1      0.25-0.5    0.77    0.25    tt      0.0539      0          -0.0531      -8.07e-4
+   0.55-1      0.25-0.5    0.995   0.25    tt      0.0313      0          -0.0304      -9.00e-4
+   0.55-1      0.25-0.5    0.55    0.25    ss      9.22        0          -8.07        -1.15
+   0.55-1      0.25-0.5    0.77    0.25    ss      3.89        0          -2.42        -1.47
+   0.55-1      0.25-0.5    0.995   0.25    ss      3.48        0          -1.68        -1.80
+   0.55-1      0.5-1       0.55    0.5     tt      0.0559      0          -0.0553      -5.98e-4
+   0.55-1      0.5-1       0.77    0.5     tt      0.0814      0          -0.0806      -8.12e-4
+   0.55-1      0.5-1       0.995   0.5     tt      0.107       0          -0.106       -9.52e-4
+   0.55-1      0.5-1       0.55    0.5     ss      2.86        0          -1.71        -1.15
+   0.55-1      0.5-1       0.77    0.5     ss      4.05        0          -2.58        -1.47
+   0.55-1      0.5-1       0.995   0.5     ss      5.28        0          -3.48        -1.80
+   1-3         0.15-0.18   1       0.15    tt      0.206       0          -0.205       -0.00104
+   1-3         0.15-0.18   1.105   0.15    tt      0.267       0          -0.266       -0.00116
+   1-3         0.15-0.18   1.21    0.15    tt      0.332       0          -0.330       -0.00128
+   1-3         0.15-0.18   1       0.15    ss      3.77        0          -1.97        -1.80
+   1-3         0.15-0.18   1.105   0.15    ss      4.79        0          -2.83        -1.96
+   1-3         0.15-0.18   1.21    0.15    ss      5.92        0          -3.81        -2.11
+   1-3         0.18-0.25   1       0.18    tt      0.0101      0          -0.00922     -8.94e-4
+   1-3         0.18-0.25   1.105   0.18    tt      0.0157      0          -0.0148      -9.72e-4
+   1-3         0.18-0.25   1.21    0.18    tt      0.0227      0          -0.0216      -0.00105
+   1-3         0.18-0.25   1       0.18    ss      2.41        0          -0.602       -1.80
+   1-3         0.18-0.25   1.105   0.18    ss      2.87        0          -0.915       -1.96
+   1-3         0.18-0.25   1.21    0.18    ss      3.42        0          -1.31        -2.11
+   1-3         0.25-0.5    1       0.25    tt      0.0311      0          -0.0302      -9.03e-4
+   1-3         0.25-0.5    1.105   0.25    tt      0.0399      0          -0.0389      -0.00100
+   1-3         0.25-0.5    1.21    0.25    tt      0.0499      0          -0.0488      -0.00110
+   1-3         0.25-0.5    1       0.25    ss      3.26        0          -1.46        -1.80
+   1-3         0.25-0.5    1.105   0.25    ss      3.81        0          -1.86        -1.96
+   1-3         0.25-0.5    1.21    0.25    ss      4.40        0          -2.29        -2.11
+   1-3         0.5-1       1       0.5     tt      0.108       0          -0.107       -9.54e-4
+   1-3         0.5-1       1.105   0.5     tt      0.112       0          -0.111       -0.00106
+   1-3         0.5-1       1.21    0.5     tt      0.116       0          -0.115       -0.00115
+   1-3         0.5-1       1       0.5     ss      5.36        0          -3.55        -1.80
+   1-3         0.5-1       1.105   0.5     ss      5.80        0          -3.85        -1.96
+   1-3         0.5-1       1.21    0.5     ss      6.25        0          -4.14        -2.11
    ==========  ==========  ======  ======  ======  ==========  =========  ===========  =========
 
 2.2 sky130_fd_pr__pfet_01v8_hvt
@@ -203,73 +210,73 @@ The off currents of sky130_fd_pr__pfet_01v8_hvt are given in the following table
    0.42-0.55   0.15-0.18   0.42               0.15    tt      -2.25          0          0.00236      2.25
    0.42-0.55   0.15-0.18   0.48               0.15    tt      -1.86          0          0.00398      1.86
    0.42-0.55   0.15-0.18   0.545              0.15    tt      -1.45          0          0.00547      1.45
-   0.42-0.55   0.15-0.18   0.42               0.15    ss      -1.77          0          0.0680       1.70
-   0.42-0.55   0.15-0.18   0.48               0.15    ss      -1.84          0          0.159        1.68
-   0.42-0.55   0.15-0.18   0.545              0.15    ss      -1.95          0          0.282        1.67
+   0.42-0.55   0.15-0.18   0.42               0.15    ss      -1.71          0          0.0680       1.65
+   0.42-0.55   0.15-0.18   0.48               0.15    ss      -1.78          0          0.159        1.63
+   0.42-0.55   0.15-0.18   0.545              0.15    ss      -1.89          0          0.282        1.61
    0.42-0.55   0.18-0.25   0.42               0.18    tt      -1.80          0          7.77e-4      1.80
    0.42-0.55   0.18-0.25   0.48               0.18    tt      -1.62          0          7.66e-4      1.62
    0.42-0.55   0.18-0.25   0.545              0.18    tt      -1.43          0          6.98e-4      1.43
-   0.42-0.55   0.18-0.25   0.42               0.18    ss      -1.66          0          0.0487       1.61
-   0.42-0.55   0.18-0.25   0.48               0.18    ss      -1.70          0          0.0772       1.62
-   0.42-0.55   0.18-0.25   0.545              0.18    ss      -1.74          0          0.103        1.64
+   0.42-0.55   0.18-0.25   0.42               0.18    ss      -1.60          0          0.0487       1.55
+   0.42-0.55   0.18-0.25   0.48               0.18    ss      -1.64          0          0.0772       1.57
+   0.42-0.55   0.18-0.25   0.545              0.18    ss      -1.69          0          0.103        1.58
    0.42-0.55   0.25-0.5    0.42               0.25    tt      -1.80          0          1.07e-4      1.80
    0.42-0.55   0.25-0.5    0.48               0.25    tt      -1.62          0          7.85e-5      1.62
-   0.42-0.55   0.25-0.5    0.545              0.25    tt      -1.43          0          5.81e-5      1.43
-   0.42-0.55   0.25-0.5    0.42               0.25    ss      -1.60          0          0.0223       1.58
-   0.42-0.55   0.25-0.5    0.48               0.25    ss      -1.62          0          0.0251       1.60
-   0.42-0.55   0.25-0.5    0.545              0.25    ss      -1.65          0          0.0265       1.62
+   0.42-0.55   0.25-0.5    0.545              0.25    tt      -1.43          0          5.85e-5      1.43
+   0.42-0.55   0.25-0.5    0.42               0.25    ss      -1.55          0          0.0223       1.52
+   0.42-0.55   0.25-0.5    0.48               0.25    ss      -1.57          0          0.0251       1.54
+   0.42-0.55   0.25-0.5    0.545              0.25    ss      -1.59          0          0.0265       1.57
    0.42-0.55   0.5-1       0.42               0.5     tt      -0.615         0          1.99e-5      0.615
-   0.42-0.55   0.5-1       0.48               0.5     tt      -0.671         0          1.04e-5      0.671
+   0.42-0.55   0.5-1       0.48               0.5     tt      -0.671         0          9.97e-6      0.671
    0.42-0.55   0.5-1       0.545              0.5     tt      -0.731         0          7.81e-6      0.731
    0.42-0.55   0.5-1       0.42, 0.48, 0.545  0.5     ss      stops ngspice
    0.55-1      0.15-0.18   0.55               0.15    tt      -1.42          0          0.00556      1.41
    0.55-1      0.15-0.18   0.77               0.15    tt      -1.46          0          0.00555      1.45
    0.55-1      0.15-0.18   0.995              0.15    tt      -1.50          0          0.00459      1.50
-   0.55-1      0.15-0.18   0.55               0.15    ss      -1.97          0          0.352        1.62
-   0.55-1      0.15-0.18   0.77               0.15    ss      -2.23          0          0.427        1.81
-   0.55-1      0.15-0.18   0.995              0.15    ss      -2.45          0          0.441        2.01
-   0.55-1      0.18-0.25   0.55               0.18    tt      -1.41          0          6.92e-4      1.41
+   0.55-1      0.15-0.18   0.55               0.15    ss      -1.91          0          0.352        1.56
+   0.55-1      0.15-0.18   0.77               0.15    ss      -2.18          0          0.427        1.75
+   0.55-1      0.15-0.18   0.995              0.15    ss      -2.39          0          0.441        1.95
+   0.55-1      0.18-0.25   0.55               0.18    tt      -1.41          0          6.93e-4      1.41
    0.55-1      0.18-0.25   0.77               0.18    tt      -0.878         0          6.16e-4      0.877
    0.55-1      0.18-0.25   0.995              0.18    tt      -0.342         0          8.22e-4      0.341
-   0.55-1      0.18-0.25   0.55               0.18    ss      -1.80          0          0.127        1.67
-   0.55-1      0.18-0.25   0.77               0.18    ss      -1.80          0          0.111        1.69
-   0.55-1      0.18-0.25   0.995              0.18    ss      -1.95          0          0.132        1.82
-   0.55-1      0.25-0.5    0.55               0.25    tt      -1.41          0          5.72e-5      1.41
-   0.55-1      0.25-0.5    0.77               0.25    tt      -0.228         0          5.81e-5      0.228
-   0.55-1      0.25-0.5    0.995              0.25    tt      -0.0240        0          7.03e-5      0.0239
-   0.55-1      0.25-0.5    0.55               0.25    ss      -1.84          0          0.0286       1.81
-   0.55-1      0.25-0.5    0.77               0.25    ss      -1.59          0          0.0217       1.57
-   0.55-1      0.25-0.5    0.995              0.25    ss      -1.78          0          0.0197       1.76
+   0.55-1      0.18-0.25   0.55               0.18    ss      -1.74          0          0.127        1.62
+   0.55-1      0.18-0.25   0.77               0.18    ss      -1.74          0          0.111        1.63
+   0.55-1      0.18-0.25   0.995              0.18    ss      -1.89          0          0.132        1.76
+   0.55-1      0.25-0.5    0.55               0.25    tt      -1.41          0          5.68e-5      1.41
+   0.55-1      0.25-0.5    0.77               0.25    tt      -0.228         0          5.72e-5      0.228
+   0.55-1      0.25-0.5    0.995              0.25    tt      -0.0239        0          7.03e-5      0.0239
+   0.55-1      0.25-0.5    0.55               0.25    ss      -1.79          0          0.0286       1.76
+   0.55-1      0.25-0.5    0.77               0.25    ss      -1.54          0          0.0217       1.52
+   0.55-1      0.25-0.5    0.995              0.25    ss      -1.72          0          0.0197       1.70
    0.55-1      0.5-1       0.55               0.5     tt      -0.736         0          7.81e-6      0.736
-   0.55-1      0.5-1       0.77               0.5     tt      -0.511         0          1.73e-6      0.511
+   0.55-1      0.5-1       0.77               0.5     tt      -0.511         0          8.67e-7      0.511
    0.55-1      0.5-1       0.995              0.5     tt      -0.287         0          8.67e-7      0.287
-   0.55-1      0.5-1       0.55               0.5     ss      -1.46          0          0.00443      1.45
-   0.55-1      0.5-1       0.77               0.5     ss      -1.64          0          0.00175      1.64
-   0.55-1      0.5-1       0.995              0.5     ss      -1.83          0          0.00121      1.83
+   0.55-1      0.5-1       0.55               0.5     ss      -1.40          0          0.00443      1.40
+   0.55-1      0.5-1       0.77               0.5     ss      -1.58          0          0.00175      1.58
+   0.55-1      0.5-1       0.995              0.5     ss      -1.78          0          0.00121      1.78
    1-3         0.15-0.18   1                  0.15    tt      -1.50          0          0.00457      1.50
    1-3         0.15-0.18   1.275              0.15    tt      -1.43          0          0.00462      1.43
    1-3         0.15-0.18   1.55               0.15    tt      -1.36          0          0.00475      1.36
-   1-3         0.15-0.18   1                  0.15    ss      -2.43          0          0.434        2.00
-   1-3         0.15-0.18   1.275              0.15    ss      -2.80          0          0.493        2.31
-   1-3         0.15-0.18   1.55               0.15    ss      -3.18          0          0.559        2.62
-   1-3         0.18-0.25   1                  0.18    tt      -0.330         0          8.31e-4      0.330
-   1-3         0.18-0.25   1.275              0.18    tt      -0.479         0          6.92e-4      0.478
-   1-3         0.18-0.25   1.55               0.18    tt      -0.628         0          6.77e-4      0.627
-   1-3         0.18-0.25   1                  0.18    ss      -1.94          0          0.148        1.80
-   1-3         0.18-0.25   1.275              0.18    ss      -2.26          0          0.128        2.13
-   1-3         0.18-0.25   1.55               0.18    ss      -2.59          0          0.126        2.46
-   1-3         0.25-0.5    1                  0.25    tt      -0.0217        0          6.94e-5      0.0216
+   1-3         0.15-0.18   1                  0.15    ss      -2.38          0          0.434        1.95
+   1-3         0.15-0.18   1.275              0.15    ss      -2.75          0          0.493        2.25
+   1-3         0.15-0.18   1.55               0.15    ss      -3.12          0          0.559        2.56
+   1-3         0.18-0.25   1                  0.18    tt      -0.330         0          8.29e-4      0.330
+   1-3         0.18-0.25   1.275              0.18    tt      -0.479         0          6.94e-4      0.478
+   1-3         0.18-0.25   1.55               0.18    tt      -0.628         0          6.73e-4      0.627
+   1-3         0.18-0.25   1                  0.18    ss      -1.89          0          0.148        1.74
+   1-3         0.18-0.25   1.275              0.18    ss      -2.20          0          0.128        2.07
+   1-3         0.18-0.25   1.55               0.18    ss      -2.53          0          0.126        2.41
+   1-3         0.25-0.5    1                  0.25    tt      -0.0217        0          6.85e-5      0.0216
    1-3         0.25-0.5    1.275              0.25    tt      -0.0466        0          4.16e-5      0.0465
-   1-3         0.25-0.5    1.55               0.25    tt      -0.0794        0          3.64e-5      0.0794
-   1-3         0.25-0.5    1                  0.25    ss      -1.78          0          0.0209       1.76
-   1-3         0.25-0.5    1.275              0.25    ss      -2.09          0          0.0165       2.07
-   1-3         0.25-0.5    1.55               0.25    ss      -2.40          0          0.0147       2.38
-   1-3         0.5-1       1                  0.5     tt      -0.283         0          1.73e-6      0.283
+   1-3         0.25-0.5    1.55               0.25    tt      -0.0794        0          3.47e-5      0.0793
+   1-3         0.25-0.5    1                  0.25    ss      -1.72          0          0.0209       1.70
+   1-3         0.25-0.5    1.275              0.25    ss      -2.03          0          0.0165       2.01
+   1-3         0.25-0.5    1.55               0.25    ss      -2.34          0          0.0147       2.33
+   1-3         0.5-1       1                  0.5     tt      -0.283         0          -8.67e-7     0.283
    1-3         0.5-1       1.275              0.5     tt      -0.189         0          0            0.189
-   1-3         0.5-1       1.55               0.5     tt      -0.149         0          3.47e-6      0.149
-   1-3         0.5-1       1                  0.5     ss      -1.84          0          0.00141      1.84
-   1-3         0.5-1       1.275              0.5     ss      -2.11          0          0.00154      2.11
-   1-3         0.5-1       1.55               0.5     ss      -2.40          0          0.00211      2.40
+   1-3         0.5-1       1.55               0.5     tt      -0.149         0          1.73e-6      0.149
+   1-3         0.5-1       1                  0.5     ss      -1.78          0          0.00141      1.78
+   1-3         0.5-1       1.275              0.5     ss      -2.05          0          0.00154      2.05
+   1-3         0.5-1       1.55               0.5     ss      -2.35          0          0.00212      2.34
    ==========  ==========  =================  ======  ======  =============  =========  ===========  =========
 
 2.3 sky130_fd_pr__special_nfet_01v8
@@ -282,18 +289,18 @@ The off currents of sky130_fd_pr__special_nfet_01v8 are given in the following t
    ==========  ==========  ======  ======  ======  ==========  =========  ===========  =========
    W bin (um)  L bin (um)  W (um)  L (um)  Corner  Drain (pA)  Gate (pA)  Source (pA)  Body (pA)
    ==========  ==========  ======  ======  ======  ==========  =========  ===========  =========
-   0.36-0.39   0.15-0.18   0.36    0.15    tt      0.0411      0          -0.0406      -4.89e-4
-   0.36-0.39   0.15-0.18   0.37    0.15    tt      0.0456      0          -0.0451      -5.00e-4
-   0.36-0.39   0.15-0.18   0.385   0.15    tt      0.0518      0          -0.0513      -5.16e-4
-   0.36-0.39   0.15-0.18   0.36    0.15    ss      1.28        0          -0.321       -0.962
-   0.36-0.39   0.15-0.18   0.37    0.15    ss      1.29        0          -0.313       -0.977
-   0.36-0.39   0.15-0.18   0.385   0.15    ss      1.30        0          -0.299       -1.00
-   0.39-0.42   0.15-0.18   0.39    0.15    tt      0.0537      0          -0.0532      -5.21e-4
-   0.39-0.42   0.15-0.18   0.4     0.15    tt      0.0444      0          -0.0438      -5.22e-4
-   0.39-0.42   0.15-0.18   0.415   0.15    tt      0.0336      0          -0.0331      -5.25e-4
-   0.39-0.42   0.15-0.18   0.39    0.15    ss      1.30        0          -0.294       -1.01
-   0.39-0.42   0.15-0.18   0.4     0.15    ss      1.29        0          -0.270       -1.02
-   0.39-0.42   0.15-0.18   0.415   0.15    ss      1.28        0          -0.238       -1.05
+   0.36-0.39   0.15-0.18   0.36    0.15    tt      0.0411      0          -0.0406      -4.60e-4
+   0.36-0.39   0.15-0.18   0.37    0.15    tt      0.0455      0          -0.0451      -4.70e-4
+   0.36-0.39   0.15-0.18   0.385   0.15    tt      0.0518      0          -0.0513      -4.85e-4
+   0.36-0.39   0.15-0.18   0.36    0.15    ss      1.22        0          -0.321       -0.902
+   0.36-0.39   0.15-0.18   0.37    0.15    ss      1.23        0          -0.313       -0.916
+   0.36-0.39   0.15-0.18   0.385   0.15    ss      1.24        0          -0.299       -0.938
+   0.39-0.42   0.15-0.18   0.39    0.15    tt      0.0537      0          -0.0532      -4.90e-4
+   0.39-0.42   0.15-0.18   0.4     0.15    tt      0.0443      0          -0.0438      -4.91e-4
+   0.39-0.42   0.15-0.18   0.415   0.15    tt      0.0336      0          -0.0331      -4.94e-4
+   0.39-0.42   0.15-0.18   0.39    0.15    ss      1.24        0          -0.294       -0.946
+   0.39-0.42   0.15-0.18   0.4     0.15    ss      1.23        0          -0.270       -0.960
+   0.39-0.42   0.15-0.18   0.415   0.15    ss      1.22        0          -0.238       -0.982
    ==========  ==========  ======  ======  ======  ==========  =========  ===========  =========
 
 3. Bins that stop ngspice
