@@ -2,12 +2,14 @@
 # test_kit.py : tests of the kit readers
 # ------------------------------------------------------------------------------
 
+from dataclasses import replace
+
 import pytest
 
 from cotune import ROOT
 from cotune.kit import (finger_spans, kit_bins, latchup_reach, read_bins, usable,
                         usable_bins, widths)
-from cotune.rules import Bin, RuleError, load_rules
+from cotune.rules import Bin, RuleError, load_bins, load_rules
 
 CASES = ROOT / "tests" / "cases" / "kit"
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -85,6 +87,11 @@ def test_kit_bins():
     assert (0.36, 0.39, 0.15, 0.18) in special
     assert (0.39, 0.42, 0.15, 0.18) in special
     assert any(entry.w_min == 0.42 for entry in bins if entry.model == NFET)
+
+
+def test_bins_file_is_current():
+    committed = load_bins()
+    assert [replace(entry, stops=()) for entry in committed] == usable_bins(kit_bins())
 
 
 # ------------------------------------------------------------------------------
