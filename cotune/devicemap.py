@@ -2,6 +2,7 @@
 # devicemap.py : off-state leakage of every usable model bin
 # ------------------------------------------------------------------------------
 
+import argparse
 import datetime
 import re
 import sys
@@ -9,17 +10,17 @@ import textwrap
 import time
 from dataclasses import dataclass, replace
 
-from cotune import ROOT, shown, spice
+from cotune import ROOT, layout, shown, spice
 from cotune.kit import kit_bins, kit_path, usable_bins, widths
 from cotune.leakage import OPTIONS, option_line
-from cotune.rules import RuleError, load_rules
+from cotune.rules import BINS_PATH, RuleError, load_bins, load_rules
 from cotune.spice import Figures, Job, SpiceError
 
 DOC_PATH = ROOT / "doc" / "leakage.rst"
+BUILD = ROOT / "build" / "devicemap"
 COMMAND = "python -m cotune.devicemap"
 
 TERMINALS = ("drain", "gate", "source", "body")
-DIFFUSION_LENGTH = 0.29
 
 STUDY_TEXT = """\
 Every drawn cell, and every kit cell that a central cell is compared with, is
@@ -87,8 +88,9 @@ Once Liberty exists, one state per cell is also held to the leakage that
 sign-off simulates on its own. The comparison with sky130_fd_sc_hd is given in
 the comparison document."""
 
-# A session that fails in one of these ways was stopped by the model. Every
-# other failure is a fault of the deck or of the flow.
+# A session marks its bin only when the first complaint of ngspice is a Fatal
+# message, which is how BSIM4's parameter check stops a run. Any other failure
+# is an error.
 STOPPED = re.compile(r": (ngspice exited with -?\d+: Fatal|ngspice said: Fatal|"
                      r"line not understood: 'Fatal)")
 
@@ -111,6 +113,11 @@ def number(value):
     return f"{value:.6f}".rstrip("0").rstrip(".")
 
 
+def diffusion_length():
+    """Drain or source diffusion from the gate edge, as the generator draws it."""
+    return round(layout.LICON_GATE_SPACE + layout.LICON + layout.LICON_DIFF_SIDE, 3)
+
+
 def biases(pfet, vdd):
     if pfet:
         return {"drain": 0.0, "gate": vdd, "source": vdd, "body": vdd}
@@ -130,9 +137,10 @@ def session(entry, corner, rules):
     lines.append(option_line({}, card=True))
 
     figures = Figures()
+    diffusion = diffusion_length()
     for index, width in enumerate(across):
-        area = number(width * DIFFUSION_LENGTH)
-        perimeter = number(2 * (width + DIFFUSION_LENGTH))
+        area = number(width * diffusion)
+        perimeter = number(2 * (width + diffusion))
         lines += ["", f"* W {number(width)} um"]
         for terminal in TERMINALS:
             lines.append(f"v{terminal[0]}{index} {terminal[0]}{index} 0 "
@@ -202,6 +210,11 @@ def marked(bins, sessions):
 # Run record
 # ------------------------------------------------------------------------------
 
+def run_record(kit_name):
+    return {"date": datetime.date.today().isoformat(), "sources": spice.sources(),
+            "ngspice": spice.version(), "kit": kit_name}
+
+
 # ------------------------------------------------------------------------------
 # Document
 # ------------------------------------------------------------------------------
@@ -267,12 +280,12 @@ def render_doc(sessions, command, run):
     models = list(dict.fromkeys(item.bin.model for item in sessions))
     stopped = [item for item in sessions if item.stopped is not None]
     options = ", ".join(f"{key} {value:g}" for key, value in OPTIONS.items())
-    diffusion = number(DIFFUSION_LENGTH)
+    diffusion = number(diffusion_length())
 
     lines = ["..", BANNER, "   leakage.rst : off-state leakage of the co12t devices",
              BANNER, ""]
     lines += ["=" * 20, "co12t device leakage", "=" * 20, ""]
-    lines += [f":Generated: by ``{command}`` (cotune.devicemap), do not edit",
+    lines += [f":Generated: by ``{command}``, do not edit",
               f":Run: {run['date']}, sources at {run['sources']}",
               f":Simulator: {run['ngspice']}, kit {run['kit']}", ""]
 
@@ -290,14 +303,22 @@ def render_doc(sessions, command, run):
         "simulated at its lower L and at up to three finger widths, which are the "
         "narrowest that the row can draw in the bin, the widest below the upper W "
         "of the bin and one between them. Every device is a single finger with "
-        f"drain and source diffusions {diffusion} um long, so AD and AS are "
-        f"{diffusion} W and PD and PS are 2 (W + {diffusion}). The solver settings "
-        f"are {options}.")
+        f"drain and source diffusions {diffusion} um long, which is how far the "
+        "layout generator draws an end diffusion past the gate (the contact's "
+        "space to the gate, the contact and the diffusion's enclosure of it). AD "
+        f"and AS are therefore {diffusion} W, and PD and PS are 2 (W + {diffusion}). "
+        f"The solver settings are {options}.")
     lines += paragraph(
         "One ngspice session holds the widths of one bin at one corner. A session "
-        "that ends with a Fatal model message or a non-zero exit marks its bin as "
-        "stopping at that corner, and the netlister refuses every device in that "
-        "bin. Such a bin shows 'stops ngspice' in place of its currents.")
+        "whose first complaint from ngspice is a Fatal message, which is how "
+        "BSIM4's parameter check stops a run, marks its bin as stopping at that "
+        "corner, and the netlister refuses every device in that bin. Such a bin "
+        "shows 'stops ngspice' in place of its currents. Any other failure of a "
+        "session, whatever the exit status of ngspice, is an error that stops the "
+        "map before a file is written.")
+    lines += paragraph(
+        "``make devicemap`` runs the map again into build/devicemap and fails when "
+        "the stop marks or the boxes of a bin differ from tech/bins.toml.")
     lines += paragraph("The library corners are given in the following table.")
     lines += table("Library corners",
                         ["Corner", "Process", "VDD (V)", "Temperature (C)"],
@@ -330,10 +351,67 @@ def render_doc(sessions, command, run):
     return "\n".join(lines)
 
 
-def write_doc(sessions, command=COMMAND, path=DOC_PATH, kit_name=None):
-    run = {"date": datetime.date.today().isoformat(), "sources": spice.sources(),
-           "ngspice": spice.version(), "kit": kit_name or kit_path().name}
-    path.write_text(render_doc(sessions, command, run))
+# ------------------------------------------------------------------------------
+# Bins file
+# ------------------------------------------------------------------------------
+
+RULE = "# " + "-" * 78
+
+
+def render_bins(bins, kit_name, command=COMMAND):
+    values = [f"{value:.3f}" for entry in bins
+              for value in (entry.w_min, entry.w_max, entry.l_min, entry.l_max)]
+    width = max(len(value) for value in values)
+    lines = [RULE, "# bins.toml : model bins of the co12t devices", RULE, "",
+             f"# Generated by '{command}' from the model files of {kit_name}",
+             "# and from ngspice runs of the device map. This file must not be edited",
+             "# by hand.", "",
+             "# Bounds are in um. A bin holds min <= value < max. Only the bins that the",
+             "# row can draw are listed. Devices in a bin whose stops list names a corner",
+             "# are refused, because the model stops ngspice at that corner."]
+    for entry in bins:
+        stops = ", ".join(f'"{name}"' for name in entry.stops)
+        lines += ["", "[[bin]]", f'model = "{entry.model}"']
+        for key in ("w_min", "w_max", "l_min", "l_max"):
+            lines.append(f"{key} = {getattr(entry, key):{width}.3f}")
+        lines.append(f"stops = [{stops}]")
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Check against the committed table
+# ------------------------------------------------------------------------------
+
+def box_key(entry):
+    return (entry.model, *(round(value, 3) for value in
+                           (entry.w_min, entry.w_max, entry.l_min, entry.l_max)))
+
+
+def stop_list(stops):
+    return ", ".join(stops) or "none"
+
+
+def differences(committed, fresh):
+    """Lines naming every bin whose box or stop marks differ between two tables."""
+    lines = []
+    table = {}
+    for entry in committed:
+        if box_key(entry) in table:
+            lines.append(f"{entry.box}: listed twice in the table")
+        table[box_key(entry)] = entry
+    mapped = {box_key(entry): entry for entry in fresh}
+
+    for entry in fresh:
+        listed = table.get(box_key(entry))
+        if listed is None:
+            lines.append(f"{entry.box}: in the map, not in the table")
+        elif sorted(listed.stops) != sorted(entry.stops):
+            lines.append(f"{entry.box}: stops {stop_list(listed.stops)} in the table, "
+                         f"{stop_list(entry.stops)} in the map")
+    for entry in committed:
+        if box_key(entry) not in mapped:
+            lines.append(f"{entry.box}: in the table, not in the map")
+    return lines
 
 
 # ------------------------------------------------------------------------------
@@ -341,22 +419,53 @@ def write_doc(sessions, command=COMMAND, path=DOC_PATH, kit_name=None):
 # ------------------------------------------------------------------------------
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        print(f"usage: {COMMAND}", file=sys.stderr)
-        return 2
+    parser = argparse.ArgumentParser(
+        prog=COMMAND, description="Map the off-state leakage of every model bin that "
+        "the row can draw, and write tech/bins.toml and doc/leakage.rst.")
+    parser.add_argument("--check", action="store_true",
+                        help="write the map into build/devicemap instead and fail "
+                             "when tech/bins.toml differs from it")
+    arguments = parser.parse_args(argv)
+    command = f"{COMMAND} --check" if arguments.check else COMMAND
+    bins_path, doc_path = BINS_PATH, DOC_PATH
+    if arguments.check:
+        bins_path, doc_path = BUILD / "bins.toml", BUILD / "leakage.rst"
+
+    # The committed table is read first, so a broken one fails before the runs.
     start = time.monotonic()
     try:
+        committed = load_bins(BINS_PATH) if arguments.check else None
+        kit = kit_path()
         rules = load_rules()
-        bins = usable_bins(kit_bins(rules=rules), rules)
+        bins = usable_bins(kit_bins(kit, rules), rules)
         sessions = survey(bins, rules)
-        write_doc(sessions)
+        marks = marked(bins, sessions)
+        table = render_bins(marks, kit.name, command)
+        doc = render_doc(sessions, command, run_record(kit.name))
     except (RuleError, SpiceError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    stopped = sum(item.stopped is not None for item in sessions)
-    print(f"{shown(DOC_PATH)}: {len(bins)} bins, {len(sessions)} sessions, "
-          f"{stopped} stop ngspice, {time.monotonic() - start:.1f} s")
+    bins_path.parent.mkdir(parents=True, exist_ok=True)
+    bins_path.write_text(table)
+    doc_path.write_text(doc)
+
+    stopping = [entry for entry in marks if entry.stops]
+    print(f"{shown(bins_path)}: {len(marks)} bins, {len(stopping)} stop ngspice")
+    for entry in stopping:
+        print(f"  {entry.box} stops ngspice at {', '.join(entry.stops)}")
+    print(f"{shown(doc_path)}: {len(sessions)} sessions, "
+          f"{time.monotonic() - start:.1f} s")
+    if not arguments.check:
+        return 0
+
+    found = differences(committed, marks)
+    if found:
+        print(f"{shown(BINS_PATH)} differs from the map in {shown(bins_path)}:",
+              file=sys.stderr)
+        for line in found:
+            print(f"  {line}", file=sys.stderr)
+        return 1
+    print(f"{shown(BINS_PATH)}: every box and stop mark agrees with the map")
     return 0
 
 

@@ -2,14 +2,17 @@
 # test_devicemap.py : device leakage map and bin marks
 # ------------------------------------------------------------------------------
 
+from dataclasses import replace
 from functools import partial
 
 import pytest
 
-from cotune import ROOT, spice
-from cotune.devicemap import STUDY_TEXT, marked, picoamps, render_doc, survey
-from cotune.rules import Bin, load_rules
-from cotune.spice import SpiceError
+from cotune import ROOT, devicemap, layout, spice
+from cotune.devicemap import (STUDY_TEXT, TERMINALS, diffusion_length, marked, picoamps,
+                              render_bins, render_doc, session, survey)
+from cotune.kit import kit_bins, kit_path, usable_bins
+from cotune.rules import BINS_PATH, Bin, load_bins, load_rules
+from cotune.spice import Job, SpiceError
 
 CASES = ROOT / "tests" / "cases" / "devicemap"
 PFET = "sky130_fd_pr__pfet_01v8_hvt"
@@ -17,6 +20,7 @@ NFET = "sky130_fd_pr__nfet_01v8"
 RULES = load_rules()
 CORNERS = spice.load_corners()
 TT = next(corner for corner in CORNERS if corner.name == "tt")
+SS = next(corner for corner in CORNERS if corner.name == "ss")
 
 NARROW = Bin(PFET, 0.42, 0.55, 0.5, 1.0)
 WIDE = Bin(PFET, 0.55, 1.0, 0.5, 1.0)
@@ -110,14 +114,238 @@ def test_document(tmp_path):
 
 
 # ------------------------------------------------------------------------------
-# One real run
+# Diffusion length
 # ------------------------------------------------------------------------------
 
-def test_off_pfet_leaks_into_its_body(tmp_path):
+def end_diffusions(cell):
+    """Diffusion past the gate on either side of every device the generator draws."""
+    shapes = layout.draw(cell).shapes
+    ends = []
+    for diffusion in (shape.box for shape in shapes if shape.layer == "diff.drawing"):
+        gates = [shape.box for shape in shapes if shape.layer == "poly.drawing"
+                 and shape.box[1] <= diffusion[1] and shape.box[3] >= diffusion[3]
+                 and shape.box[0] > diffusion[0] and shape.box[2] < diffusion[2]]
+        assert len(gates) == 1
+        ends += [round(gates[0][0] - diffusion[0], 3), round(diffusion[2] - gates[0][2], 3)]
+    return ends
+
+
+@pytest.mark.parametrize("cell", ["co12t_inv_1", "co12t_conb_1"])
+def test_shortest_drawn_end_is_the_map_diffusion(cell):
+    # co12t_inv_1's nfet ends are 0.015 um longer, because its 0.15 um gate
+    # shares the contact columns of the 0.18 um pfet gate.
+    assert min(end_diffusions(cell)) == diffusion_length() == 0.265
+
+
+def test_map_diffusion_follows_the_contact_rules(monkeypatch):
+    entry = Bin(PFET, 1.0, 3.0, 0.15, 0.18)
+    deck = session(entry, TT, RULES).job.deck
+    assert "W=1 L=0.15 nf=1 ad=0.265 as=0.265 pd=2.53 ps=2.53" in deck
+
+    monkeypatch.setattr(layout, "LICON_DIFF_SIDE", 0.06)
+    deck = session(entry, TT, RULES).job.deck
+    assert "W=1 L=0.15 nf=1 ad=0.285 as=0.285 pd=2.57 ps=2.57" in deck
+    assert "W=1.55 L=0.15 nf=1 ad=0.44175 as=0.44175 pd=3.67 ps=3.67" in deck
+
+
+# ------------------------------------------------------------------------------
+# Second deck
+# ------------------------------------------------------------------------------
+
+SECOND_DECK = CASES / "off_pair.sp"
+AGREEMENT = 0.02
+SECOND_DEVICES = {"pfet": (Bin(PFET, 1.0, 3.0, 0.15, 0.18), 1.0),
+                  "nfet": (Bin(NFET, 0.55, 1.0, 0.15, 0.18), 0.55)}
+
+
+def second_job(corner, path=SECOND_DECK):
+    text = path.read_text()
+    for token in ("@CORNER@", "@VDD@"):
+        if text.count(token) != 1:
+            raise SpiceError(f"{path}: {token} must stand exactly once")
+    text = (text.replace("@CORNER@", "\n".join(spice.model_lines(corner)))
+                .replace("@VDD@", f"{corner.vdd:g}"))
+    figures = [f"{device}.{terminal}"
+               for device in SECOND_DEVICES for terminal in TERMINALS]
+    return Job(f"second/{corner.name}", text, figures)
+
+
+def agrees(ours, second):
+    """Within 2 % of the second deck's figure, with no floor below it."""
+    return abs(ours - second) <= AGREEMENT * abs(second)
+
+
+@pytest.fixture(scope="module")
+def both_decks(tmp_path_factory):
+    """Map and second-deck currents of each device, terminal and corner."""
+    runs = tmp_path_factory.mktemp("second")
+    corners = [TT, SS]
+    sessions = survey([entry for entry, _ in SECOND_DEVICES.values()], RULES, corners, runs)
+    second = dict(zip(corners, spice.run_all([second_job(corner) for corner in corners],
+                                             runs)))
+    figures = {}
+    for item in sessions:
+        device, width = next((device, width) for device, (entry, width)
+                             in SECOND_DEVICES.items() if entry == item.bin)
+        for terminal in TERMINALS:
+            figures[item.corner.name, device, terminal] = (
+                item.currents[width][terminal], second[item.corner][f"{device}.{terminal}"])
+    return figures
+
+
+@pytest.mark.parametrize("ours, second, expected", [
+    (1.0199e-12, 1.0e-12, True),
+    (1.0201e-12, 1.0e-12, False),
+    (0.9801e-12, 1.0e-12, True),
+    (0.9799e-12, 1.0e-12, False),
+    (-1.0201e-12, -1.0e-12, False),
+    (-0.9801e-12, -1.0e-12, True),
+    (1.0e-12, -1.0e-12, False),
+    (0.0, 0.0, True),
+    (0.0, 1e-18, False),
+    (1e-18, 0.0, False),
+])
+def test_agreement_at_its_limit(ours, second, expected):
+    assert agrees(ours, second) is expected
+
+
+def test_second_deck_without_its_tokens_fails(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(SECOND_DECK.read_text().replace("@VDD@", "1.8"))
+    with pytest.raises(SpiceError, match="@VDD@ must stand exactly once"):
+        second_job(TT, deck)
+
+
+# Every terminal is held to 2 % of its own second-deck figure with no absolute
+# floor, so a terminal far below the others, such as the pfet source at tt
+# near 0.005 pA, is held as tightly as the drain. abstol (1e-20 A) lies far
+# below 2 % of the smallest non-zero figure, the nfet body at tt near 7e-16 A.
+# The kit's models give the gates no current, so both decks read 0 there.
+@pytest.mark.parametrize("terminal", TERMINALS)
+@pytest.mark.parametrize("device", SECOND_DEVICES)
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_map_agrees_with_second_deck(both_decks, corner, device, terminal):
+    ours, second = both_decks[corner, device, terminal]
+    assert agrees(ours, second), (f"{device} {terminal} at {corner}: map {ours:.6g} A, "
+                                  f"second deck {second:.6g} A")
+
+
+def test_off_pfet_leaks_into_its_body(both_decks):
     # Hand figure: GIDL of the off pfet_01v8_hvt, about 1.5 pA at W 1.0 um,
     # L 0.15 um and tt, almost all of it into the body.
-    sessions = survey([Bin(PFET, 1.0, 3.0, 0.15, 0.18)], RULES, [TT], tmp_path)
-    currents = sessions[0].currents[1.0]
-    drain = -currents["drain"]
+    drain = -both_decks["tt", "pfet", "drain"][0]
     assert 0.75e-12 < drain < 3.0e-12
-    assert currents["body"] > 0.9 * drain
+    assert both_decks["tt", "pfet", "body"][0] > 0.9 * drain
+
+
+# ------------------------------------------------------------------------------
+# Bins file
+# ------------------------------------------------------------------------------
+
+def test_bins_file_is_rendered_by_the_map():
+    # The marks themselves are held by 'make devicemap', because a run of
+    # every bin at every corner is too slow for the unit tests.
+    assert BINS_PATH.read_text() == render_bins(load_bins(), kit_path().name)
+
+
+def test_marks_rendered():
+    text = render_bins([Bin(PFET, 0.42, 0.55, 0.5, 1.0, ("ss",)),
+                        Bin(PFET, 0.55, 1.0, 0.5, 1.0)], "sky130A")
+    assert "# Generated by 'python -m cotune.devicemap' from the model files of sky130A\n" \
+        in text
+    assert 'l_max = 1.000\nstops = ["ss"]\n' in text
+    assert text.endswith('l_max = 1.000\nstops = []\n')
+
+
+# ------------------------------------------------------------------------------
+# Check against the committed table
+# ------------------------------------------------------------------------------
+
+STOPPING = {"ss/pfet_01v8_hvt_w0.42_l0.5":
+            "ngspice exited with 1: Fatal: Dsub = -0.06 is negative."}
+
+
+@pytest.fixture
+def checked(tmp_path, monkeypatch, capsys):
+    """Runs the check on a fake map against a committed table edited as given."""
+    monkeypatch.setattr(devicemap, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(devicemap, "survey",
+                        partial(survey, runs=tmp_path / "runs", run=fake_run(STOPPING)))
+    bins = usable_bins(kit_bins())
+    assert NARROW in bins
+    fresh = render_bins([replace(entry, stops=("ss",)) if entry == NARROW else entry
+                         for entry in bins], kit_path().name)
+
+    def check(edit=lambda text: text):
+        table = tmp_path / "bins.toml"
+        text = edit(fresh)
+        if text is not None:
+            table.write_text(text)
+        monkeypatch.setattr(devicemap, "BINS_PATH", table)
+        status = devicemap.main(["--check"])
+        return status, capsys.readouterr()
+    return check
+
+
+def split_first_bin(text):
+    """The text before the first bin, the first bin and the rest."""
+    first = text.index("[[bin]]")
+    second = text.index("[[bin]]", first + 1)
+    return text[:first], text[first:second], text[second:]
+
+
+def test_check_passes_on_an_equal_table(checked, tmp_path):
+    status, output = checked()
+    assert status == 0, output.err
+    assert "every box and stop mark agrees with the map" in output.out
+    assert (tmp_path / "build" / "bins.toml").is_file()
+    assert (tmp_path / "build" / "leakage.rst").is_file()
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("stops = []", 'stops = ["tt"]', 1),
+     "W 0.42-0.55 L 0.15-0.18 um: stops tt in the table, none in the map"),
+    (lambda text: text.replace('stops = ["ss"]', "stops = []"),
+     "W 0.42-0.55 L 0.5-1 um: stops none in the table, ss in the map"),
+    (lambda text: split_first_bin(text)[0] + split_first_bin(text)[2],
+     "nfet_01v8 W 0.42-0.55 L 0.15-0.18 um: in the map, not in the table"),
+    (lambda text: text + split_first_bin(text)[1].replace("w_max = 0.550", "w_max = 0.560"),
+     "nfet_01v8 W 0.42-0.56 L 0.15-0.18 um: in the table, not in the map"),
+    (lambda text: text + "\n" + split_first_bin(text)[1],
+     "nfet_01v8 W 0.42-0.55 L 0.15-0.18 um: listed twice in the table"),
+])
+def test_check_fails_on_a_difference(checked, edit, message):
+    status, output = checked(edit)
+    assert status == 1
+    assert message in output.err
+    assert len(output.err.splitlines()) == 2
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: None, "bins.toml: file not found"),
+    (lambda text: text.replace("stops = []", "stops = [", 1), "bins.toml"),
+    (lambda text: text.replace('stops = ["ss"]', 'stops = ["nokit_corner"]'),
+     "not a library corner"),
+])
+def test_check_fails_on_a_broken_table(checked, edit, message):
+    status, output = checked(edit)
+    assert status == 1
+    assert message in output.err and output.err.startswith("error: ")
+
+
+def test_check_fails_on_a_failed_run(checked, monkeypatch, tmp_path):
+    failing = dict(STOPPING)
+    failing["tt/nfet_01v8_w0.55_l0.15"] = "figure w0.drain was not printed"
+    monkeypatch.setattr(devicemap, "survey",
+                        partial(survey, runs=tmp_path / "runs", run=fake_run(failing)))
+    status, output = checked()
+    assert status == 1
+    assert "tt/nfet_01v8_w0.55_l0.15/deck.sp: figure w0.drain was not printed" in output.err
+    assert not (tmp_path / "build" / "bins.toml").exists()
+
+
+def test_check_fails_without_the_kit(checked, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(CASES / "nokit"))
+    status, output = checked()
+    assert status == 1
+    assert "nokit" in output.err
