@@ -89,10 +89,11 @@ sign-off simulates on its own. The comparison with sky130_fd_sc_hd is given in
 the comparison document."""
 
 # A session marks its bin only when the first complaint of ngspice is a Fatal
-# message, which is how BSIM4's parameter check stops a run. Any other failure
-# is an error.
+# message of BSIM4's parameter check, read back from its log under the model
+# that was checked. Any other failure is an error.
 STOPPED = re.compile(r": (ngspice exited with -?\d+: Fatal|ngspice said: Fatal|"
                      r"line not understood: 'Fatal)")
+MODEL_FATAL = re.compile(r"^Fatal: \w+ = \S+ is \w")
 
 
 @dataclass
@@ -160,15 +161,20 @@ def session(entry, corner, rules):
 
 def stop_reason(error, job, runs):
     """ngspice's complaint where the model stopped the session, else None."""
-    text = str(error)
-    if not STOPPED.search(text):
+    if not STOPPED.search(str(error)):
         return None
     log = spice.folder(job, runs) / "ngspice.err"
-    if log.is_file():
-        for line in log.read_text(errors="replace").splitlines():
-            if line.startswith("Fatal:"):
-                return line.strip()
-    return text.split(": ", 1)[-1]
+    if not log.is_file():
+        return None
+
+    checking = False
+    for line in log.read_text(errors="replace").splitlines():
+        line = line.strip()
+        if spice.CHECKING.match(line):
+            checking = True
+        elif line.startswith("Fatal:"):
+            return line if checking and MODEL_FATAL.match(line) else None
+    return None
 
 
 def run_sessions(sessions, runs=spice.RUNS, run=spice.run, count=None):
@@ -310,8 +316,8 @@ def render_doc(sessions, command, run):
         f"The solver settings are {options}.")
     lines += paragraph(
         "One ngspice session holds the widths of one bin at one corner. A session "
-        "whose first complaint from ngspice is a Fatal message, which is how "
-        "BSIM4's parameter check stops a run, marks its bin as stopping at that "
+        "whose first complaint from ngspice is a Fatal message of BSIM4's parameter "
+        "check, logged under the model that was checked, marks its bin as stopping at that "
         "corner, and the netlister refuses every device in that bin. Such a bin "
         "shows 'stops ngspice' in place of its currents. Any other failure of a "
         "session, whatever the exit status of ngspice, is an error that stops the "

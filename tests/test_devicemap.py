@@ -28,11 +28,15 @@ RUN = {"date": "2026-01-01", "sources": "commit 0000000", "ngspice": "ngspice-45
        "kit": "sky130A"}
 
 
-def fake_run(failures):
-    """A run function that fails the named jobs with their message."""
+def fake_run(failures, log=None):
+    """A run function that fails the named jobs with their message and log."""
     def run(job, runs):
         for name, message in failures.items():
             if job.name.endswith(name):
+                if log is not None:
+                    place = spice.folder(job, runs)
+                    place.mkdir(parents=True, exist_ok=True)
+                    (place / "ngspice.err").write_text(log)
                 raise SpiceError(f"build/runs/{job.name}/deck.sp: {message}")
         return {name: 1e-12 for name in job.figures}
     return run
@@ -42,12 +46,17 @@ def fake_run(failures):
 # Stopped sessions
 # ------------------------------------------------------------------------------
 
+MODEL_STOP = ("Checking parameters for BSIM 4.5 model x0:phighvt_model.45\n"
+              "Warning: Eta0 = -0.0286127 is negative.\n"
+              "Fatal: Dsub = -0.0586198 is negative.\n")
+
+
 @pytest.mark.parametrize("message", [
     "ngspice exited with 1: Fatal: Dsub = -0.0586198 is negative.",
     "ngspice said: Fatal: Dsub = -0.0586198 is negative.",
 ])
 def test_stopped_session_marks_its_bin(tmp_path, message):
-    run = fake_run({"ss/pfet_01v8_hvt_w0.42_l0.5": message})
+    run = fake_run({"ss/pfet_01v8_hvt_w0.42_l0.5": message}, MODEL_STOP)
     sessions = survey([NARROW, WIDE], RULES, CORNERS, tmp_path, run)
     assert [(item.bin, item.corner.name, item.stopped is None) for item in sessions] == [
         (NARROW, "tt", True), (NARROW, "ss", False), (WIDE, "tt", True), (WIDE, "ss", True)]
@@ -64,6 +73,20 @@ def test_stopped_session_marks_its_bin(tmp_path, message):
 ])
 def test_other_failure_is_an_error(tmp_path, message):
     run = fake_run({"tt/pfet_01v8_hvt_w0.55_l0.5": message})
+    with pytest.raises(SpiceError, match=r"tt/pfet_01v8_hvt_w0\.55_l0\.5/deck\.sp"):
+        survey([NARROW, WIDE], RULES, CORNERS, tmp_path, run)
+
+
+@pytest.mark.parametrize("log", [
+    None,
+    "Fatal: Dsub = -0.0586198 is negative.\n",
+    "Checking parameters for BSIM 4.5 model x0:phighvt_model.45\n"
+    "Fatal: cannot allocate memory\n",
+    "Error on line 9\nChecking parameters for BSIM 4.5 model x0:phighvt_model.45\n",
+], ids=["no log", "no model check", "not a model message", "no Fatal line"])
+def test_fatal_that_is_not_the_model_check_is_an_error(tmp_path, log):
+    message = "ngspice exited with 1: Fatal: Dsub = -0.0586198 is negative."
+    run = fake_run({"tt/pfet_01v8_hvt_w0.55_l0.5": message}, log)
     with pytest.raises(SpiceError, match=r"tt/pfet_01v8_hvt_w0\.55_l0\.5/deck\.sp"):
         survey([NARROW, WIDE], RULES, CORNERS, tmp_path, run)
 
@@ -98,7 +121,8 @@ def test_picoamps(amps, text):
 
 
 def test_document(tmp_path):
-    run = fake_run({"ss/pfet_01v8_hvt_w0.42_l0.5": "ngspice exited with 1: Fatal: x"})
+    run = fake_run({"ss/pfet_01v8_hvt_w0.42_l0.5": "ngspice exited with 1: Fatal: x"},
+                   MODEL_STOP)
     sessions = survey([Bin(NFET, 0.42, 0.55, 0.15, 0.18), NARROW], RULES, CORNERS,
                       tmp_path, run)
     text = render_doc(sessions, "python -m cotune.devicemap", RUN)
@@ -108,8 +132,8 @@ def test_document(tmp_path):
     assert "2.1 sky130_fd_pr__nfet_01v8\n" in text and f"2.2 {PFET}\n" in text
     assert "0.42-0.55   0.5-1       0.42, 0.48, 0.545  0.5     ss      stops ngspice" in text
     assert "0.42-0.55   0.15-0.18   0.545   0.15    ss      1.00        1.00" in text
-    assert text.endswith("0.42-0.55   0.5-1       ss      ``ngspice exited with 1: Fatal: x``\n"
-                         "   " + "  ".join("=" * size for size in (27, 10, 10, 6, 35))
+    assert text.endswith("0.42-0.55   0.5-1       ss      ``Fatal: Dsub = -0.0586198 is negative.``\n"
+                         "   " + "  ".join("=" * size for size in (27, 10, 10, 6, 41))
                          + "\n")
 
 
@@ -270,7 +294,7 @@ def checked(tmp_path, monkeypatch, capsys):
     """Runs the check on a fake map against a committed table edited as given."""
     monkeypatch.setattr(devicemap, "BUILD", tmp_path / "build")
     monkeypatch.setattr(devicemap, "survey",
-                        partial(survey, runs=tmp_path / "runs", run=fake_run(STOPPING)))
+                        partial(survey, runs=tmp_path / "runs", run=fake_run(STOPPING, MODEL_STOP)))
     bins = usable_bins(kit_bins())
     assert NARROW in bins
     fresh = render_bins([replace(entry, stops=("ss",)) if entry == NARROW else entry
