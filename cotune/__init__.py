@@ -2,9 +2,16 @@
 # __init__.py : cotune package
 # ------------------------------------------------------------------------------
 
+import os
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+DEFAULT_KIT = "sky130A"
+
+
+def kit_name():
+    """The kit variant under PDK_ROOT, as the PDK variable names it."""
+    return os.environ.get("PDK") or DEFAULT_KIT
 
 
 def shown(path):

@@ -11,7 +11,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from cotune import ROOT, shown, spice
+from cotune import ROOT, kit_name, shown, spice
 from cotune.leakage import EXTRACTED, LeakageError, subject
 from cotune.rules import SUPPLIES, RuleError
 from cotune.spice import Figures, Job, SpiceError
@@ -307,7 +307,7 @@ def model_library():
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise DelayError("PDK_ROOT is not set")
-    path = Path(root) / (os.environ.get("PDK") or "sky130A") / spice.MODEL_LIBRARY
+    path = Path(root) / kit_name() / spice.MODEL_LIBRARY
     if not path.is_file():
         raise DelayError(f"{path}: model library not found")
     return path

@@ -7,9 +7,8 @@ import re
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
+from cotune import kit_name
 from cotune.rules import Bin, RuleError, load_rules
-
-DEFAULT_PDK = "sky130A"
 
 CONTINUOUS_MODELS = Path("libs.tech", "combined", "continuous", "models_fet.spice")
 CORNER_DECK = Path("libs.tech", "combined", "corners", "tt.spice")
@@ -21,7 +20,7 @@ def kit_path():
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise RuleError("PDK_ROOT is not set")
-    return Path(root) / (os.environ.get("PDK") or DEFAULT_PDK)
+    return Path(root) / kit_name()
 
 
 def read_text(path):

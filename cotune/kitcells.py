@@ -14,11 +14,10 @@ from pathlib import Path
 
 import gdstk
 
-from cotune import ROOT, shown
+from cotune import ROOT, kit_name, shown
 from cotune.kit import cards as spice_cards
 from cotune.rules import RuleError, load_cells
 
-KIT         = "sky130A"
 LIBRARY     = "sky130_fd_sc_hd"
 BUILD       = ROOT / "build" / "kit"
 
@@ -55,11 +54,11 @@ class Subcircuit:
 # Kit files
 # ------------------------------------------------------------------------------
 
-def library_file(view, kit=KIT):
+def library_file(view, kit=None):
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise KitError("PDK_ROOT is not set")
-    return Path(root, kit, "libs.ref", LIBRARY, view, f"{LIBRARY}.{view}")
+    return Path(root, kit or kit_name(), "libs.ref", LIBRARY, view, f"{LIBRARY}.{view}")
 
 
 def kit_cells(path=None):
@@ -226,7 +225,7 @@ def ports_of(subcircuit, pins, spice_path, lef_path):
     return KitPorts(name, subcircuit.ports, tuple(inputs), tuple(outputs))
 
 
-def kit_ports(name, kit=KIT):
+def kit_ports(name, kit=None):
     spice_path = library_file("spice", kit)
     lef_path = library_file("lef", kit)
     subcircuits = read_subcircuits(spice_path)
@@ -240,7 +239,7 @@ def kit_ports(name, kit=KIT):
 # Build
 # ------------------------------------------------------------------------------
 
-def write_cells(names=None, directory=BUILD, kit=KIT):
+def write_cells(names=None, directory=BUILD, kit=None):
     names = tuple(names or kit_cells())
     gds_path = library_file("gds", kit)
     spice_path = library_file("spice", kit)

@@ -14,12 +14,12 @@ from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
 
-from cotune import ROOT, shown
+from cotune import ROOT, kit_name, shown
 from cotune.rules import BINS_PATH, RULES_PATH, RuleError, load_bins, load_rules
 
 CELLS_DIR = ROOT / "cells"
 OUTPUT_DIR = ROOT / "build" / "spice"
-XSCHEMRC = Path("sky130A") / "libs.tech" / "xschem" / "xschemrc"
+XSCHEMRC = Path("libs.tech", "xschem", "xschemrc")
 XSCHEM_TIMEOUT = 60
 
 CELL_NAME = re.compile(r"^[A-Za-z0-9_]+$")
@@ -93,7 +93,7 @@ def run_xschem(cell, schematic):
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise NetlistError(f"{cell}: PDK_ROOT is not set")
-    rcfile = Path(pdk_root) / XSCHEMRC
+    rcfile = Path(pdk_root) / kit_name() / XSCHEMRC
     if not rcfile.is_file():
         fail(cell, rcfile, "kit xschemrc not found")
     program = shutil.which("xschem")

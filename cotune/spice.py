@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from cotune import ROOT, shown
+from cotune import ROOT, kit_name, shown
 
 LIMITS_PATH = ROOT / "signoff" / "cotune.limits.toml"
 RUNS = ROOT / "build" / "runs"
@@ -102,7 +102,7 @@ def model_lines(corner):
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise SpiceError("PDK_ROOT is not set")
-    library = Path(root) / (os.environ.get("PDK") or "sky130A") / MODEL_LIBRARY
+    library = Path(root) / kit_name() / MODEL_LIBRARY
     if not library.is_file():
         raise SpiceError(f"{library}: model library not found")
     return [f'.lib "{library}" {corner.process}', f".temp {corner.temp:g}"]

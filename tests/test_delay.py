@@ -242,3 +242,10 @@ def test_garbled_second_record_fails(tmp_path, text, message):
         path.write_text(text)
     with pytest.raises(DelayError, match=message):
         delay.read_second(path)
+
+
+def test_model_library_follows_the_kit_variable(monkeypatch):
+    assert delay.model_library().parts[-4] == "sky130A"
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(DelayError, match="nokit/libs.tech/combined/sky130.lib.spice: model library not found"):
+        delay.model_library()

@@ -6,7 +6,7 @@ from dataclasses import replace
 
 import pytest
 
-from cotune import ROOT
+from cotune import ROOT, kit_name
 from cotune.kit import (finger_spans, kit_bins, latchup_reach, read_bins, usable,
                         usable_bins, widths)
 from cotune.rules import Bin, RuleError, load_bins, load_rules
@@ -153,3 +153,12 @@ def test_unset_kit_root(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(RuleError, match="PDK_ROOT is not set"):
         latchup_reach()
+
+
+@pytest.mark.parametrize("value, name", [(None, "sky130A"), ("", "sky130A"), ("nokit", "nokit")])
+def test_kit_name_from_the_variable(monkeypatch, value, name):
+    if value is None:
+        monkeypatch.delenv("PDK", raising=False)
+    else:
+        monkeypatch.setenv("PDK", value)
+    assert kit_name() == name

@@ -9,8 +9,8 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from cotune import ROOT
-from cotune.kitcells import (KIT, LIBRARY, KitError, kit_cells, kit_ports,
+from cotune import ROOT, kit_name
+from cotune.kitcells import (LIBRARY, KitError, kit_cells, kit_ports,
                              library_file, main, write_cells)
 
 INVERTER = "sky130_fd_sc_hd__inv_1"
@@ -22,7 +22,7 @@ GARBLE = "sky130_fd_sc_hd__inv_1 is cut by cotune.kitcells\n" * 4
 def kit_copy(root, missing=None, garbled=None):
     """A PDK root linking the kit's views, with one left out or garbled."""
     for view in VIEWS:
-        path = Path(root, KIT, "libs.ref", LIBRARY, view, f"{LIBRARY}.{view}")
+        path = Path(root, kit_name(), "libs.ref", LIBRARY, view, f"{LIBRARY}.{view}")
         path.parent.mkdir(parents=True)
         if view == garbled:
             path.write_text(GARBLE)
@@ -120,3 +120,10 @@ def test_cell_not_in_kit_fails(tmp_path):
 def test_command_fails_cell_not_in_kit(capsys):
     assert main([NOKIT]) == 1
     assert capsys.readouterr().err.startswith("error: ")
+
+
+def test_kit_views_follow_the_kit_variable(monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
+    assert library_file("gds").parts[-5:-3] == ("nokit", "libs.ref")
+    with pytest.raises(KitError):
+        kit_ports(INVERTER)

@@ -109,3 +109,9 @@ def test_bin_marks(tmp_path, stops):
 def test_command_line_fails(tmp_path, capsys):
     assert main(["co12t_none_1", "-o", str(tmp_path)]) == 1
     assert "co12t_none_1" in capsys.readouterr().err
+
+
+def test_xschemrc_follows_the_kit_variable(monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(NetlistError, match="nokit/libs.tech/xschem/xschemrc: kit xschemrc not found"):
+        netlist("co12t_inv_1")
