@@ -36,7 +36,9 @@ worst, least and mean state of each corner.
 The solver settings are gmin 1e-18 S, abstol 1e-20 A and vntol 1e-15 V, with
 reltol at its default, because ngspice's defaults add or hide pA at every
 junction against states of a few fA. The cells of one corner share one ngspice
-session, so the models are loaded once per corner.
+session, so the models are loaded once per corner. Where Newton fails from the
+first guess, ngspice steps gmin down and solves once more at the set gmin. A
+stepping that completes is accepted, and one that does not stops the study.
 
 The study checks itself as given in the following table, and a miss stops
 ``make leakage``. The last column names the planted faults that each check was
