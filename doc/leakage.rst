@@ -8,7 +8,7 @@ co12t device leakage
 ====================
 
 :Generated: by ``python -m cotune.devicemap``, do not edit
-:Run: 2026-12-20, sources at commit f87dd17
+:Run: 2026-12-20, sources at commit 7e1958a
 :Simulator: ngspice-45, kit sky130A
 
 1. Leakage study
@@ -27,10 +27,14 @@ worst, least and mean state of each corner.
 The solver settings are gmin 1e-18 S, abstol 1e-20 A and vntol 1e-15 V, with
 reltol at its default, because ngspice's defaults add or hide pA at every
 junction against states of a few fA. The cells of one corner share one ngspice
-session, so the models are loaded once per corner.
+session, so the models are loaded once per corner. Where Newton fails from the
+first guess, ngspice steps gmin down and solves once more at the set gmin. A
+stepping that completes is accepted, and one that does not stops the study.
 
 The study checks itself as given in the following table, and a miss stops
-``make leakage``.
+``make leakage``. The last column names the planted faults that each check was
+seen to stop, either in the project's tests or in a study run of the
+co12t_inv_1 test case at tt on a patched copy of the flow.
 
 .. list-table:: Checks of the leakage study
    :header-rows: 1
@@ -42,15 +46,18 @@ The study checks itself as given in the following table, and a miss stops
        ionisation, GIDL, GISL, junctions and gate), summed, against the
        reported leakage, in every state
      - 1 %
-     - a current lost from the sum, a wrong sign
-   * - The off device of co12t_inv_1's worst state alone, in its own session,
-       at the W, L, AD, AS, PD and PS of the extraction and the rail levels of
-       that state, against that state
-     - 5 % at each corner
-     - a factor of 2, a lost VPB, a swapped supply
+     - the VPB current missing from a state's figure (test), GIDL left out
+       of the terminal sum and a pfet's currents taken with the wrong sign
+       (patched runs)
+   * - Every state of co12t_inv_1 against the sum of its devices that are not
+       quiet, each alone in a session of their own at the W, L, AD, AS, PD and
+       PS of the extraction and the rail levels of that state
+     - 5 % in every state at each corner
+     - VPB dropped from the rails that the study sums (test on a patched
+       copy), a 5.1 % difference either way in one state only (test)
    * - Every state of every cell again at gmin 1e-17 S and at abstol 1e-19 A
-     - 1 %
-     - solver settings that set the figure
+     - 1 % in every state
+     - a 1.02 % move either way of one state in one variant only (test)
 
 A state in which every device has drain, source and body at one level draws
 no modelled current, because the kit's models leave gate tunnelling out. The
@@ -62,13 +69,13 @@ their figures lie within that bound. A quiet state under -1e-15 W, and every
 other state at or below zero, stops the study. Quiet devices are not simulated
 alone, so such a state has no devices-alone figure.
 
-The devices-alone figure is also printed for the other drawn cells, summed
-over every device whose drain, source and body are not at one level, but it is
-not gated there. A node that a pfet passes to 0 or an nfet passes to 1 sits
-between the rails, and the devices alone at rail levels overstate its
-neighbours. In co12t_xor2_1 with A = 1 and B = 1 the pull-up node p is passed
-to 0 through two pfets, so the off pfets above it see more drain voltage alone
-than in the cell.
+The study prints the largest devices-alone difference of each cell and corner
+with the state that sets it. For the other drawn cells it is printed but not
+gated. A node that a pfet passes to 0 or an nfet passes to 1 sits between the
+rails, and the devices alone at rail levels overstate its neighbours. In
+co12t_xor2_1 with A = 1 and B = 1 the pull-up node p is passed to 0 through
+two pfets, so the off pfets above it see more drain voltage alone than in the
+cell.
 
 Once Liberty exists, one state per cell is also held to the leakage that
 sign-off simulates on its own. The comparison with sky130_fd_sc_hd is given in
@@ -90,11 +97,12 @@ enclosure of it). AD and AS are therefore 0.265 W, and PD and PS are 2 (W +
 0.265). The solver settings are gmin 1e-18, abstol 1e-20, vntol 1e-15.
 
 One ngspice session holds the widths of one bin at one corner. A session whose
-first complaint from ngspice is a Fatal message, which is how BSIM4's
-parameter check stops a run, marks its bin as stopping at that corner, and the
-netlister refuses every device in that bin. Such a bin shows 'stops ngspice'
-in place of its currents. Any other failure of a session, whatever the exit
-status of ngspice, is an error that stops the map before a file is written.
+first complaint from ngspice is a Fatal message of BSIM4's parameter check,
+logged under the model that was checked, marks its bin as stopping at that
+corner, and the netlister refuses every device in that bin. Such a bin shows
+'stops ngspice' in place of its currents. Any other failure of a session,
+whatever the exit status of ngspice, is an error that stops the map before a
+file is written.
 
 ``make devicemap`` runs the map again into build/devicemap and fails when the
 stop marks or the boxes of a bin differ from tech/bins.toml.
