@@ -98,12 +98,21 @@ STOPPED = re.compile(r": (ngspice exited with -?\d+: Fatal|ngspice said: Fatal|"
 MODEL_FATAL = re.compile(r"^Fatal: \w+ = \S+ is \w")
 
 
+# The model's parameter check names the instance it stopped on, which is how
+# a stop is traced to its bin when every bin of a corner shares one session.
+CHECKED = re.compile(r"^Checking parameters for BSIM [\d.]+ model (x\w+):\S+$")
+INSTANCE = re.compile(r"^xb(\d+)w\d+$")
+
+
+# One bin at one corner
 @dataclass
-class Session:
+class Point:
     bin: object
     corner: object
     widths: tuple
-    job: Job
+    tag: str
+    lines: list
+    figures: list
     currents: dict = None
     stopped: str = None
 
@@ -127,34 +136,42 @@ def biases(pfet, vdd):
     return {"drain": vdd, "gate": 0.0, "source": 0.0, "body": 0.0}
 
 
-def session(entry, corner, rules):
+def point(entry, corner, rules, index=0):
+    """Deck lines of one bin at one corner, its devices tagged by the bin's index."""
     pfet = entry.model == rules["devices"]["pull_up"]
     levels = biases(pfet, corner.vdd)
     across = widths(entry, rules)
     length = entry.l_min
-    short = entry.model.removeprefix("sky130_fd_pr__")
-    name = f"devicemap/{corner.name}/{short}_w{number(entry.w_min)}_l{number(length)}"
+    tag = f"b{index}"
 
-    lines = [f"* cotune device leakage map, {entry.box}, {corner.name}"]
-    lines += spice.model_lines(corner)
-    lines.append(option_line({}, card=True))
-
-    figures = Figures()
+    lines, figures = [f"* {tag} {entry.box}"], []
     diffusion = diffusion_length()
-    for index, width in enumerate(across):
+    for column, width in enumerate(across):
         area = number(width * diffusion)
         perimeter = number(2 * (width + diffusion))
-        lines += ["", f"* W {number(width)} um"]
+        device = f"{tag}w{column}"
         for terminal in TERMINALS:
-            lines.append(f"v{terminal[0]}{index} {terminal[0]}{index} 0 "
+            lines.append(f"v{terminal[0]}{device} {terminal[0]}{device} 0 "
                          f"{levels[terminal]:g}")
-            figures.add(f"w{index}.{terminal}", f"-i(v{terminal[0]}{index})")
-        lines.append(f"X{index} d{index} g{index} s{index} b{index} {entry.model} "
-                     f"W={number(width)} L={number(length)} nf=1 ad={area} as={area} "
-                     f"pd={perimeter} ps={perimeter}")
+            figures.append((f"{tag}.w{column}.{terminal}", f"-i(v{terminal[0]}{device})"))
+        lines.append(f"X{device} {' '.join(f'{terminal[0]}{device}' for terminal in TERMINALS)} "
+                     f"{entry.model} W={number(width)} L={number(length)} nf=1 "
+                     f"ad={area} as={area} pd={perimeter} ps={perimeter}")
+    return Point(entry, corner, across, tag, lines, figures)
 
+
+def corner_job(points, corner, name):
+    """One ngspice session holding the given bins at one corner."""
+    lines = [f"* cotune device leakage map, {corner.name}"]
+    lines += spice.model_lines(corner)
+    lines.append(option_line({}, card=True))
+    figures = Figures()
+    for item in points:
+        lines += [""] + item.lines
+        for figure, expression in item.figures:
+            figures.add(figure, expression)
     lines += ["", ".control", "op", *figures.lines, ".endc", ".end", ""]
-    return Session(entry, corner, across, Job(name, "\n".join(lines), figures.names))
+    return Job(name, "\n".join(lines), figures.names)
 
 
 # ------------------------------------------------------------------------------
@@ -162,53 +179,80 @@ def session(entry, corner, rules):
 # ------------------------------------------------------------------------------
 
 def stop_reason(error, job, runs):
-    """ngspice's complaint where the model stopped the session, else None."""
+    """The model's Fatal message and the instance it names, or None twice.
+
+    Only a Fatal of BSIM4's parameter check, as ngspice's first complaint and
+    under the model instance that was checked, counts as a stop.
+    """
     if not STOPPED.search(str(error)):
-        return None
+        return None, None
     log = spice.folder(job, runs) / "ngspice.err"
     if not log.is_file():
-        return None
+        return None, None
 
-    checking = False
+    instance = None
     for line in log.read_text(errors="replace").splitlines():
         line = line.strip()
-        if spice.CHECKING.match(line):
-            checking = True
+        checked = CHECKED.match(line)
+        if checked:
+            instance = checked.group(1)
         elif line.startswith("Fatal:"):
-            return line if checking and MODEL_FATAL.match(line) else None
-    return None
+            if instance is None or not MODEL_FATAL.match(line):
+                return None, None
+            return line, instance
+    return None, None
 
 
-def run_sessions(sessions, runs=spice.RUNS, run=spice.run, count=None):
-    outcomes = spice.run_each([item.job for item in sessions], runs, run, count)
+def survey(bins, rules=None, corners=None, runs=spice.RUNS, run=spice.run, count=None):
+    """Every bin at every corner, in bin order and then corner order.
 
-    failures = []
-    for item, figures in zip(sessions, outcomes):
-        if isinstance(figures, SpiceError):
-            item.stopped = stop_reason(figures, item.job, runs)
-            if item.stopped is None:
-                failures.append(str(figures))
-            continue
-        item.currents = {width: {terminal: figures[f"w{index}.{terminal}"]
-                                 for terminal in TERMINALS}
-                         for index, width in enumerate(item.widths)}
-    if failures:
-        raise SpiceError("\n".join(failures))
-    return sessions
-
-
-def survey(bins, rules=None, corners=None, runs=spice.RUNS, run=spice.run):
-    """One session per bin and corner, in bin order and then corner order."""
+    The bins of a corner share one session. A session that the model stops
+    marks the bin it names and runs again without it, so a corner takes at
+    most one run more than it has stopping bins.
+    """
     rules = rules or load_rules()
     corners = corners or spice.load_corners()
-    sessions = [session(entry, corner, rules) for entry in bins for corner in corners]
-    return run_sessions(sessions, runs, run)
+    points = [point(entry, corner, rules, index)
+                for index, entry in enumerate(bins) for corner in corners]
+    waiting = {corner.name: [item for item in points if item.corner == corner]
+               for corner in corners}
+
+    corner_of = {corner.name: corner for corner in corners}
+    attempt = 0
+    while any(waiting.values()):
+        attempt += 1
+        names = [name for name, items in waiting.items() if items]
+        jobs = [corner_job(waiting[name], corner_of[name],
+                           f"devicemap/{name}/run{attempt}") for name in names]
+        outcomes = spice.run_each(jobs, runs, run, count)
+
+        failures = []
+        for name, job, figures in zip(names, jobs, outcomes):
+            items = waiting[name]
+            if not isinstance(figures, SpiceError):
+                for item in items:
+                    item.currents = {width: {terminal: figures[f"{item.tag}.w{column}.{terminal}"]
+                                             for terminal in TERMINALS}
+                                     for column, width in enumerate(item.widths)}
+                waiting[name] = []
+                continue
+            message, instance = stop_reason(figures, job, runs)
+            named = INSTANCE.match(instance or "")
+            stopped = [item for item in items if named and item.tag == f"b{named.group(1)}"]
+            if message is None or not stopped:
+                failures.append(str(figures))
+                continue
+            stopped[0].stopped = message
+            waiting[name] = [item for item in items if item is not stopped[0]]
+        if failures:
+            raise SpiceError("\n".join(failures))
+    return points
 
 
-def marked(bins, sessions):
-    """The bins with the corners at which their sessions stopped ngspice."""
+def marked(bins, points):
+    """The bins with the corners at which the model stopped ngspice."""
     stops = {}
-    for item in sessions:
+    for item in points:
         if item.stopped is not None:
             stops.setdefault(item.bin, []).append(item.corner.name)
     return [replace(entry, stops=tuple(stops.get(entry, ()))) for entry in bins]
@@ -263,9 +307,9 @@ def heading(text, mark):
     return [text, mark * len(text), ""]
 
 
-def map_rows(sessions, model):
+def map_rows(points, model):
     rows = []
-    for item in sessions:
+    for item in points:
         if item.bin.model != model:
             continue
         box = [f"{number(item.bin.w_min)}-{number(item.bin.w_max)}",
@@ -283,10 +327,10 @@ def map_rows(sessions, model):
     return rows
 
 
-def render_doc(sessions, command, run):
-    corners = list(dict.fromkeys(item.corner for item in sessions))
-    models = list(dict.fromkeys(item.bin.model for item in sessions))
-    stopped = [item for item in sessions if item.stopped is not None]
+def render_doc(points, command, run):
+    corners = list(dict.fromkeys(item.corner for item in points))
+    models = list(dict.fromkeys(item.bin.model for item in points))
+    stopped = [item for item in points if item.stopped is not None]
     options = ", ".join(f"{key} {value:g}" for key, value in OPTIONS.items())
     diffusion = number(diffusion_length())
 
@@ -317,13 +361,14 @@ def render_doc(sessions, command, run):
         f"and AS are therefore {diffusion} W, and PD and PS are 2 (W + {diffusion}). "
         f"The solver settings are {options}.")
     lines += paragraph(
-        "One ngspice session holds the widths of one bin at one corner. A session "
-        "whose first complaint from ngspice is a Fatal message of BSIM4's parameter "
-        "check, logged under the model that was checked, marks its bin as stopping at that "
-        "corner, and the netlister refuses every device in that bin. Such a bin "
-        "shows 'stops ngspice' in place of its currents. Any other failure of a "
-        "session, whatever the exit status of ngspice, is an error that stops the "
-        "map before a file is written.")
+        "Every bin of one corner shares one ngspice session, so the models are "
+        "loaded once per corner. A session whose first complaint from ngspice is a "
+        "Fatal message of BSIM4's parameter check marks the bin of the device "
+        "instance that the check names as stopping at that corner, and the session "
+        "runs again without that bin. The netlister refuses every device in a "
+        "stopping bin, and such a bin shows 'stops ngspice' in place of its "
+        "currents. Any other failure of a session, whatever the exit status of "
+        "ngspice, is an error that stops the map before a file is written.")
     lines += paragraph(
         "``make devicemap`` runs the map again into build/devicemap and fails when "
         "the stop marks or the boxes of a bin differ from tech/bins.toml.")
@@ -340,7 +385,7 @@ def render_doc(sessions, command, run):
     for index, model in enumerate(models, 1):
         lines += heading(f"2.{index} {model}", "-")
         lines += [f"The off currents of {model} are given in the following table.", ""]
-        lines += table(f"Off currents of {model}", header, map_rows(sessions, model))
+        lines += table(f"Off currents of {model}", header, map_rows(points, model))
 
     # stopping bins
     lines += heading("3. Bins that stop ngspice", "=")
@@ -446,10 +491,10 @@ def main(argv=None):
         kit = kit_path()
         rules = load_rules()
         bins = usable_bins(kit_bins(kit, rules), rules)
-        sessions = survey(bins, rules)
-        marks = marked(bins, sessions)
+        points = survey(bins, rules)
+        marks = marked(bins, points)
         table = render_bins(marks, kit.name, command)
-        doc = render_doc(sessions, command, run_record(kit.name))
+        doc = render_doc(points, command, run_record(kit.name))
     except (RuleError, SpiceError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -461,7 +506,7 @@ def main(argv=None):
     print(f"{shown(bins_path)}: {len(marks)} bins, {len(stopping)} stop ngspice")
     for entry in stopping:
         print(f"  {entry.box} stops ngspice at {', '.join(entry.stops)}")
-    print(f"{shown(doc_path)}: {len(sessions)} sessions, "
+    print(f"{shown(doc_path)}: {len(points)} bins and corners, "
           f"{time.monotonic() - start:.1f} s")
     if not arguments.check:
         return 0

@@ -2,6 +2,7 @@
 # test_devicemap.py : device leakage map and bin marks
 # ------------------------------------------------------------------------------
 
+import re
 from dataclasses import replace
 from functools import partial
 
@@ -9,7 +10,7 @@ import pytest
 
 from cotune import ROOT, devicemap, layout, spice
 from cotune.devicemap import (STUDY_TEXT, TERMINALS, diffusion_length, marked, picoamps,
-                              render_bins, render_doc, session, survey)
+                              render_bins, render_doc, point, survey)
 from cotune.kit import kit_bins, kit_path, usable_bins
 from cotune.rules import BINS_PATH, Bin, load_bins, load_rules
 from cotune.spice import Job, SpiceError
@@ -28,74 +29,112 @@ RUN = {"date": "2026-01-01", "sources": "commit 0000000", "ngspice": "ngspice-45
        "kit": "sky130A"}
 
 
-def fake_run(failures, log=None):
-    """A run function that fails the named jobs with their message and log."""
+def fake_run(failures, log=None, runs_seen=None):
+    """A run function that fails a corner's session while it holds a named bin.
+
+    failures maps (corner name, bin) to ngspice's message. The log names the
+    first device of that bin where it holds {instance}.
+    """
     def run(job, runs):
-        for name, message in failures.items():
-            if job.name.endswith(name):
-                if log is not None:
-                    place = spice.folder(job, runs)
-                    place.mkdir(parents=True, exist_ok=True)
-                    (place / "ngspice.err").write_text(log)
-                raise SpiceError(f"build/runs/{job.name}/deck.sp: {message}")
+        if runs_seen is not None:
+            runs_seen.append((job.name, job.deck))
+        corner = job.name.split("/")[1]
+        for (name, entry), message in failures.items():
+            tag = next((line.split()[1] for line in job.deck.splitlines()
+                        if re.fullmatch(rf"\* b\d+ {re.escape(entry.box)}", line)), None)
+            if name != corner or tag is None:
+                continue
+            if log is not None:
+                place = spice.folder(job, runs)
+                place.mkdir(parents=True, exist_ok=True)
+                (place / "ngspice.err").write_text(log.format(instance=f"x{tag}w0"))
+            raise SpiceError(f"build/runs/{job.name}/deck.sp: {message}")
         return {name: 1e-12 for name in job.figures}
     return run
 
 
 # ------------------------------------------------------------------------------
-# Stopped sessions
+# Stopped points
 # ------------------------------------------------------------------------------
 
-MODEL_STOP = ("Checking parameters for BSIM 4.5 model x0:phighvt_model.45\n"
+MODEL_STOP = ("Checking parameters for BSIM 4.5 model {instance}:phighvt_model.45\n"
               "Warning: Eta0 = -0.0286127 is negative.\n"
               "Fatal: Dsub = -0.0586198 is negative.\n")
+FATAL = "ngspice exited with 1: Fatal: Dsub = -0.0586198 is negative."
 
 
 @pytest.mark.parametrize("message", [
-    "ngspice exited with 1: Fatal: Dsub = -0.0586198 is negative.",
+    FATAL,
     "ngspice said: Fatal: Dsub = -0.0586198 is negative.",
 ])
-def test_stopped_session_marks_its_bin(tmp_path, message):
-    run = fake_run({"ss/pfet_01v8_hvt_w0.42_l0.5": message}, MODEL_STOP)
-    sessions = survey([NARROW, WIDE], RULES, CORNERS, tmp_path, run)
-    assert [(item.bin, item.corner.name, item.stopped is None) for item in sessions] == [
-        (NARROW, "tt", True), (NARROW, "ss", False), (WIDE, "tt", True), (WIDE, "ss", True)]
-    assert [entry.stops for entry in marked([NARROW, WIDE], sessions)] == [("ss",), ()]
-    assert sessions[0].currents[0.42] == dict.fromkeys(
-        ("drain", "gate", "source", "body"), 1e-12)
+@pytest.mark.parametrize("order", [(NARROW, WIDE), (WIDE, NARROW)])
+def test_stopped_session_marks_its_bin(tmp_path, message, order):
+    seen = []
+    run = fake_run({("ss", NARROW): message}, MODEL_STOP, seen)
+    points = survey(list(order), RULES, CORNERS, tmp_path, run)
+    stopped = {(item.bin, item.corner.name): item.stopped for item in points}
+    assert stopped == {(NARROW, "tt"): None,
+                       (NARROW, "ss"): "Fatal: Dsub = -0.0586198 is negative.",
+                       (WIDE, "tt"): None, (WIDE, "ss"): None}
+    assert dict(zip(order, (entry.stops for entry in marked(list(order), points)))) == {
+        NARROW: ("ss",), WIDE: ()}
+    currents = {(item.bin, item.corner.name): item.currents for item in points}
+    assert currents[NARROW, "tt"][0.42] == dict.fromkeys(TERMINALS, 1e-12)
+    assert currents[WIDE, "ss"][0.55] == dict.fromkeys(TERMINALS, 1e-12)
+    assert currents[NARROW, "ss"] is None
+
+    # ss runs again without the stopping bin, tt once
+    assert sorted(name for name, _ in seen) == [
+        "devicemap/ss/run1", "devicemap/ss/run2", "devicemap/tt/run1"]
+    again = dict(seen)["devicemap/ss/run2"]
+    assert NARROW.box not in again and WIDE.box in again
+
+
+@pytest.mark.parametrize("order", [(NARROW, WIDE), (WIDE, NARROW)])
+def test_two_stopping_bins_of_one_corner(tmp_path, order):
+    seen = []
+    run = fake_run({("ss", NARROW): FATAL, ("ss", WIDE): FATAL}, MODEL_STOP, seen)
+    points = survey(list(order), RULES, CORNERS, tmp_path, run)
+    assert [entry.stops for entry in marked(list(order), points)] == [("ss",), ("ss",)]
+    assert sorted(name for name, _ in seen) == [
+        "devicemap/ss/run1", "devicemap/ss/run2", "devicemap/tt/run1"]
 
 
 @pytest.mark.parametrize("message", [
-    "figure w0.drain was not printed",
-    "line not understood: 'Warning: singular matrix:  check node d0'",
+    "figure b1.w0.drain was not printed",
+    "line not understood: 'Warning: singular matrix:  check node db1w0'",
     "ngspice is not installed",
     "ngspice exited with 1: Error on line 9 or its substitute:",
 ])
 def test_other_failure_is_an_error(tmp_path, message):
-    run = fake_run({"tt/pfet_01v8_hvt_w0.55_l0.5": message})
-    with pytest.raises(SpiceError, match=r"tt/pfet_01v8_hvt_w0\.55_l0\.5/deck\.sp"):
+    run = fake_run({("tt", WIDE): message})
+    with pytest.raises(SpiceError, match=r"devicemap/tt/run1/deck\.sp"):
         survey([NARROW, WIDE], RULES, CORNERS, tmp_path, run)
 
 
 @pytest.mark.parametrize("log", [
     None,
     "Fatal: Dsub = -0.0586198 is negative.\n",
-    "Checking parameters for BSIM 4.5 model x0:phighvt_model.45\n"
+    "Checking parameters for BSIM 4.5 model {instance}:phighvt_model.45\n"
     "Fatal: cannot allocate memory\n",
-    "Error on line 9\nChecking parameters for BSIM 4.5 model x0:phighvt_model.45\n",
-], ids=["no log", "no model check", "not a model message", "no Fatal line"])
+    "Error on line 9\nChecking parameters for BSIM 4.5 model {instance}:phighvt_model.45\n",
+    "Checking parameters for BSIM 4.5 model x0:phighvt_model.45\n"
+    "Fatal: Dsub = -0.0586198 is negative.\n",
+    "Checking parameters for BSIM 4.5 model xb7w0:phighvt_model.45\n"
+    "Fatal: Dsub = -0.0586198 is negative.\n",
+], ids=["no log", "no model check", "not a model message", "no Fatal line",
+        "instance of no bin", "bin not in the session"])
 def test_fatal_that_is_not_the_model_check_is_an_error(tmp_path, log):
-    message = "ngspice exited with 1: Fatal: Dsub = -0.0586198 is negative."
-    run = fake_run({"tt/pfet_01v8_hvt_w0.55_l0.5": message}, log)
-    with pytest.raises(SpiceError, match=r"tt/pfet_01v8_hvt_w0\.55_l0\.5/deck\.sp"):
+    run = fake_run({("tt", WIDE): FATAL}, log)
+    with pytest.raises(SpiceError, match=r"devicemap/tt/run1/deck\.sp"):
         survey([NARROW, WIDE], RULES, CORNERS, tmp_path, run)
 
 
 def test_fatal_ngspice(tmp_path):
     run = partial(spice.run, ngspice=str(CASES / "fatal_ngspice"))
-    sessions = survey([WIDE], RULES, [TT], tmp_path, run)
-    assert sessions[0].stopped == "Fatal: Dsub = -0.0586198 is negative."
-    assert marked([WIDE], sessions)[0].stops == ("tt",)
+    points = survey([WIDE], RULES, [TT], tmp_path, run)
+    assert points[0].stopped == "Fatal: Dsub = -0.0586198 is negative."
+    assert marked([WIDE], points)[0].stops == ("tt",)
 
 
 def test_garbled_ngspice(tmp_path):
@@ -121,11 +160,10 @@ def test_picoamps(amps, text):
 
 
 def test_document(tmp_path):
-    run = fake_run({"ss/pfet_01v8_hvt_w0.42_l0.5": "ngspice exited with 1: Fatal: x"},
-                   MODEL_STOP)
-    sessions = survey([Bin(NFET, 0.42, 0.55, 0.15, 0.18), NARROW], RULES, CORNERS,
+    run = fake_run({("ss", NARROW): FATAL}, MODEL_STOP)
+    points = survey([Bin(NFET, 0.42, 0.55, 0.15, 0.18), NARROW], RULES, CORNERS,
                       tmp_path, run)
-    text = render_doc(sessions, "python -m cotune.devicemap", RUN)
+    text = render_doc(points, "python -m cotune.devicemap", RUN)
     assert "``python -m cotune.devicemap``" in text
     assert ":Run: 2026-01-01, sources at commit 0000000" in text
     assert "1. Leakage study\n================\n\n" + STUDY_TEXT in text
@@ -163,11 +201,11 @@ def test_shortest_drawn_end_is_the_map_diffusion(cell):
 
 def test_map_diffusion_follows_the_contact_rules(monkeypatch):
     entry = Bin(PFET, 1.0, 3.0, 0.15, 0.18)
-    deck = session(entry, TT, RULES).job.deck
+    deck = "\n".join(point(entry, TT, RULES).lines)
     assert "W=1 L=0.15 nf=1 ad=0.265 as=0.265 pd=2.53 ps=2.53" in deck
 
     monkeypatch.setattr(layout, "LICON_DIFF_SIDE", 0.06)
-    deck = session(entry, TT, RULES).job.deck
+    deck = "\n".join(point(entry, TT, RULES).lines)
     assert "W=1 L=0.15 nf=1 ad=0.285 as=0.285 pd=2.57 ps=2.57" in deck
     assert "W=1.55 L=0.15 nf=1 ad=0.44175 as=0.44175 pd=3.67 ps=3.67" in deck
 
@@ -204,11 +242,11 @@ def both_decks(tmp_path_factory):
     """Map and second-deck currents of each device, terminal and corner."""
     runs = tmp_path_factory.mktemp("second")
     corners = [TT, SS]
-    sessions = survey([entry for entry, _ in SECOND_DEVICES.values()], RULES, corners, runs)
+    points = survey([entry for entry, _ in SECOND_DEVICES.values()], RULES, corners, runs)
     second = dict(zip(corners, spice.run_all([second_job(corner) for corner in corners],
                                              runs)))
     figures = {}
-    for item in sessions:
+    for item in points:
         device, width = next((device, width) for device, (entry, width)
                              in SECOND_DEVICES.items() if entry == item.bin)
         for terminal in TERMINALS:
@@ -285,8 +323,7 @@ def test_marks_rendered():
 # Check against the committed table
 # ------------------------------------------------------------------------------
 
-STOPPING = {"ss/pfet_01v8_hvt_w0.42_l0.5":
-            "ngspice exited with 1: Fatal: Dsub = -0.06 is negative."}
+STOPPING = {("ss", NARROW): FATAL}
 
 
 @pytest.fixture
@@ -359,12 +396,12 @@ def test_check_fails_on_a_broken_table(checked, edit, message):
 
 def test_check_fails_on_a_failed_run(checked, monkeypatch, tmp_path):
     failing = dict(STOPPING)
-    failing["tt/nfet_01v8_w0.55_l0.15"] = "figure w0.drain was not printed"
-    monkeypatch.setattr(devicemap, "survey",
-                        partial(survey, runs=tmp_path / "runs", run=fake_run(failing)))
+    failing["tt", Bin(NFET, 0.55, 1.0, 0.15, 0.18)] = "figure b9.w0.drain was not printed"
+    monkeypatch.setattr(devicemap, "survey", partial(
+        survey, runs=tmp_path / "runs", run=fake_run(failing, MODEL_STOP)))
     status, output = checked()
     assert status == 1
-    assert "tt/nfet_01v8_w0.55_l0.15/deck.sp: figure w0.drain was not printed" in output.err
+    assert "devicemap/tt/run1/deck.sp: figure b9.w0.drain was not printed" in output.err
     assert not (tmp_path / "build" / "bins.toml").exists()
 
 
