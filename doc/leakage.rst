@@ -8,7 +8,7 @@ co12t device leakage
 ====================
 
 :Generated: by ``python -m cotune.devicemap``, do not edit
-:Run: 2026-12-20, sources at commit 7e1958a
+:Run: 2026-12-20, sources at commit 4850cb8
 :Simulator: ngspice-45, kit sky130A
 
 1. Leakage study
@@ -96,13 +96,14 @@ gate (the contact's space to the gate, the contact and the diffusion's
 enclosure of it). AD and AS are therefore 0.265 W, and PD and PS are 2 (W +
 0.265). The solver settings are gmin 1e-18, abstol 1e-20, vntol 1e-15.
 
-One ngspice session holds the widths of one bin at one corner. A session whose
-first complaint from ngspice is a Fatal message of BSIM4's parameter check,
-logged under the model that was checked, marks its bin as stopping at that
-corner, and the netlister refuses every device in that bin. Such a bin shows
-'stops ngspice' in place of its currents. Any other failure of a session,
-whatever the exit status of ngspice, is an error that stops the map before a
-file is written.
+Every bin of one corner shares one ngspice session, so the models are loaded
+once per corner. A session whose first complaint from ngspice is a Fatal
+message of BSIM4's parameter check marks the bin of the device instance that
+the check names as stopping at that corner, and the session runs again without
+that bin. The netlister refuses every device in a stopping bin, and such a bin
+shows 'stops ngspice' in place of its currents. Any other failure of a
+session, whatever the exit status of ngspice, is an error that stops the map
+before a file is written.
 
 ``make devicemap`` runs the map again into build/devicemap and fails when the
 stop marks or the boxes of a bin differ from tech/bins.toml.
