@@ -378,7 +378,11 @@ def render_doc(points, command, run):
                         [[corner.name, corner.process, f"{corner.vdd:.2f}",
                           f"{corner.temp:g}"] for corner in corners])
     lines += paragraph("Currents are in pA and flow into the device terminal, so a "
-                       "negative current leaves the device there.")
+                       "negative current leaves the device there. The source currents "
+                       "of the pfets in the L 0.5-1 um bins at tt, a few 1e-6 pA, are "
+                       "mostly whole multiples of 8.67e-7 pA and change sign between "
+                       "widths. They show the solver's rounding rather than a device "
+                       "current, and are given as read.")
 
     header = ["W bin (um)", "L bin (um)", "W (um)", "L (um)", "Corner",
               "Drain (pA)", "Gate (pA)", "Source (pA)", "Body (pA)"]
