@@ -8,7 +8,7 @@ co12t device leakage
 ====================
 
 :Generated: by ``python -m cotune.devicemap``, do not edit
-:Run: 2026-12-20, sources at commit 4850cb8
+:Run: 2026-12-20, sources at commit 53d9bca
 :Simulator: ngspice-45, kit sky130A
 
 1. Leakage study
@@ -120,7 +120,10 @@ The library corners are given in the following table.
    ======  =======  =======  ===============
 
 Currents are in pA and flow into the device terminal, so a negative current
-leaves the device there.
+leaves the device there. The source currents of the pfets in the L 0.5-1 um
+bins at tt, a few 1e-6 pA, are mostly whole multiples of 8.67e-7 pA and change
+sign between widths. They show the solver's rounding rather than a device
+current, and are given as read.
 
 2.1 sky130_fd_pr__nfet_01v8
 ---------------------------
