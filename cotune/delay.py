@@ -5,13 +5,12 @@
 import argparse
 import csv
 import math
-import os
 import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from cotune import ROOT, kit_name, shown, spice
+from cotune import ROOT, shown, spice
 from cotune.leakage import EXTRACTED, LeakageError, subject
 from cotune.rules import SUPPLIES, RuleError
 from cotune.spice import Figures, Job, SpiceError
@@ -304,13 +303,10 @@ def measure(names, corners=None, extracted=EXTRACTED, output=OUTPUT, runs=spice.
 # from one machine to the next.
 
 def model_library():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise DelayError("PDK_ROOT is not set")
-    path = Path(root) / kit_name() / spice.MODEL_LIBRARY
-    if not path.is_file():
-        raise DelayError(f"{path}: model library not found")
-    return path
+    try:
+        return spice.model_library()
+    except SpiceError as error:
+        raise DelayError(str(error)) from None
 
 
 def second_job(deck=SECOND_DECK, extracted=EXTRACTED, name="delay/second"):

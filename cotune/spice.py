@@ -98,14 +98,18 @@ def corner(name, path=LIMITS_PATH):
     raise SpiceError(f"{shown(path)}: no corner named {name}")
 
 
-def model_lines(corner):
+def model_library():
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise SpiceError("PDK_ROOT is not set")
     library = Path(root) / kit_name() / MODEL_LIBRARY
     if not library.is_file():
         raise SpiceError(f"{library}: model library not found")
-    return [f'.lib "{library}" {corner.process}', f".temp {corner.temp:g}"]
+    return library
+
+
+def model_lines(corner):
+    return [f'.lib "{model_library()}" {corner.process}', f".temp {corner.temp:g}"]
 
 
 # ------------------------------------------------------------------------------
