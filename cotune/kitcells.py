@@ -85,6 +85,56 @@ def read_text(path, form):
 
 
 # ------------------------------------------------------------------------------
+# Functions
+# ------------------------------------------------------------------------------
+
+# The typical corner's Liberty gives each output pin its function. Every corner
+# file holds the same functions.
+LIBERTY_CORNER = "tt_025C_1v80"
+
+
+def liberty_file(kit=None):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    return Path(root, kit or kit_name(), "libs.ref", LIBRARY, "lib",
+                f"{LIBRARY}__{LIBERTY_CORNER}.lib")
+
+
+def braced(text, start, path):
+    """Text from start up to the brace that closes the one just before it."""
+    depth = 1
+    for match in re.finditer(r"[{}]", text[start:]):
+        depth += 1 if match.group() == "{" else -1
+        if depth == 0:
+            return text[start:start + match.start()]
+    raise KitError(f"{shown(path)}: a group opened at character {start} is not closed")
+
+
+def kit_functions(name, kit=None):
+    """{output pin: Liberty function} of a kit cell."""
+    path = liberty_file(kit)
+    text = read_text(path, "Liberty")
+    cell = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(name)}"?\s*\)\s*\{{', text, re.M)
+    if not cell:
+        raise KitError(f"{shown(path)}: no cell {name}")
+    body = braced(text, cell.end(), path)
+    functions = {}
+    for pin in re.finditer(r'^\s*pin\s*\(\s*"?(\w+)"?\s*\)\s*\{', body, re.M):
+        group = braced(body, pin.end(), path)
+        direction = re.search(r'^\s*direction\s*:\s*"?(\w+)"?\s*;', group, re.M)
+        if not direction or direction.group(1) != "output":
+            continue
+        function = re.search(r'^\s*function\s*:\s*"([^"]*)"\s*;', group, re.M)
+        if not function:
+            raise KitError(f"{shown(path)}: {name} output {pin.group(1)} has no function")
+        functions[pin.group(1)] = function.group(1)
+    if not functions:
+        raise KitError(f"{shown(path)}: {name} has no output pin")
+    return functions
+
+
+# ------------------------------------------------------------------------------
 # Layout
 # ------------------------------------------------------------------------------
 

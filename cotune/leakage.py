@@ -67,10 +67,13 @@ class Subject:
     cell: object = None
 
 
-def subject(name, extracted=EXTRACTED, cells=None):
+def subject(name, extracted=EXTRACTED, cells=None, like=None):
+    """Extracted netlist of a cell, with the ports and inputs of like if given."""
     cells = load_cells() if cells is None else cells
-    if name in cells:
-        cell = cells[name]
+    if like is not None and like not in cells:
+        raise LeakageError(f"{name}: {like} is not a co12t cell")
+    if like is not None or name in cells:
+        cell = cells[like or name]
         ports, inputs = cell.ports, cell.inputs
     else:
         try:

@@ -144,9 +144,11 @@ class Job:
     name: str
     deck: str
     figures: list = field(default_factory=list)
+    vectors: dict = field(default_factory=dict)
 
 
-def parse(text, errors, job, deck):
+def check_errors(errors, deck):
+    """Fails on any stderr line but the kit's model warnings and completed steppings."""
     where = shown(deck)
     checking = stepping = False
     for line in errors.splitlines():
@@ -165,6 +167,11 @@ def parse(text, errors, job, deck):
             raise SpiceError(f"{where}: ngspice said: {line}")
     if stepping:
         raise SpiceError(f"{where}: ngspice said: {STEPPING[0]}, and it did not complete")
+
+
+def parse(text, errors, job, deck):
+    where = shown(deck)
+    check_errors(errors, deck)
     values = {}
     for line in text.splitlines():
         line = line.rstrip()
@@ -199,7 +206,8 @@ def folder(job, runs=RUNS):
     return Path(runs) / job.name
 
 
-def run(job, runs=RUNS, ngspice="ngspice"):
+def execute(job, runs=RUNS, ngspice="ngspice"):
+    """Standard output and error of a job's deck, run in its own folder."""
     place = folder(job, runs)
     if place.exists():
         shutil.rmtree(place)
@@ -222,7 +230,11 @@ def run(job, runs=RUNS, ngspice="ngspice"):
         causes = [line for line in lines if re.match(r"(Fatal|Error)\b", line)]
         cause = (causes or lines or [""])[0]
         raise SpiceError(f"{shown(deck)}: ngspice exited with {done.returncode}: {cause}")
-    return parse(done.stdout, done.stderr, job, deck)
+    return done.stdout, done.stderr, deck
+
+
+def run(job, runs=RUNS, ngspice="ngspice"):
+    return parse(*execute(job, runs, ngspice)[:2], job, folder(job, runs) / "deck.sp")
 
 
 def workers():
