@@ -16,17 +16,16 @@ CELLS := co12t_inv_1 co12t_conb_1 co12t_tap_1 co12t_xor2_1 co12t_xnor2_1 co12t_c
 # devices are compared here.
 BARE  := co12t_tap_1
 
-# Single-input inverting cells whose delay is measured until the characteriser
-# exists, with the kit cell that co12t_inv_1 is compared with
-INVERTERS := co12t_inv_1 sky130_fd_sc_hd__inv_1
+# Drawn cells with inputs, whose arcs are measured beside their kit cells
+ARCED := co12t_inv_1 co12t_xor2_1 co12t_xnor2_1 co12t_cmp1_1
 
-.PHONY: library check test devicemap netlists layouts extract original kit leakage delay \
+.PHONY: library check test devicemap netlists layouts extract original kit leakage arcs \
         comparison views signoff crosscheck pending liberty sizing block gatesim routes clean
 
 library: extract original
 
 check: $(VENV)/installed
-	@$(STAGE) total $(MAKE) --no-print-directory test devicemap library leakage delay signoff \
+	@$(STAGE) total $(MAKE) --no-print-directory test devicemap library leakage arcs signoff \
 	    crosscheck
 
 # ------------------------------------------------------------------------------
@@ -72,12 +71,12 @@ leakage: extract kit
 	@$(STAGE) leakage $(PYTHON) -m cotune.leakage --kit $(CELLS)
 
 # The comparison gates co12t_inv_1 on leakage and delay, so it follows both.
-delay: leakage
-	@$(STAGE) delay $(PYTHON) -m cotune.delay $(INVERTERS)
-	@$(STAGE) second $(PYTHON) -m cotune.delay --check
+arcs: leakage
+	@$(STAGE) arcs $(PYTHON) -m cotune.arcs --kit $(ARCED)
+	@$(STAGE) second $(PYTHON) -m cotune.arcs --check
 	@$(STAGE) compare $(PYTHON) -m cotune.compare --output build/doc/comparison.rst
 
-# Rewrites the committed comparison from the last leakage and delay runs
+# Rewrites the committed comparison from the last leakage and arc runs
 comparison:
 	@$(STAGE) compare $(PYTHON) -m cotune.compare
 
