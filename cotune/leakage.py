@@ -142,12 +142,9 @@ def option_line(changes, card=False):
     return keyword + " " + " ".join(f"{key}={value:g}" for key, value in values.items())
 
 
-def study_job(subjects, corner, name):
-    lines = [f"* cotune leakage study, {corner.name}"]
-    lines += spice.model_lines(corner)
-    for path in sorted({item.netlist for item in subjects}):
-        lines.append(f'.include "{path}"')
-    lines.append(option_line({}, card=True))
+def study_deck(subjects, corner, figures):
+    """Circuit and control lines that hold every state of every cell."""
+    lines = []
 
     # one instance per cell, every port on its own source but the outputs
     levels = {"VPWR": corner.vdd, "VPB": corner.vdd, "VGND": 0.0, "VNB": 0.0}
@@ -160,7 +157,6 @@ def study_job(subjects, corner, name):
             elif port in item.inputs:
                 lines.append(f"{source(index, port)} {node(index, port)} 0 0")
 
-    figures = Figures()
     control = []
     count = max(len(states(item.inputs)) for item in subjects)
     for variant, changes in VARIANTS.items():
@@ -188,8 +184,18 @@ def study_job(subjects, corner, name):
                     for parameter in DEVICE_PARAMETERS:
                         control += figures.add(f"{prefix}.{transistor.name}.{parameter}",
                                                f"{where}[{parameter}]")
+    return lines, control
 
-    lines += ["", ".control", *control, ".endc", ".end", ""]
+
+def study_job(subjects, corner, name):
+    lines = [f"* cotune leakage study, {corner.name}"]
+    lines += spice.model_lines(corner)
+    for path in sorted({item.netlist for item in subjects}):
+        lines.append(f'.include "{path}"')
+    lines.append(option_line({}, card=True))
+    figures = Figures()
+    circuit, control = study_deck(subjects, corner, figures)
+    lines += circuit + ["", ".control", *control, ".endc", ".end", ""]
     return Job(name, "\n".join(lines), figures.names)
 
 

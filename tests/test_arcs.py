@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+from faultcopy import patched_copy, run_python
+
 from cotune import arcs, kitcells, logic
 from cotune.arcs import Arc, ArcError, Result
 from cotune.rules import load_cells
@@ -239,14 +241,14 @@ def test_hand_figures_of_an_inverter():
     result = collected()
     assert len(result.arcs) == 2
     assert result.worst.edge == "rise" and result.worst.output_edge == "fall"
-    assert result.worst.delay == pytest.approx(80e-12)
-    assert result.capacitance == {"A": pytest.approx(2e-15)}
+    assert result.worst.delay == pytest.approx(80e-12, rel=1e-6, abs=0)
+    assert result.capacitance == {"A": pytest.approx(2e-15, rel=1e-6, abs=0)}
 
     # Each window draws its charge at 1.8 V, less 1 pA for the whole 1 ns.
     leakage = 1.8 * 1e-12 * 1e-9
     rise = 1.8 * 0.6e-15 * 1.8 - leakage
     fall = 1.8 * 11.1e-15 * 1.8 - leakage
-    assert result.energy == pytest.approx(rise + fall - 5e-15 * 1.8 ** 2)
+    assert result.energy == pytest.approx(rise + fall - 5e-15 * 1.8 ** 2, rel=1e-6, abs=0)
 
 
 def test_arc_with_a_moving_third_cycle_fails_with_its_name():
@@ -329,9 +331,9 @@ def test_table_round_trip(tmp_path):
     read = arcs.read_table(tmp_path / "cell.csv")
     assert list(read) == ["tt", "ss"]
     assert read["tt"].worst.key == results[0].worst.key
-    assert read["tt"].energy == pytest.approx(results[0].energy, rel=1e-5)
+    assert read["tt"].energy == pytest.approx(results[0].energy, rel=1e-5, abs=0)
     assert read["ss"].capacitance["A"] == pytest.approx(results[1].capacitance["A"],
-                                                        rel=1e-5)
+                                                        rel=1e-5, abs=0)
 
 
 def test_missing_table_fails(tmp_path):
@@ -415,3 +417,43 @@ def test_second_deck_without_the_worst_arc_fails():
 def test_missing_second_deck_fails(tmp_path):
     with pytest.raises(ArcError, match="file not found"):
         arcs.second_job("co12t_inv_1", CASES / "leakage", tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Test bugs on a copy
+# ------------------------------------------------------------------------------
+
+LOAD_CHECK = """
+import sys
+from pathlib import Path
+from cotune import arcs, spice
+corner = spice.corner("tt")
+checks = arcs.load_benches(Path("tests/cases/leakage"))
+job = arcs.arcs_job(checks, corner, "tt-load", arcs.CHECK_TIMING)
+figures = arcs.run_jobs([job], Path("runs"))[0]
+found = [arcs.collect(item, corner, figures, arcs.CHECK_TIMING) for item in checks]
+try:
+    print(arcs.load_check(found, corner))
+except arcs.ArcError as error:
+    print(error)
+    sys.exit(1)
+"""
+
+
+def test_lost_vpb_fails_the_hand_figures(tmp_path):
+    root = patched_copy(tmp_path, "arcs_lost_vpb.patch", ("cotune", "tech", "signoff"))
+    done = run_python(root, "import sys\nsys.path.insert(0, %r)\n" % str(CASES.parent)
+                      + "import test_arcs\ntest_arcs.test_hand_figures_of_an_inverter()\n")
+    assert done.returncode == 1
+    assert "AssertionError" in done.stderr
+
+
+# The added load is charged from VPWR, so the check sees the same growth.
+@pytest.mark.xfail(strict=True, reason="listed miss: the load check does not see a lost "
+                                       "VPB (signoff/pending arcs:load_check_lost_vpb)")
+def test_lost_vpb_fails_the_load_check(tmp_path):
+    root = patched_copy(tmp_path, "arcs_lost_vpb.patch",
+                        ("cotune", "tech", "signoff", "tests/cases/leakage"))
+    done = run_python(root, LOAD_CHECK)
+    assert done.returncode == 1, done.stdout + done.stderr
+    assert "energy grows" in done.stdout
