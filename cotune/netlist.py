@@ -295,13 +295,13 @@ def expand(cell, schematic, sizes_path, sizes, rules, bins_path, bins, device):
 # Cell netlist
 # ------------------------------------------------------------------------------
 
-def build(cell, cells, sizes_path, rules_path, bins_path):
+def schematic_devices(cell, cells=CELLS_DIR):
+    """Ports and unsized devices of a cell's schematic."""
     if not CELL_NAME.match(cell):
         raise NetlistError(f"{cell}: not a cell name")
     folder = Path(cells) / cell
     schematic = folder / f"{cell}.sch"
     symbol = folder / f"{cell}.sym"
-    sizes_path = Path(sizes_path) if sizes_path else folder / "sizes.toml"
 
     read_xschem(cell, schematic)
     pins = symbol_pins(cell, symbol)
@@ -309,9 +309,18 @@ def build(cell, cells, sizes_path, rules_path, bins_path):
     if ports != pins:
         fail(cell, schematic, f"port order {' '.join(ports) or '(none)'} differs "
                               f"from {shown(symbol)} order {' '.join(pins)}")
+    return schematic, ports, devices
 
-    lines = [f"* {cell} : netlisted from {cell}.sch",
-             f".subckt {cell} {' '.join(ports)}"]
+
+def build(cell, cells, sizes_path, rules_path, bins_path, name=None):
+    name = name or cell
+    if not CELL_NAME.match(name):
+        raise NetlistError(f"{name}: not a subcircuit name")
+    schematic, ports, devices = schematic_devices(cell, cells)
+    sizes_path = Path(sizes_path) if sizes_path else Path(cells) / cell / "sizes.toml"
+
+    lines = [f"* {name} : netlisted from {cell}.sch",
+             f".subckt {name} {' '.join(ports)}"]
     if devices:
         sizes = read_sizes(cell, sizes_path)
         try:
