@@ -1,0 +1,176 @@
+# ------------------------------------------------------------------------------
+# test_candidate.py : candidate sizings, views and extraction
+# ------------------------------------------------------------------------------
+
+import shutil
+import tomllib
+from decimal import Decimal
+
+import pytest
+
+from cotune import layout
+from cotune.candidate import CandidateError, candidate_name, candidate_sizes
+from cotune.netlist import CELLS_DIR, read_sizes
+from cotune.rules import RuleError, load_rules
+
+RULES = load_rules()
+GRID = Decimal(str(RULES["grid"]))
+SIZED = ["co12t_inv_1", "co12t_xor2_1", "co12t_xnor2_1", "co12t_cmp1_1"]
+
+
+def committed(cell):
+    with open(CELLS_DIR / cell / "sizes.toml", "rb") as handle:
+        return tomllib.load(handle)
+
+
+def copied_cell(tmp_path, cell, edit):
+    cells = tmp_path / "cells"
+    shutil.copytree(CELLS_DIR / cell, cells / cell)
+    path = cells / cell / "sizes.toml"
+    path.write_text(edit(path.read_text()))
+    return cells
+
+
+# ------------------------------------------------------------------------------
+# Names
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("number, name", [
+    (0, "co12t_xor2_1_c000"), (17, "co12t_xor2_1_c017"), (1234, "co12t_xor2_1_c1234"),
+])
+def test_name(number, name):
+    assert candidate_name("co12t_xor2_1", number) == name
+
+
+@pytest.mark.parametrize("number", [-1, 1.0, "3", True, None])
+def test_name_refused(number):
+    with pytest.raises(CandidateError, match="co12t_xor2_1: candidate number"):
+        candidate_name("co12t_xor2_1", number)
+
+
+# ------------------------------------------------------------------------------
+# Sizes
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell", SIZED)
+def test_default_sizes_are_the_committed_table(cell):
+    sizes = candidate_sizes(cell, {})
+    table = read_sizes(cell, CELLS_DIR / cell / "sizes.toml")
+    assert [(name, type(value), value) for name, value in sizes.items()] == \
+           [(name, type(value), value) for name, value in table.items()]
+
+
+@pytest.mark.parametrize("cell, settings, expected", [
+    ("co12t_xor2_1", {"wn": "0.5"}, {"wn": 0.5}),
+    ("co12t_xor2_1", {"wn": 0.36, "wp": "1.035"}, {"wn": 0.36, "wp": 1.035}),
+    ("co12t_xor2_1", {"ln": 0.995}, {"ln": 0.995}),
+    ("co12t_cmp1_1", {"lp_gt": "0.495", "wp_gt": 0.42}, {"lp_gt": 0.495, "wp_gt": 0.42}),
+    ("co12t_inv_1", {"wp": "1.55", "nfn": "1"}, {"wp": 1.55, "nfn": 1}),
+])
+def test_inside_a_range(cell, settings, expected):
+    sizes = candidate_sizes(cell, settings)
+    assert {name: sizes[name] for name in expected} == expected
+    assert type(sizes.get("nfn", 1)) is int
+    defaults = committed(cell)["size"]
+    assert all(sizes[name] == defaults[name] for name in defaults if name not in settings)
+
+
+@pytest.mark.parametrize("cell, settings, message", [
+    ("co12t_xor2_1", {"wx": 0.5}, "'wx' is not a size in [size]"),
+    ("co12t_xor2_1", {"nfn": 1}, "'nfn' is not a size in [size]"),
+    ("co12t_xor2_1", {"wn": "0.503"}, "wn = 0.503 um is off the 0.005 um grid"),
+    ("co12t_xor2_1", {"wn": 0.5201}, "wn = 0.5201 um is off the 0.005 um grid"),
+    ("co12t_xor2_1", {"wn": 0.83}, "wn = 0.83 lies outside its range 0.36 to 0.825"),
+    ("co12t_xor2_1", {"wn": 0.355}, "wn = 0.355 lies outside its range 0.36 to 0.825"),
+    ("co12t_xor2_1", {"wp_inv": "1.04"}, "wp_inv = 1.04 lies outside its range"),
+    ("co12t_xor2_1", {"wp_inv": "0.415"}, "wp_inv = 0.415 lies outside its range"),
+    ("co12t_xnor2_1", {"ln": 1.0}, "ln = 1.0 lies outside its range 0.15 to 0.995"),
+    ("co12t_xnor2_1", {"ln": 0.145}, "ln = 0.145 lies outside its range"),
+    ("co12t_inv_1", {"wn": "1.215"}, "wn = 1.215 lies outside its range 0.36 to 1.21"),
+    ("co12t_inv_1", {"nfp": 2}, "nfp = 2 lies outside its range 1 to 1"),
+    ("co12t_inv_1", {"nfp": "1.5"}, "nfp = 1.5 is not a finger count"),
+    ("co12t_cmp1_1", {"lp_gt": 0.5, "wp_gt": 0.42}, "wp_gt = 0.42, lp_gt = 0.5: XMP"),
+    ("co12t_xor2_1", {"lp_inv": "0.5"}, "wp_inv = 0.42, lp_inv = 0.5: XMPIA finger W=0.42 "
+     "L=0.5 um lies in bin sky130_fd_pr__pfet_01v8_hvt W 0.42-0.55 L 0.5-1 um of "
+     "tech/bins.toml, which stops ngspice at ss"),
+    ("co12t_xor2_1", {"wn": 0.4, "ln": 0.2}, "wn = 0.4, ln = 0.2: XMN"),
+    ("co12t_xor2_1", {"wn": "abc"}, "wn = 'abc' is not a number"),
+    ("co12t_xor2_1", {"wn": "nan"}, "wn = 'nan' is not a number"),
+    ("co12t_xor2_1", {"wn": ""}, "wn = '' is not a number"),
+    ("co12t_xor2_1", {"wn": True}, "wn = True is not a number"),
+    ("co12t_xor2_1", {"wn": None}, "wn = None is not a number"),
+])
+def test_refused(cell, settings, message):
+    with pytest.raises(CandidateError) as error:
+        candidate_sizes(cell, settings)
+    assert str(error.value).startswith(f"{cell}: {message}")
+
+
+def test_bin_edge_below_the_stop():
+    sizes = candidate_sizes("co12t_xor2_1", {"lp_inv": "0.495"})
+    assert sizes["lp_inv"] == 0.495
+
+
+def test_size_unused_by_the_schematic(tmp_path):
+    cells = copied_cell(tmp_path, "co12t_xor2_1", lambda text: text
+                        .replace("[size]\n", "[size]\nwx = 0.5\n")
+                        .replace("[range]\n", "[range]\nwx = [0.36, 0.825]\n"))
+    assert candidate_sizes("co12t_xor2_1", {}, cells=cells)["wx"] == 0.5
+    with pytest.raises(CandidateError, match="co12t_xor2_1: size wx is not used by "
+                                             "co12t_xor2_1.sch"):
+        candidate_sizes("co12t_xor2_1", {"wx": 0.5}, cells=cells)
+
+
+def replaced(old, new):
+    return lambda text: text.replace(old, new)
+
+
+RANGE = "wn     = [0.36, 0.825]"
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.split("\n[range]")[0], "has no [range] table"),
+    (replaced(RANGE, "wn     = [0.825]"), "wn has no range"),
+    (replaced(RANGE, "wn     = [0.825, 0.36]"), "wn has no range"),
+    (replaced(RANGE, 'wn     = [0.36, "x"]'), "wn has no range"),
+    (replaced(RANGE + "\n", ""), "wn has no range"),
+    (replaced(RANGE, "wn     = [0.36, 0.825"), "is garbled"),
+    (replaced("wn     = 0.52", "wn     = 0.83"), "wn = 0.83 lies outside"),
+], ids=["no_table", "one_end", "reversed", "text_end", "no_entry", "garbled", "default_outside"])
+def test_garbled_table(tmp_path, edit, message):
+    cells = copied_cell(tmp_path, "co12t_xor2_1", edit)
+    with pytest.raises(CandidateError) as error:
+        candidate_sizes("co12t_xor2_1", {}, cells=cells)
+    assert str(error.value).startswith("co12t_xor2_1: ")
+    assert message in str(error.value)
+
+
+def test_missing_table(tmp_path):
+    with pytest.raises(CandidateError, match="co12t_xor2_1: .*sizes.toml not found"):
+        candidate_sizes("co12t_xor2_1", {}, cells=tmp_path)
+
+
+@pytest.mark.parametrize("cell", SIZED)
+def test_range_ends_are_the_generators(cell):
+    table = committed(cell)
+    maximum = Decimal(str(RULES["devices"]["max_length"]))
+    for name, (low, high) in table["range"].items():
+        if name.startswith("nf"):
+            assert low == high == table["size"][name] == 1
+            continue
+
+        def draws(value):
+            sizes = dict(table["size"], **{name: float(value)})
+            try:
+                layout.draw(cell, RULES, sizes)
+            except RuleError:
+                return False
+            return True
+
+        low, high = Decimal(str(low)), Decimal(str(high))
+        assert draws(low) and draws(high), name
+        assert not draws(low - GRID), name
+        if name.startswith("l"):
+            assert high + GRID == maximum, name
+        else:
+            assert not draws(high + GRID), name
