@@ -2,6 +2,9 @@
 # candidate.py : views and extraction of candidate sizings
 # ------------------------------------------------------------------------------
 
+import re
+import shutil
+import subprocess
 import tomllib
 from dataclasses import replace
 from decimal import Decimal, InvalidOperation
@@ -15,11 +18,15 @@ from cotune.rules import BINS_PATH, CELLS_PATH, RULES_PATH, RuleError, load_bins
 CELLS_DIR       = netlist.CELLS_DIR
 BUILD_DIR       = ROOT / "build"
 CONFIG          = Path("signoff", "candidates.toml")
+EXTRACTED       = Path("build", "extracted")
 
 KIND            = "cells"
 KIT             = "sky130"
+EXTRACT_TIMEOUT = 120
+LAST_LINES      = 10
 
 RULE            = "# " + "-" * 78
+SUBCIRCUIT      = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
 
 class CandidateError(Exception):
@@ -257,3 +264,73 @@ def write_config(folder, names):
              'schematic = "spice/{cell}.spice"']
     write_text(path, "\n".join(lines) + "\n")
     return path
+
+
+# ------------------------------------------------------------------------------
+# Extraction
+# ------------------------------------------------------------------------------
+
+def last_lines(text):
+    return "\n".join(text.strip().splitlines()[-LAST_LINES:])
+
+
+def run_extract(program, folder, names):
+    """{name: path or CandidateError} of one signoff extract run."""
+    outputs = {name: folder / EXTRACTED / f"{name}.spice" for name in names}
+    for path in outputs.values():
+        path.unlink(missing_ok=True)
+
+    command = [program, "extract", str(CONFIG), *names]
+    described = " ".join(["signoff", "extract", str(CONFIG), *names])
+    try:
+        result = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL,
+                                capture_output=True, text=True,
+                                timeout=EXTRACT_TIMEOUT * len(names))
+    except subprocess.TimeoutExpired:
+        error = CandidateError(f"{described} ran longer than "
+                               f"{EXTRACT_TIMEOUT * len(names)} s")
+        return {name: error for name in names}
+    except OSError as error:
+        error = CandidateError(f"{described} could not be started ({error})")
+        return {name: error for name in names}
+
+    tail = last_lines(result.stdout + result.stderr)
+    if result.returncode != 0:
+        error = CandidateError(f"{described} exited with {result.returncode}:\n{tail}")
+        return {name: error for name in names}
+
+    found = {}
+    for name, path in outputs.items():
+        try:
+            text = path.read_text(errors="replace")
+        except FileNotFoundError:
+            found[name] = CandidateError(f"{described} wrote no {EXTRACTED / path.name}:\n{tail}")
+            continue
+        if name not in SUBCIRCUIT.findall(text):
+            found[name] = CandidateError(f"{EXTRACTED / path.name} holds no "
+                                         f".subckt {name}")
+            continue
+        found[name] = path
+    return found
+
+
+def extract(folder, names, signoff="signoff"):
+    folder = checked_folder(folder)
+    names = checked_names(names)
+    program = shutil.which(signoff)
+    if program is None:
+        error = CandidateError(f"{signoff} is not on PATH")
+        return {name: error for name in names}
+    if not (folder / CONFIG).is_file():
+        error = CandidateError(f"{folder / CONFIG} not found, write_config makes it")
+        return {name: error for name in names}
+
+    # A batch that fails is run again one candidate at a time, so only the
+    # candidates that fail alone carry an error.
+    found = run_extract(program, folder, names)
+    if len(names) == 1 or all(isinstance(value, Path) for value in found.values()):
+        return found
+    alone = {}
+    for name in names:
+        alone.update(run_extract(program, folder, [name]))
+    return alone

@@ -13,10 +13,11 @@ import pytest
 
 from cotune import ROOT, layout
 from cotune.candidate import CandidateError, candidate_name, candidate_sizes, \
-    write_config, write_views
+    extract, write_config, write_views
 from cotune.netlist import CELLS_DIR, read_sizes
 from cotune.rules import RuleError, load_rules
 
+CASES = ROOT / "tests" / "cases" / "candidate"
 RULES = load_rules()
 GRID = Decimal(str(RULES["grid"]))
 SIZED = ["co12t_inv_1", "co12t_xor2_1", "co12t_xnor2_1", "co12t_cmp1_1"]
@@ -276,3 +277,67 @@ def test_write_config_refused(tmp_path, names):
     with pytest.raises(CandidateError):
         write_config(tmp_path, names)
     assert not list(tmp_path.iterdir())
+
+
+# ------------------------------------------------------------------------------
+# Extraction
+# ------------------------------------------------------------------------------
+
+def views(folder, count):
+    names = [candidate_name("co12t_inv_1", number) for number in range(count)]
+    sizes = candidate_sizes("co12t_inv_1", {})
+    for name in names:
+        write_views("co12t_inv_1", name, sizes, folder)
+    write_config(folder, names)
+    return names
+
+
+def test_extract(tmp_path):
+    (name,) = views(tmp_path, 1)
+    found = extract(tmp_path, [name])
+    assert found == {name: tmp_path / "build" / "extracted" / f"{name}.spice"}
+    assert f".subckt {name} A Y VPWR VGND VPB VNB\n" in found[name].read_text()
+
+
+def test_extract_batch_with_a_damaged_layout(tmp_path):
+    first, second = views(tmp_path, 2)
+    (tmp_path / "gds" / f"{second}.gds").write_bytes(b"garbage\n" * 8)
+    found = extract(tmp_path, [first, second])
+    assert found[first] == tmp_path / "build" / "extracted" / f"{first}.spice"
+    assert f".subckt {first} " in found[first].read_text()
+    assert isinstance(found[second], CandidateError)
+    assert f"signoff extract signoff/candidates.toml {second} exited with 1" in str(found[second])
+    assert f"{second}.gds" in str(found[second])
+
+
+def test_extract_without_signoff(tmp_path):
+    (name,) = views(tmp_path, 1)
+    found = extract(tmp_path, [name], signoff="nosuchsignoff")
+    assert isinstance(found[name], CandidateError)
+    assert "nosuchsignoff is not on PATH" in str(found[name])
+
+
+def test_extract_without_configuration(tmp_path):
+    (name,) = views(tmp_path, 1)
+    (tmp_path / "signoff" / "candidates.toml").unlink()
+    found = extract(tmp_path, [name], signoff=str(CASES / "failing_signoff"))
+    assert isinstance(found[name], CandidateError)
+    assert "candidates.toml not found" in str(found[name])
+
+
+@pytest.mark.parametrize("program, message", [
+    ("failing_signoff", "exited with 1:\nFAIL  co12t_inv_1_c000: stand-in failure"),
+    ("silent_signoff", "wrote no build/extracted/co12t_inv_1_c000.spice"),
+    ("renaming_signoff", "holds no .subckt co12t_inv_1_c000"),
+])
+def test_extract_failures(tmp_path, program, message):
+    (name,) = views(tmp_path, 1)
+
+    # A netlist of an earlier run must not pass for this one.
+    stale = tmp_path / "build" / "extracted" / f"{name}.spice"
+    stale.parent.mkdir(parents=True)
+    stale.write_text(f".subckt {name} A Y VPWR VGND VPB VNB\n.ends\n")
+
+    found = extract(tmp_path, [name], signoff=str(CASES / program))
+    assert isinstance(found[name], CandidateError)
+    assert message in str(found[name])
