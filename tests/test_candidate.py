@@ -1,0 +1,343 @@
+# ------------------------------------------------------------------------------
+# test_candidate.py : candidate sizings, views and extraction
+# ------------------------------------------------------------------------------
+
+import re
+import shutil
+import subprocess
+import tomllib
+from decimal import Decimal
+
+import gdstk
+import pytest
+
+from cotune import ROOT, layout
+from cotune.candidate import CandidateError, candidate_name, candidate_sizes, \
+    extract, write_config, write_views
+from cotune.netlist import CELLS_DIR, read_sizes
+from cotune.rules import RuleError, load_rules
+
+CASES = ROOT / "tests" / "cases" / "candidate"
+RULES = load_rules()
+GRID = Decimal(str(RULES["grid"]))
+SIZED = ["co12t_inv_1", "co12t_xor2_1", "co12t_xnor2_1", "co12t_cmp1_1"]
+
+
+def committed(cell):
+    with open(CELLS_DIR / cell / "sizes.toml", "rb") as handle:
+        return tomllib.load(handle)
+
+
+def copied_cell(tmp_path, cell, edit):
+    cells = tmp_path / "cells"
+    shutil.copytree(CELLS_DIR / cell, cells / cell)
+    path = cells / cell / "sizes.toml"
+    path.write_text(edit(path.read_text()))
+    return cells
+
+
+def tree_status():
+    return subprocess.run(["git", "status", "--porcelain", "--untracked-files=all"],
+                          cwd=ROOT, capture_output=True, text=True, check=True).stdout
+
+
+# ------------------------------------------------------------------------------
+# Names
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("number, name", [
+    (0, "co12t_xor2_1_c000"), (17, "co12t_xor2_1_c017"), (1234, "co12t_xor2_1_c1234"),
+])
+def test_name(number, name):
+    assert candidate_name("co12t_xor2_1", number) == name
+
+
+@pytest.mark.parametrize("number", [-1, 1.0, "3", True, None])
+def test_name_refused(number):
+    with pytest.raises(CandidateError, match="co12t_xor2_1: candidate number"):
+        candidate_name("co12t_xor2_1", number)
+
+
+# ------------------------------------------------------------------------------
+# Sizes
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell", SIZED)
+def test_default_sizes_are_the_committed_table(cell):
+    sizes = candidate_sizes(cell, {})
+    table = read_sizes(cell, CELLS_DIR / cell / "sizes.toml")
+    assert [(name, type(value), value) for name, value in sizes.items()] == \
+           [(name, type(value), value) for name, value in table.items()]
+
+
+@pytest.mark.parametrize("cell, settings, expected", [
+    ("co12t_xor2_1", {"wn": "0.5"}, {"wn": 0.5}),
+    ("co12t_xor2_1", {"wn": 0.36, "wp": "1.035"}, {"wn": 0.36, "wp": 1.035}),
+    ("co12t_xor2_1", {"ln": 0.995}, {"ln": 0.995}),
+    ("co12t_cmp1_1", {"lp_gt": "0.495", "wp_gt": 0.42}, {"lp_gt": 0.495, "wp_gt": 0.42}),
+    ("co12t_inv_1", {"wp": "1.55", "nfn": "1"}, {"wp": 1.55, "nfn": 1}),
+])
+def test_inside_a_range(cell, settings, expected):
+    sizes = candidate_sizes(cell, settings)
+    assert {name: sizes[name] for name in expected} == expected
+    assert type(sizes.get("nfn", 1)) is int
+    defaults = committed(cell)["size"]
+    assert all(sizes[name] == defaults[name] for name in defaults if name not in settings)
+
+
+@pytest.mark.parametrize("cell, settings, message", [
+    ("co12t_xor2_1", {"wx": 0.5}, "'wx' is not a size in [size]"),
+    ("co12t_xor2_1", {"nfn": 1}, "'nfn' is not a size in [size]"),
+    ("co12t_xor2_1", {"wn": "0.503"}, "wn = 0.503 um is off the 0.005 um grid"),
+    ("co12t_xor2_1", {"wn": 0.5201}, "wn = 0.5201 um is off the 0.005 um grid"),
+    ("co12t_xor2_1", {"wn": 0.83}, "wn = 0.83 lies outside its range 0.36 to 0.825"),
+    ("co12t_xor2_1", {"wn": 0.355}, "wn = 0.355 lies outside its range 0.36 to 0.825"),
+    ("co12t_xor2_1", {"wp_inv": "1.04"}, "wp_inv = 1.04 lies outside its range"),
+    ("co12t_xor2_1", {"wp_inv": "0.415"}, "wp_inv = 0.415 lies outside its range"),
+    ("co12t_xnor2_1", {"ln": 1.0}, "ln = 1.0 lies outside its range 0.15 to 0.995"),
+    ("co12t_xnor2_1", {"ln": 0.145}, "ln = 0.145 lies outside its range"),
+    ("co12t_inv_1", {"wn": "1.215"}, "wn = 1.215 lies outside its range 0.36 to 1.21"),
+    ("co12t_inv_1", {"nfp": 2}, "nfp = 2 lies outside its range 1 to 1"),
+    ("co12t_inv_1", {"nfp": "1.5"}, "nfp = 1.5 is not a finger count"),
+    ("co12t_cmp1_1", {"lp_gt": 0.5, "wp_gt": 0.42}, "wp_gt = 0.42, lp_gt = 0.5: XMP"),
+    ("co12t_xor2_1", {"lp_inv": "0.5"}, "wp_inv = 0.42, lp_inv = 0.5: XMPIA finger W=0.42 "
+     "L=0.5 um lies in bin sky130_fd_pr__pfet_01v8_hvt W 0.42-0.55 L 0.5-1 um of "
+     "tech/bins.toml, which stops ngspice at ss"),
+    ("co12t_xor2_1", {"wn": 0.4, "ln": 0.2}, "wn = 0.4, ln = 0.2: XMN"),
+    ("co12t_xor2_1", {"wn": "abc"}, "wn = 'abc' is not a number"),
+    ("co12t_xor2_1", {"wn": "nan"}, "wn = 'nan' is not a number"),
+    ("co12t_xor2_1", {"wn": ""}, "wn = '' is not a number"),
+    ("co12t_xor2_1", {"wn": True}, "wn = True is not a number"),
+    ("co12t_xor2_1", {"wn": None}, "wn = None is not a number"),
+])
+def test_refused(cell, settings, message):
+    with pytest.raises(CandidateError) as error:
+        candidate_sizes(cell, settings)
+    assert str(error.value).startswith(f"{cell}: {message}")
+
+
+def test_bin_edge_below_the_stop():
+    sizes = candidate_sizes("co12t_xor2_1", {"lp_inv": "0.495"})
+    assert sizes["lp_inv"] == 0.495
+
+
+def test_size_unused_by_the_schematic(tmp_path):
+    cells = copied_cell(tmp_path, "co12t_xor2_1", lambda text: text
+                        .replace("[size]\n", "[size]\nwx = 0.5\n")
+                        .replace("[range]\n", "[range]\nwx = [0.36, 0.825]\n"))
+    assert candidate_sizes("co12t_xor2_1", {}, cells=cells)["wx"] == 0.5
+    with pytest.raises(CandidateError, match="co12t_xor2_1: size wx is not used by "
+                                             "co12t_xor2_1.sch"):
+        candidate_sizes("co12t_xor2_1", {"wx": 0.5}, cells=cells)
+
+
+def replaced(old, new):
+    return lambda text: text.replace(old, new)
+
+
+RANGE = "wn     = [0.36, 0.825]"
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.split("\n[range]")[0], "has no [range] table"),
+    (replaced(RANGE, "wn     = [0.825]"), "wn has no range"),
+    (replaced(RANGE, "wn     = [0.825, 0.36]"), "wn has no range"),
+    (replaced(RANGE, 'wn     = [0.36, "x"]'), "wn has no range"),
+    (replaced(RANGE + "\n", ""), "wn has no range"),
+    (replaced(RANGE, "wn     = [0.36, 0.825"), "is garbled"),
+    (replaced("wn     = 0.52", "wn     = 0.83"), "wn = 0.83 lies outside"),
+], ids=["no_table", "one_end", "reversed", "text_end", "no_entry", "garbled", "default_outside"])
+def test_garbled_table(tmp_path, edit, message):
+    cells = copied_cell(tmp_path, "co12t_xor2_1", edit)
+    with pytest.raises(CandidateError) as error:
+        candidate_sizes("co12t_xor2_1", {}, cells=cells)
+    assert str(error.value).startswith("co12t_xor2_1: ")
+    assert message in str(error.value)
+
+
+def test_missing_table(tmp_path):
+    with pytest.raises(CandidateError, match="co12t_xor2_1: .*sizes.toml not found"):
+        candidate_sizes("co12t_xor2_1", {}, cells=tmp_path)
+
+
+@pytest.mark.parametrize("cell", SIZED)
+def test_range_ends_are_the_generators(cell):
+    table = committed(cell)
+    maximum = Decimal(str(RULES["devices"]["max_length"]))
+    for name, (low, high) in table["range"].items():
+        if name.startswith("nf"):
+            assert low == high == table["size"][name] == 1
+            continue
+
+        def draws(value):
+            sizes = dict(table["size"], **{name: float(value)})
+            try:
+                layout.draw(cell, RULES, sizes)
+            except RuleError:
+                return False
+            return True
+
+        low, high = Decimal(str(low)), Decimal(str(high))
+        assert draws(low) and draws(high), name
+        assert not draws(low - GRID), name
+        if name.startswith("l"):
+            assert high + GRID == maximum, name
+        else:
+            assert not draws(high + GRID), name
+
+
+# ------------------------------------------------------------------------------
+# Views
+# ------------------------------------------------------------------------------
+
+def test_write_views(tmp_path):
+    before = tree_status()
+    name = candidate_name("co12t_xor2_1", 3)
+    sites = write_views("co12t_xor2_1", name, candidate_sizes("co12t_xor2_1", {}), tmp_path)
+    assert tree_status() == before
+    assert not list(ROOT.glob(f"build/**/{name}*"))
+
+    assert type(sites) is int and sites == layout.draw("co12t_xor2_1").sites
+    files = sorted(str(path.relative_to(tmp_path)) for path in tmp_path.rglob("*"))
+    assert files == ["gds", f"gds/{name}.gds", "lef", f"lef/{name}.lef",
+                     "sizes", f"sizes/{name}.toml", "spice", f"spice/{name}.spice"]
+
+    with open(tmp_path / "sizes" / f"{name}.toml", "rb") as handle:
+        assert tomllib.load(handle)["size"] == committed("co12t_xor2_1")["size"]
+    spice = (tmp_path / "spice" / f"{name}.spice").read_text()
+    assert f".subckt {name} A B X VPWR VGND VPB VNB\n" in spice
+    (top,) = gdstk.read_gds(tmp_path / "gds" / f"{name}.gds").top_level()
+    assert top.name == name
+    lef = (tmp_path / "lef" / f"{name}.lef").read_text()
+    assert f"MACRO {name}\n" in lef and f"END {name}\n" in lef
+
+
+def test_write_views_of_a_sizing(tmp_path):
+    name = candidate_name("co12t_inv_1", 1)
+    sizes = candidate_sizes("co12t_inv_1", {"wp": 1.55, "lp": 0.15})
+    write_views("co12t_inv_1", name, sizes, tmp_path)
+    spice = (tmp_path / "spice" / f"{name}.spice").read_text()
+    assert "sky130_fd_pr__pfet_01v8_hvt W=1.55 L=0.15" in spice
+
+
+@pytest.mark.parametrize("folder, name, message", [
+    (ROOT / "lef", "co12t_inv_1_c000", "must lie below build/"),
+    (ROOT, "co12t_inv_1_c000", "must lie below build/"),
+    (ROOT / "build", "co12t_inv_1_c000", "must lie below build/"),
+    (None, "co12t_inv_1", "must not carry a library cell's name"),
+    (None, "co12t inv", "is not a candidate name"),
+])
+def test_write_views_refused(tmp_path, folder, name, message):
+    before = tree_status()
+    with pytest.raises(CandidateError, match=message):
+        write_views("co12t_inv_1", name, candidate_sizes("co12t_inv_1", {}),
+                    folder or tmp_path)
+    assert tree_status() == before
+    assert not list(tmp_path.iterdir())
+
+
+DEFAULTS = committed("co12t_xor2_1")["size"]
+
+
+@pytest.mark.parametrize("sizes, message", [
+    (dict(DEFAULTS, wn=0.825, wp=1.035), "devices do not fit the row"),
+    ({name: value for name, value in DEFAULTS.items() if name != "wn"},
+     "size name 'wn' (W of XMN1) has no value"),
+    (dict(DEFAULTS, wn="x"), "wn = 'x' is not a length in um"),
+], ids=["unfit", "missing", "garbled"])
+def test_write_views_leaves_nothing_of_a_failure(tmp_path, sizes, message):
+    name = candidate_name("co12t_xor2_1", 4)
+    write_views("co12t_xor2_1", name, DEFAULTS, tmp_path)
+    with pytest.raises(CandidateError, match=re.escape(message)):
+        write_views("co12t_xor2_1", name, sizes, tmp_path)
+    assert not [path for path in tmp_path.rglob("*") if path.is_file()]
+
+
+# ------------------------------------------------------------------------------
+# Configuration
+# ------------------------------------------------------------------------------
+
+def test_write_config(tmp_path):
+    names = ["co12t_xor2_1_c000", "co12t_cmp1_1_c001"]
+    path = write_config(tmp_path, names)
+    assert path == tmp_path / "signoff" / "candidates.toml"
+    text = path.read_text()
+    assert "generated by cotune.candidate" in "".join(text.splitlines()[:3])
+    table = tomllib.loads(text)
+    with open(ROOT / "signoff" / "kit.toml", "rb") as handle:
+        kit = tomllib.load(handle)
+    assert (table["kind"], table["kit"]) == (kit["kind"], kit["kit"])
+    assert table["library"] == {"cells": names, "layout": "gds/{cell}.gds",
+                                "schematic": "spice/{cell}.spice"}
+
+
+# A string is refused even when its letters would pass as names.
+@pytest.mark.parametrize("names", [[], ["co12t_inv_1_c000"] * 2, ["co12t inv"], "co12t_inv"])
+def test_write_config_refused(tmp_path, names):
+    with pytest.raises(CandidateError):
+        write_config(tmp_path, names)
+    assert not list(tmp_path.iterdir())
+
+
+# ------------------------------------------------------------------------------
+# Extraction
+# ------------------------------------------------------------------------------
+
+def views(folder, count):
+    names = [candidate_name("co12t_inv_1", number) for number in range(count)]
+    sizes = candidate_sizes("co12t_inv_1", {})
+    for name in names:
+        write_views("co12t_inv_1", name, sizes, folder)
+    write_config(folder, names)
+    return names
+
+
+def test_extract(tmp_path):
+    (name,) = views(tmp_path, 1)
+    found = extract(tmp_path, [name])
+    assert found == {name: tmp_path / "build" / "extracted" / f"{name}.spice"}
+    assert f".subckt {name} A Y VPWR VGND VPB VNB\n" in found[name].read_text()
+
+
+def test_extract_batch_with_a_damaged_layout(tmp_path):
+    first, second = views(tmp_path, 2)
+    (tmp_path / "gds" / f"{second}.gds").write_bytes(b"garbage\n" * 8)
+    found = extract(tmp_path, [first, second])
+    assert found[first] == tmp_path / "build" / "extracted" / f"{first}.spice"
+    assert f".subckt {first} " in found[first].read_text()
+    assert isinstance(found[second], CandidateError)
+    assert f"signoff extract signoff/candidates.toml {second} exited with 1" in str(found[second])
+    assert f"{second}.gds" in str(found[second])
+
+
+def test_extract_without_signoff(tmp_path):
+    (name,) = views(tmp_path, 1)
+    found = extract(tmp_path, [name], signoff="nosuchsignoff")
+    assert isinstance(found[name], CandidateError)
+    assert "nosuchsignoff is not on PATH" in str(found[name])
+
+
+def test_extract_without_configuration(tmp_path):
+    (name,) = views(tmp_path, 1)
+    (tmp_path / "signoff" / "candidates.toml").unlink()
+    found = extract(tmp_path, [name], signoff=str(CASES / "failing_signoff"))
+    assert isinstance(found[name], CandidateError)
+    assert "candidates.toml not found" in str(found[name])
+
+
+@pytest.mark.parametrize("program, message", [
+    ("failing_signoff", "exited with 1:\nFAIL  co12t_inv_1_c000: stand-in failure"),
+    ("silent_signoff", "wrote no build/extracted/co12t_inv_1_c000.spice"),
+    ("renaming_signoff", "holds no .subckt co12t_inv_1_c000"),
+])
+def test_extract_failures(tmp_path, program, message):
+    (name,) = views(tmp_path, 1)
+
+    # A netlist of an earlier run must not pass for this one.
+    stale = tmp_path / "build" / "extracted" / f"{name}.spice"
+    stale.parent.mkdir(parents=True)
+    stale.write_text(f".subckt {name} A Y VPWR VGND VPB VNB\n.ends\n")
+
+    found = extract(tmp_path, [name], signoff=str(CASES / program))
+    assert isinstance(found[name], CandidateError)
+    assert message in str(found[name])
