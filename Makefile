@@ -20,7 +20,8 @@ BARE  := co12t_tap_1
 ARCED := co12t_inv_1 co12t_xor2_1 co12t_xnor2_1 co12t_cmp1_1
 
 .PHONY: library check test devicemap netlists layouts extract original kit leakage arcs \
-        comparison views signoff crosscheck pending liberty sizing block gatesim routes clean
+        comparison views signoff crosscheck pending liberty sizing block gatesim routes \
+        bench-evaluate clean
 
 library: extract original
 
@@ -71,10 +72,18 @@ leakage: extract kit
 	@$(STAGE) leakage $(PYTHON) -m cotune.leakage --kit $(CELLS)
 
 # The comparison gates co12t_inv_1 on leakage and delay, so it follows both.
+# The evaluator then rebuilds co12t_inv_1 in a folder of its own and must
+# give the same figures.
 arcs: leakage
 	@$(STAGE) arcs $(PYTHON) -m cotune.arcs --kit $(ARCED)
 	@$(STAGE) second $(PYTHON) -m cotune.arcs --check
 	@$(STAGE) compare $(PYTHON) -m cotune.compare --output build/doc/comparison.rst
+	@$(STAGE) reproduce $(PYTHON) -m cotune.evaluate co12t_inv_1 \
+	    --folder build/evaluate/co12t_inv_1 --reproduce
+
+# Nine candidates of co12t_xor2_1 on the pool, printed and not gated
+bench-evaluate: $(VENV)/installed
+	@$(STAGE) bench-evaluate $(PYTHON) -m cotune.evaluate --bench
 
 # Rewrites the committed comparison from the last leakage and arc runs
 comparison:

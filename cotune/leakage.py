@@ -284,7 +284,7 @@ def moved(measured, reference, silent):
 
 def net_levels(item, vector):
     """Logic level of every net in one input state, at switch level."""
-    net, switches = static.read_cell(item.netlist, item.cell)
+    net, switches = static.read_cell(item.netlist, item.cell, item.name)
     driven = {net["VPWR"]: {1}, net["VGND"]: {0}}
     for port, level in zip(item.inputs, vector):
         driven[net[port]] = {level}

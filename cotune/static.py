@@ -81,8 +81,9 @@ def net_names(ports, transistors, resistors):
     return {node: best[pieces.find(node)][1] for node in nodes}
 
 
-def read_cell(path, cell):
-    ports, transistors, resistors = read_subcircuit(path, cell.name)
+def read_cell(path, cell, name=None):
+    """Nets and switches of a cell's netlist, whose subcircuit may carry another name."""
+    ports, transistors, resistors = read_subcircuit(path, name or cell.name)
     for role, names in (("input", cell.inputs), ("output", cell.outputs)):
         missing = [name for name in names if name not in ports]
         if missing:

@@ -1,0 +1,183 @@
+# ------------------------------------------------------------------------------
+# test_evaluate.py : candidate evaluation tests
+# ------------------------------------------------------------------------------
+
+import csv
+from pathlib import Path
+
+import pytest
+
+from cotune import ROOT, arcs, evaluate, spice
+from cotune.arcs import Arc, Result
+from cotune.evaluate import Candidate, Corner, EvaluateError, Outcome
+
+TT = spice.Corner("tt", "tt", 1.8, 25.0)
+SS = spice.Corner("ss", "ss", 1.6, 100.0)
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def test_settings_from_the_command_line():
+    assert evaluate.settings_of(["wn=0.5", "lp=0.2"]) == {"wn": "0.5", "lp": "0.2"}
+
+
+@pytest.mark.parametrize("pairs, message", [
+    (["wn"], "NAME=VALUE"),
+    (["=0.5"], "NAME=VALUE"),
+    (["wn="], "NAME=VALUE"),
+    (["wn=0.5", "wn=0.6"], "given twice"),
+])
+def test_garbled_settings_fail(pairs, message):
+    with pytest.raises(EvaluateError, match=message):
+        evaluate.settings_of(pairs)
+
+
+def test_committed_folder_is_refused(capsys):
+    assert evaluate.main(["co12t_inv_1", "--folder", str(ROOT / "cells")]) == 1
+    assert "must lie below build/" in capsys.readouterr().err
+
+
+def test_reproduce_takes_no_sizes():
+    with pytest.raises(SystemExit):
+        evaluate.main(["co12t_inv_1", "--folder", "build/x", "--reproduce",
+                       "--set", "wn=0.5"])
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def outcome(delay=100e-12, energy=10e-15, worst=1e-12, mean=0.5e-12, arc="A rise"):
+    found = Outcome("co12t_inv_1_c000", "co12t_inv_1", {"wn": 0.52}, 3)
+    for corner in (TT, SS):
+        found.corners[corner.name] = Corner(delay, arc, energy, 2e-15, worst, "A=1", mean)
+    return found
+
+
+def test_figures_name_every_candidate(tmp_path):
+    failed = Outcome("co12t_inv_1_c001", "co12t_inv_1", error="tt: no delay")
+    evaluate.write_figures([outcome(), failed], [TT, SS], tmp_path / "figures.csv")
+    rows = list(csv.DictReader(open(tmp_path / "figures.csv")))
+    assert [row["candidate"] for row in rows] == ["co12t_inv_1_c000", "co12t_inv_1_c001"]
+    assert rows[0]["status"] == "measured" and rows[0]["delay_ss_s"] == "1e-10"
+    assert rows[1]["status"] == "failed" and rows[1]["delay_tt_s"] == ""
+    assert rows[1]["error"] == "tt: no delay"
+
+
+# ------------------------------------------------------------------------------
+# Against the stored runs
+# ------------------------------------------------------------------------------
+
+def stored(tmp_path, worst=1e-12, delay=100e-12, energy=10e-15):
+    leakage = tmp_path / "leakage"
+    leakage.mkdir()
+    with open(leakage / "co12t_inv_1.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "entry", "state", "leakage_W"])
+        for corner in ("tt", "ss"):
+            writer.writerow([corner, "state", "A=0", "0.1e-12"])
+            writer.writerow([corner, "state", "A=1", f"{worst}"])
+            writer.writerow([corner, "worst", "A=1", f"{worst}"])
+            writer.writerow([corner, "least", "A=0", "0.1e-12"])
+            writer.writerow([corner, "mean", "", "0.5e-12"])
+    timed = tmp_path / "arcs"
+    results = []
+    for corner in ("tt", "ss"):
+        arc = Arc("Y", "A", "rise", "none", "fall", delay, 50e-12, 1e-15, 2e-15)
+        results.append(Result(corner, [arc], arc, energy, {"A": 2e-15}))
+    arcs.write_table(results, timed / "co12t_inv_1.csv")
+    return leakage, timed
+
+
+def test_reproduced_figures_pass(tmp_path):
+    leakage, timed = stored(tmp_path)
+    arc = "A rise under none to Y fall"
+    rows = evaluate.reproduce(outcome(arc=arc, delay=100.09e-12), [TT, SS], leakage, timed)
+    assert max(entry[4] for entry in rows) < 0.001
+
+
+@pytest.mark.parametrize("change", [
+    {"delay": 100.11e-12}, {"delay": 99.89e-12},
+    {"energy": 10.011e-15}, {"energy": 9.989e-15},
+    {"worst": 1.0011e-12}, {"worst": 0.9989e-12},
+    {"mean": 0.50056e-12},
+])
+def test_figure_just_past_the_limit_fails(tmp_path, change):
+    leakage, timed = stored(tmp_path)
+    found = outcome(arc="A rise under none to Y fall", **change)
+    with pytest.raises(EvaluateError, match="apart"):
+        evaluate.reproduce(found, [TT, SS], leakage, timed)
+
+
+def test_other_worst_arc_fails(tmp_path):
+    leakage, timed = stored(tmp_path)
+    with pytest.raises(EvaluateError, match="worst arc"):
+        evaluate.reproduce(outcome(arc="A fall under none to Y rise"), [TT, SS],
+                           leakage, timed)
+
+
+def test_missing_stored_run_fails(tmp_path):
+    with pytest.raises(EvaluateError, match="file not found"):
+        evaluate.reproduce(outcome(), [TT, SS], tmp_path, tmp_path)
+
+
+def test_failed_candidate_is_not_compared(tmp_path):
+    leakage, timed = stored(tmp_path)
+    with pytest.raises(EvaluateError, match="nothing to compare"):
+        evaluate.reproduce(Outcome("c", "co12t_inv_1", error="boom"), [TT], leakage, timed)
+
+
+# ------------------------------------------------------------------------------
+# Evaluations
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell, settings, message", [
+    ("co12t_inv_1", {"wx": "0.5"}, "co12t_inv_1: 'wx' is not a size"),
+    ("co12t_inv_1", {"wn": "0.523"}, "co12t_inv_1: wn = 0.523"),
+    ("co12t_inv_1", {"wn": "2.0"}, "co12t_inv_1: wn = 2.0"),
+    ("co12t_xor2_1", {"lp_inv": "0.5"}, "co12t_xor2_1: wp_inv = 0.42, lp_inv = 0.5"),
+])
+def test_refused_sizes_are_recorded_with_the_cell(tmp_path, cell, settings, message):
+    outcomes, _ = evaluate.evaluate(cell, [Candidate(f"{cell}_c000", settings)],
+                                    tmp_path / "w", [TT])
+    assert not outcomes[0].measured
+    assert outcomes[0].error.startswith(message)
+    rows = list(csv.DictReader(open(tmp_path / "w" / "figures.csv")))
+    assert rows[0]["status"] == "failed" and rows[0]["error"].startswith(message)
+
+
+def test_unwritten_extraction_is_a_failure(tmp_path):
+    silent = Path(__file__).parent / "cases" / "candidate" / "silent_signoff"
+    outcomes, _ = evaluate.evaluate("co12t_inv_1", [Candidate("co12t_inv_1_c000")],
+                                    tmp_path / "w", [TT], signoff=str(silent))
+    assert not outcomes[0].measured
+    assert "co12t_inv_1_c000" in outcomes[0].error
+
+
+def test_committed_tree_is_refused_before_anything_is_written(tmp_path):
+    with pytest.raises(evaluate.CandidateError, match="below build/"):
+        evaluate.evaluate("co12t_inv_1", [Candidate("co12t_inv_1_c000")], ROOT / "cells", [TT])
+    assert not (ROOT / "cells" / "figures.csv").exists()
+
+
+# The middle candidate drives 1 nF, so its output never crosses 50 % in the
+# window and the shared session stops. Each is then run alone.
+def test_batch_with_an_unmeasurable_middle_candidate(tmp_path):
+    batch = [Candidate("co12t_inv_1_c000"), Candidate("co12t_inv_1_c001", load=1e-9),
+             Candidate("co12t_inv_1_c002", {"wn": "0.6"})]
+    outcomes, _ = evaluate.evaluate("co12t_inv_1", batch, tmp_path / "w", [TT], count=2)
+    first, middle, last = outcomes
+    assert first.measured and last.measured, (first.error, last.error)
+    assert not middle.measured
+    assert "co12t_inv_1_c001" in middle.error and "delay" in middle.error
+    assert last.corners["tt"].delay != first.corners["tt"].delay
+
+    # the shared session, then one each
+    runs = sorted(path.name for path in (tmp_path / "w" / "runs").iterdir())
+    assert runs == ["tt", "tt-co12t_inv_1_c000", "tt-co12t_inv_1_c001",
+                    "tt-co12t_inv_1_c002"]
+    rows = list(csv.DictReader(open(tmp_path / "w" / "figures.csv")))
+    assert [row["status"] for row in rows] == ["measured", "failed", "measured"]
+    assert rows[0]["delay_tt_s"] and not rows[1]["delay_tt_s"]
