@@ -53,8 +53,8 @@ Each stage is a make target and prints its wall time.
 | `original` | a comparison of the cells without devices with every kit cell | gdstk |
 | `kit` | build/kit/CELL.gds and .spice for the kit cells of the comparison, then their extraction | gdstk, `signoff extract` |
 | `leakage` | build/leakage/CELL.csv for every drawn cell and kit cell | ngspice |
-| `delay` | build/delay/CELL.csv for co12t_inv_1 and sky130_fd_sc_hd__inv_1, the second-deck check, then build/doc/comparison.rst | ngspice |
-| `comparison` | doc/comparison.rst from the last leakage and delay runs | Python |
+| `arcs` | build/arcs/CELL.csv for every drawn cell with inputs and their kit cells, the second-deck check, then build/doc/comparison.rst | ngspice |
+| `comparison` | doc/comparison.rst from the last leakage and arc runs | Python |
 | `views` | copies of the built LEF files into lef/ | make |
 | `signoff` | build/signoff/cotune/report.json | `signoff run` |
 | `crosscheck` | nothing, it holds the bench rows of the last sign-off run to second simulations | ngspice |
@@ -89,17 +89,22 @@ stops `make leakage`:
   that state within 5 % at both corners,
 - a tenfold gmin or abstol moves no state of any cell by more than 1 %.
 
-Until the characteriser exists, `cotune.delay` measures co12t_inv_1 and
-sky130_fd_sc_hd__inv_1 with a transient bench on their extracted netlists, at
-tt and ss, in one ngspice session per corner. The input is a straight ramp of
-50 ps from 20 % to 80 %, the output carries 5 fF, and delays run from 50 % to
-50 %. Each edge is taken in the second input cycle from the DC state, and the
-third cycle must agree within 1 %. A second deck in tests/cases/delay, written
-apart from the module, measures co12t_inv_1's rise delay at tt, and
-`make delay` stops when the two differ by more than 3 %. The comparison then
-holds co12t_inv_1 to sky130_fd_sc_hd__inv_1 and stops on a miss: worst-state
-leakage at most 0.33 times the kit's at tt and at most the kit's at ss, and the
-slower output edge at most 1.2 times the kit's at both corners.
+Until the characteriser exists, `cotune.arcs` measures every arc of the drawn
+cells with inputs and of their kit cells with a transient bench on the
+extracted netlists, at tt and ss, in one ngspice session per corner. An arc is
+one input switching under a side state in which an output follows it, and it
+gives the delay, the output transition, the switching energy and the input
+capacitance. The input is a straight ramp of 50 ps from 20 % to 80 %, every
+output carries 5 fF, and delays run from 50 % to 50 %. Each edge is taken in
+the second input cycle from the DC state, and the third cycle must agree
+within 1 %. `make arcs` stops when the worst arc of co12t_inv_1 or
+co12t_xor2_1 at tt differs by more than 1 % from its second deck in
+tests/cases/arcs, written apart from the module, or when the energy of
+co12t_inv_1 with 100 fF more load does not grow by that load's C V^2 within
+3 %. The comparison then holds co12t_inv_1 to sky130_fd_sc_hd__inv_1 and stops
+on a miss: worst-state leakage at most 0.33 times the kit's at tt and at most
+the kit's at ss, and the worst-arc delay at most 1.2 times the kit's at both
+corners.
 
 doc/leakage.rst describes the study and gives the device leakage map of the
 model bins, and doc/comparison.rst sets the central cells against
