@@ -143,10 +143,15 @@ def arc_results(names, folder=ARCS):
     """{cell name: {corner: Result}} from the arc tables."""
     found = {}
     for name in names:
+        path = Path(folder) / f"{name}.csv"
         try:
-            found[name] = arcs.read_table(Path(folder) / f"{name}.csv")
+            found[name] = arcs.read_table(path)
         except ArcError as error:
             raise CompareError(f"{name}: {error}") from None
+
+        # The reader lets a garbled arc energy through as a ValueError.
+        except ValueError as error:
+            raise CompareError(f"{name}: {shown(path)}: {error}") from None
     return found
 
 

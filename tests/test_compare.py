@@ -324,11 +324,17 @@ def test_missing_corner_names_the_cell(tmp_path):
         comparator_figures(tmp_path, "ss")
 
 
-def test_garbled_arc_table_names_the_cell(tmp_path):
+@pytest.mark.parametrize("field, message", [
+    (7, "delay 'late' is not a number"), (9, "could not convert string to float: 'late'")])
+def test_garbled_arc_table_names_the_cell(tmp_path, field, message):
     made_up(tmp_path)
     path = tmp_path / f"{XNOR}.csv"
-    path.write_text(path.read_text().replace("1.8e-10", "late", 1))
-    with pytest.raises(CompareError, match=f"^{XNOR}: .*'late' is not a number"):
+    lines = path.read_text().splitlines(True)
+    fields = lines[1].split(",")
+    fields[field] = "late"
+    lines[1] = ",".join(fields)
+    path.write_text("".join(lines))
+    with pytest.raises(CompareError, match=f"^{XNOR}: .*{message}"):
         comparator_figures(tmp_path)
 
 
