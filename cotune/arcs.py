@@ -567,15 +567,18 @@ def read_table(path):
                 table["worst"] = (entry["output"], entry["pin"], entry["edge"],
                                   entry["side"], entry["output_edge"], delay)
                 continue
+            try:
+                energy = float(entry["energy_J"])
+            except ValueError:
+                energy = math.nan
+            if not math.isfinite(energy):
+                raise ArcError(f"{shown(path)}:{line}: energy '{entry['energy_J']}' is "
+                               f"not a number")
             table["arcs"].append(Arc(
                 entry["output"], entry["pin"], entry["edge"], entry["side"],
                 entry["output_edge"], delay,
-                number(entry["transition_s"], path, line, "transition"),
-                float(entry["energy_J"] or "nan"),
+                number(entry["transition_s"], path, line, "transition"), energy,
                 number(entry["capacitance_F"], path, line, "capacitance")))
-            if not math.isfinite(table["arcs"][-1].energy):
-                raise ArcError(f"{shown(path)}:{line}: energy '{entry['energy_J']}' is "
-                               f"not a number")
         elif kind == "energy":
             if "energy" in table:
                 raise ArcError(f"{shown(path)}:{line}: a second energy row")

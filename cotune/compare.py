@@ -148,10 +148,6 @@ def arc_results(names, folder=ARCS):
             found[name] = arcs.read_table(path)
         except ArcError as error:
             raise CompareError(f"{name}: {error}") from None
-
-        # The reader lets a garbled arc energy through as a ValueError.
-        except ValueError as error:
-            raise CompareError(f"{name}: {shown(path)}: {error}") from None
     return found
 
 

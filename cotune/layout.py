@@ -56,6 +56,17 @@ def snap_up(value, grid=0.005):
     return round(math.ceil(value / grid - 1e-6) * grid, 3)
 
 
+def gate_span(centre, length):
+    """Edges of a gate of exactly this length about a centre.
+
+    A length that is an odd number of grid steps cannot sit centred on a grid
+    point, and snapping both edges would draw it one step long or short, so
+    the gate moves half a step to the left instead.
+    """
+    left = snap_down(centre - length / 2)
+    return left, snap(left + length)
+
+
 # ------------------------------------------------------------------------------
 # Canvas
 # ------------------------------------------------------------------------------
@@ -258,8 +269,10 @@ def device_pair(canvas, sizes, kind):
     offset = length / 2 + LICON_GATE_SPACE + LICON / 2
     reach = offset + LICON / 2 + LICON_DIFF_SIDE
     gate_x = site_centre_at_or_after(EDGE_DIFF + reach, rules["row"]["site_width"])
+    gate_left, gate_right = gate_span(gate_x, length)
     return Pair(nfet, pfet, n_low, n_high, p_low, p_high, length, reach, gate_x,
-                snap(gate_x - offset), snap(gate_x + offset))
+                snap(gate_left - LICON_GATE_SPACE - LICON / 2),
+                snap(gate_right + LICON_GATE_SPACE + LICON / 2))
 
 
 def draw_inverter(canvas, sizes):
@@ -290,12 +303,14 @@ def draw_inverter(canvas, sizes):
     p_drain = contact_column(canvas, drain_x, p_low, p_high, "Y")
 
     # gate
-    canvas.box("poly.drawing", gate_x - nfet.length / 2, n_low - POLY_END,
-               gate_x + nfet.length / 2, n_high + POLY_DIFF_SPACE)
-    canvas.box("poly.drawing", gate_x - pfet.length / 2, p_low - POLY_DIFF_SPACE,
-               gate_x + pfet.length / 2, p_high + POLY_END)
-    canvas.box("poly.drawing", gate_x - length / 2, n_high + POLY_DIFF_SPACE,
-               gate_x + length / 2, p_low - POLY_DIFF_SPACE)
+    n_gate, p_gate, gate = (gate_span(gate_x, value)
+                            for value in (nfet.length, pfet.length, length))
+    canvas.box("poly.drawing", n_gate[0], n_low - POLY_END, n_gate[1],
+               n_high + POLY_DIFF_SPACE)
+    canvas.box("poly.drawing", p_gate[0], p_low - POLY_DIFF_SPACE, p_gate[1],
+               p_high + POLY_END)
+    canvas.box("poly.drawing", gate[0], n_high + POLY_DIFF_SPACE, gate[1],
+               p_low - POLY_DIFF_SPACE)
 
     # source straps to the rails
     canvas.box("li1.drawing", source_x - LI_WIDTH / 2, 0,
@@ -313,7 +328,7 @@ def draw_inverter(canvas, sizes):
     pin_x = snap(site / 2)
     input_x = max(pin_x, snap(EDGE_POLY + LICON_POLY_SIDE + LICON / 2))
     half = max(LI_WIDTH / 2, input_x - pin_x + LICON / 2)
-    if input_x + LICON / 2 + LICON_POLY_SIDE > gate_x + length / 2:
+    if input_x + LICON / 2 + LICON_POLY_SIDE > gate[1]:
         raise RuleError(f"{name}: no room for the input contact left of the gate")
     middle = snap((n_high + p_low) / 2)
     contact_low = middle - LICON / 2
@@ -324,7 +339,7 @@ def draw_inverter(canvas, sizes):
     canvas.box("licon1.drawing", input_x - LICON / 2, contact_low,
                input_x + LICON / 2, contact_high, "A")
     canvas.box("poly.drawing", input_x - LICON / 2 - LICON_POLY_SIDE,
-               contact_low - LICON_POLY_END, gate_x + length / 2,
+               contact_low - LICON_POLY_END, gate[1],
                contact_high + LICON_POLY_END)
     canvas.box("npc.drawing", 0, contact_low - NPC_ENCLOSURE, canvas.width,
                contact_high + NPC_ENCLOSURE)
@@ -401,17 +416,16 @@ def draw_tie(canvas, sizes):
         raise RuleError(f"{name}: HI and LO are closer than the li1 space")
 
     # nfet gate, contacted over the left column
-    canvas.box("poly.drawing", gate_x - nfet.length / 2, n_low - POLY_END,
-               gate_x + nfet.length / 2, hi_y + pad)
+    n_gate, p_gate = gate_span(gate_x, nfet.length), gate_span(gate_x, pfet.length)
+    canvas.box("poly.drawing", n_gate[0], n_low - POLY_END, n_gate[1], hi_y + pad)
     canvas.box("poly.drawing", left_x - LICON / 2 - LICON_POLY_SIDE, hi_y - pad,
-               gate_x + nfet.length / 2, hi_y + pad)
+               n_gate[1], hi_y + pad)
     canvas.box("licon1.drawing", left_x - LICON / 2, hi_y - LICON / 2,
                left_x + LICON / 2, hi_y + LICON / 2, "HI")
 
     # pfet gate, contacted over the right column
-    canvas.box("poly.drawing", gate_x - pfet.length / 2, lo_y - pad,
-               gate_x + pfet.length / 2, p_high + POLY_END)
-    canvas.box("poly.drawing", gate_x - pfet.length / 2, lo_y - pad,
+    canvas.box("poly.drawing", p_gate[0], lo_y - pad, p_gate[1], p_high + POLY_END)
+    canvas.box("poly.drawing", p_gate[0], lo_y - pad,
                right_x + LICON / 2 + LICON_POLY_SIDE, lo_y + pad)
     canvas.box("licon1.drawing", right_x - LICON / 2, lo_y - LICON / 2,
                right_x + LICON / 2, lo_y + LICON / 2, "LO")
@@ -551,6 +565,7 @@ class Column:
     gate: str
     lower: Device
     upper: Device
+    centre: float = None        # exact, between the contact columns
 
 
 def place(name, plan, sizes, rules):
@@ -578,7 +593,7 @@ def place(name, plan, sizes, rules):
                 has_upper = block.upper[position - 1] is not None and block.upper[position] is not None
                 columns.append(Column(snap(x + pitch / 2), gate,
                                       lower if has_lower else None,
-                                      upper if has_upper else None))
+                                      upper if has_upper else None, x + pitch / 2))
                 x = snap(x + pitch)
             positions.append(Position(x, block.lower[position], block.upper[position], index))
     return positions, columns, blocks
@@ -662,6 +677,8 @@ def draw_plan(canvas, plan, sizes, inputs):
     offset = snap((sites * site - content - first) / 2 + first)
     for item in positions + columns:
         item.x = snap(item.x + offset)
+    for column in columns:
+        column.centre += offset
 
     n_low = devices["nfet_bottom"]
     p_high = devices["pfet_top"]
@@ -764,15 +781,16 @@ def draw_plan(canvas, plan, sizes, inputs):
         top = y + PAD_HEIGHT / 2
         if column.lower:
             n_high = snap(n_low + column.lower.width)
-            canvas.box("poly.drawing", column.x - lower_length / 2, n_low - POLY_END,
-                       column.x + lower_length / 2, n_high + POLY_DIFF_SPACE)
+            left, right = gate_span(column.centre, lower_length)
+            canvas.box("poly.drawing", left, n_low - POLY_END, right, n_high + POLY_DIFF_SPACE)
             bottom = n_high + POLY_DIFF_SPACE
         if column.upper:
             p_low = snap(p_high - column.upper.width)
-            canvas.box("poly.drawing", column.x - upper_length / 2, p_low - POLY_DIFF_SPACE,
-                       column.x + upper_length / 2, p_high + POLY_END)
+            left, right = gate_span(column.centre, upper_length)
+            canvas.box("poly.drawing", left, p_low - POLY_DIFF_SPACE, right, p_high + POLY_END)
             top = p_low - POLY_DIFF_SPACE
-        canvas.box("poly.drawing", column.x - length / 2, bottom, column.x + length / 2, top)
+        left, right = gate_span(column.centre, length)
+        canvas.box("poly.drawing", left, bottom, right, top)
         canvas.box("poly.drawing", column.x - PAD_WIDTH / 2, y - PAD_HEIGHT / 2,
                    column.x + PAD_WIDTH / 2, y + PAD_HEIGHT / 2)
         canvas.box("licon1.drawing", column.x - LICON / 2, y - LICON / 2,

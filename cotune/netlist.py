@@ -243,8 +243,10 @@ def number(value):
 def finger_model(model, finger, kinds):
     """Model of one drawn finger.
 
-    Magic extracts an nfet narrower than narrow_below as the special model, so
-    the netlist must name the same model for LVS and simulation.
+    The kit names an nfet narrower than narrow_below under the standard-cell
+    marker as the special model. Note that the extraction of 'signoff
+    extract' names such a finger nfet_01v8 all the same, which has no model
+    there, so the size ranges keep pull-downs at narrow_below or wider.
     """
     if model == kinds["pull_down"] and Decimal(str(finger)) < Decimal(str(kinds["narrow_below"])):
         return kinds["narrow_pull_down"]

@@ -10,9 +10,10 @@ Design review
 1. Findings
 ===========
 
-The findings below come from two reviews of the plan against the
-specification, the first before any design work and the second later. Each
-was raised with a failing case. The table gives the case, its severity, the
+The findings below come from three reviews of the plan against the
+specification, the first before any design work, the second later, and the
+third on the plan for the sizing loop (rows L1 to L5). Each was raised with
+a failing case. The table gives the case, its severity, the
 fix in the design, and the test or run that covers it. Where the part that carries the fix is not
 built yet, the cover column says so and the part stands on the pending list.
 
@@ -133,6 +134,60 @@ built yet, the cover column says so and the part stands on the pending list.
      - ``cotune/inputs.py`` in the ``extract`` stage, and
        ``tests/test_inputs.py`` (a transmission-gate XOR fails). The probe of
        section 2 puts the share at under 1 %.
+
+   * - L1
+     - Eight co12t_cmp1_1 candidates share one ngspice session at ss. One has
+       a long, narrow GT pull-up whose rise outlasts the window, so its
+       measure fails, the engine fails the whole job, and all eight are
+       recorded as failed, the default among them.
+     - high
+     - Every printed figure carries its candidate's name. A stopped session
+       is run again one candidate per session, and only those that fail alone
+       are recorded as failed. The default is measured first and alone, and
+       the loop stops if it fails.
+     - ``test_batch_with_an_unmeasurable_middle_candidate`` in
+       ``tests/test_evaluate.py``: three co12t_inv_1 candidates at tt, the
+       middle one loaded with 1 nF so that its output never crosses 50 %. The
+       first and third are recorded with their figures, the middle one as
+       failed with the measure that failed, and the run folders show the
+       shared session and one session each. Measuring the default first and
+       alone is part of the loop, which is not built yet (``sizing:loop``).
+   * - L2
+     - The default's worst arc is 228 ps and the loop records its chosen
+       point at 1.1996 times it. The acceptance check re-measures it at 1.202
+       times and fails on a clean run. The same holds for ss leakage at 0.999
+       of the default.
+     - high
+     - A candidate is eligible only with delay at most 1.2/1.02 times the
+       default's and leakage at most the default's divided by 1.02, at tt and
+       at ss. The default is chosen when no Pareto point is eligible.
+     - Not built yet (``sizing:loop``). Selector tests at and just past
+       1.2/1.02 at both corners, and the acceptance check at both corners.
+   * - L3
+     - A first run writes a chosen point into sizes.toml, and a second run
+       takes it as its default, so the bounds drift from the hand sizing.
+     - medium
+     - The hand-sized default is kept in cells/CELL/default.toml, which the
+       loop never writes, and it is measured in the same run.
+     - Not built yet (``sizing:loop``). A test that a second run still
+       judges against default.toml.
+   * - L4
+     - co12t_cmp1_1 moves to another family, and the port-swap patch still
+       edits the schematic that is no longer netlisted, so the fault's build
+       fails instead of LVS.
+     - medium
+     - Both LVS faults are written for each family, and the ``[[fault]]``
+       entries name the drawn family's patches.
+     - Not built yet (the second family). A unit test that holds the entries
+       to the family that sizes.toml records.
+   * - L5
+     - Rounds around four Pareto points over eight size names make 64
+       candidates a round, and the smoke run outgrows its stage.
+     - medium
+     - One total candidate count per cell, given in the Makefile, ends the
+       rounds, and the smoke run is four candidates.
+     - Not built yet (``sizing:loop``). The rate of ``make bench-evaluate``
+       (README, section on the evaluator) is measured and fixes the counts.
 
 2. Probes of the second review
 ==============================

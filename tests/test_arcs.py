@@ -351,6 +351,10 @@ def test_missing_table_fails(tmp_path):
     (lambda rows: [row[:7] + ["1e-9"] + row[8:] if row[1] == "worst" else row
                    for row in rows], "not one of its arcs"),
     (lambda rows: rows + [["tt", "slowest"] + [""] * 9], "unknown entry"),
+    (lambda rows: [row[:9] + ["lots"] + row[10:] if row[1] == "arc" else row
+                   for row in rows], "energy 'lots' is not a number"),
+    (lambda rows: [row[:9] + [""] + row[10:] if row[1] == "arc" else row
+                   for row in rows], "energy '' is not a number"),
 ])
 def test_garbled_table_fails(tmp_path, change, message):
     arcs.write_table([collected(TT)], tmp_path / "cell.csv")

@@ -72,7 +72,7 @@ def test_default_sizes_are_the_committed_table(cell):
 
 @pytest.mark.parametrize("cell, settings, expected", [
     ("co12t_xor2_1", {"wn": "0.5"}, {"wn": 0.5}),
-    ("co12t_xor2_1", {"wn": 0.36, "wp": "1.035"}, {"wn": 0.36, "wp": 1.035}),
+    ("co12t_xor2_1", {"wn": 0.42, "wp": "1.035"}, {"wn": 0.42, "wp": 1.035}),
     ("co12t_xor2_1", {"ln": 0.995}, {"ln": 0.995}),
     ("co12t_cmp1_1", {"lp_gt": "0.495", "wp_gt": 0.42}, {"lp_gt": 0.495, "wp_gt": 0.42}),
     ("co12t_inv_1", {"wp": "1.55", "nfn": "1"}, {"wp": 1.55, "nfn": 1}),
@@ -90,20 +90,21 @@ def test_inside_a_range(cell, settings, expected):
     ("co12t_xor2_1", {"nfn": 1}, "'nfn' is not a size in [size]"),
     ("co12t_xor2_1", {"wn": "0.503"}, "wn = 0.503 um is off the 0.005 um grid"),
     ("co12t_xor2_1", {"wn": 0.5201}, "wn = 0.5201 um is off the 0.005 um grid"),
-    ("co12t_xor2_1", {"wn": 0.83}, "wn = 0.83 lies outside its range 0.36 to 0.825"),
-    ("co12t_xor2_1", {"wn": 0.355}, "wn = 0.355 lies outside its range 0.36 to 0.825"),
+    ("co12t_xor2_1", {"wn": 0.83}, "wn = 0.83 lies outside its range 0.42 to 0.825"),
+    ("co12t_xor2_1", {"wn": 0.415}, "wn = 0.415 lies outside its range 0.42 to 0.825"),
+    ("co12t_xor2_1", {"wn_inv": "0.36"}, "wn_inv = 0.36 lies outside its range 0.42 to"),
     ("co12t_xor2_1", {"wp_inv": "1.04"}, "wp_inv = 1.04 lies outside its range"),
     ("co12t_xor2_1", {"wp_inv": "0.415"}, "wp_inv = 0.415 lies outside its range"),
     ("co12t_xnor2_1", {"ln": 1.0}, "ln = 1.0 lies outside its range 0.15 to 0.995"),
     ("co12t_xnor2_1", {"ln": 0.145}, "ln = 0.145 lies outside its range"),
-    ("co12t_inv_1", {"wn": "1.215"}, "wn = 1.215 lies outside its range 0.36 to 1.21"),
+    ("co12t_inv_1", {"wn": "1.215"}, "wn = 1.215 lies outside its range 0.42 to 1.21"),
     ("co12t_inv_1", {"nfp": 2}, "nfp = 2 lies outside its range 1 to 1"),
     ("co12t_inv_1", {"nfp": "1.5"}, "nfp = 1.5 is not a finger count"),
     ("co12t_cmp1_1", {"lp_gt": 0.5, "wp_gt": 0.42}, "wp_gt = 0.42, lp_gt = 0.5: XMP"),
     ("co12t_xor2_1", {"lp_inv": "0.5"}, "wp_inv = 0.42, lp_inv = 0.5: XMPIA finger W=0.42 "
      "L=0.5 um lies in bin sky130_fd_pr__pfet_01v8_hvt W 0.42-0.55 L 0.5-1 um of "
      "tech/bins.toml, which stops ngspice at ss"),
-    ("co12t_xor2_1", {"wn": 0.4, "ln": 0.2}, "wn = 0.4, ln = 0.2: XMN"),
+    ("co12t_xor2_1", {"wn": 0.4, "ln": 0.2}, "wn = 0.4 lies outside its range 0.42 to"),
     ("co12t_xor2_1", {"wn": "abc"}, "wn = 'abc' is not a number"),
     ("co12t_xor2_1", {"wn": "nan"}, "wn = 'nan' is not a number"),
     ("co12t_xor2_1", {"wn": ""}, "wn = '' is not a number"),
@@ -135,16 +136,16 @@ def replaced(old, new):
     return lambda text: text.replace(old, new)
 
 
-RANGE = "wn     = [0.36, 0.825]"
+RANGE = "wn     = [0.42, 0.825]"
 
 
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.split("\n[range]")[0], "has no [range] table"),
     (replaced(RANGE, "wn     = [0.825]"), "wn has no range"),
-    (replaced(RANGE, "wn     = [0.825, 0.36]"), "wn has no range"),
-    (replaced(RANGE, 'wn     = [0.36, "x"]'), "wn has no range"),
+    (replaced(RANGE, "wn     = [0.825, 0.42]"), "wn has no range"),
+    (replaced(RANGE, 'wn     = [0.42, "x"]'), "wn has no range"),
     (replaced(RANGE + "\n", ""), "wn has no range"),
-    (replaced(RANGE, "wn     = [0.36, 0.825"), "is garbled"),
+    (replaced(RANGE, "wn     = [0.42, 0.825"), "is garbled"),
     (replaced("wn     = 0.52", "wn     = 0.83"), "wn = 0.83 lies outside"),
 ], ids=["no_table", "one_end", "reversed", "text_end", "no_entry", "garbled", "default_outside"])
 def test_garbled_table(tmp_path, edit, message):
@@ -179,7 +180,12 @@ def test_range_ends_are_the_generators(cell):
 
         low, high = Decimal(str(low)), Decimal(str(high))
         assert draws(low) and draws(high), name
-        assert not draws(low - GRID), name
+        if name.startswith("wn"):
+            # The generator draws narrower pull-downs, which the extraction
+            # names nfet_01v8, a model without a bin below narrow_below.
+            assert low == Decimal(str(RULES["devices"]["narrow_below"])), name
+        else:
+            assert not draws(low - GRID), name
         if name.startswith("l"):
             assert high + GRID == maximum, name
         else:
@@ -193,9 +199,11 @@ def test_range_ends_are_the_generators(cell):
 def test_write_views(tmp_path):
     before = tree_status()
     name = candidate_name("co12t_xor2_1", 3)
+    built = {path: path.stat().st_mtime_ns for path in ROOT.glob(f"build/**/{name}*")}
     sites = write_views("co12t_xor2_1", name, candidate_sizes("co12t_xor2_1", {}), tmp_path)
     assert tree_status() == before
-    assert not list(ROOT.glob(f"build/**/{name}*"))
+    assert {path: path.stat().st_mtime_ns
+            for path in ROOT.glob(f"build/**/{name}*")} == built
 
     assert type(sites) is int and sites == layout.draw("co12t_xor2_1").sites
     files = sorted(str(path.relative_to(tmp_path)) for path in tmp_path.rglob("*"))

@@ -325,7 +325,7 @@ def test_missing_corner_names_the_cell(tmp_path):
 
 
 @pytest.mark.parametrize("field, message", [
-    (7, "delay 'late' is not a number"), (9, "could not convert string to float: 'late'")])
+    (7, "delay 'late' is not a number"), (9, "energy 'late' is not a number")])
 def test_garbled_arc_table_names_the_cell(tmp_path, field, message):
     made_up(tmp_path)
     path = tmp_path / f"{XNOR}.csv"

@@ -569,3 +569,39 @@ def test_lines_sharing_a_track_fail(monkeypatch):
     monkeypatch.setitem(layout.PLANS, "co12t_xor2_1", plan)
     with pytest.raises(RuleError, match="overlap on track 1"):
         layout.draw("co12t_xor2_1", RULES, dict(XOR_SIZES))
+
+
+# ------------------------------------------------------------------------------
+# Gate lengths an odd number of grid steps long
+# ------------------------------------------------------------------------------
+
+def gate_widths(canvas):
+    """Widths of the poly over each diffusion box, as drawn."""
+    widths = []
+    for gate in boxes(canvas, "poly.drawing"):
+        for diff in boxes(canvas, "diff.drawing"):
+            if gate[0] > diff[0] and gate[2] < diff[2] and gate[1] < diff[1] \
+                    and gate[3] > diff[3]:
+                widths.append(round(gate[2] - gate[0], 4))
+    return widths
+
+
+# A centred gate of 0.155 um would snap to 0.15 or 0.16 um, and LVS then
+# finds the layout's length different from the schematic's.
+@pytest.mark.parametrize("cell, sizes, expected", [
+    ("co12t_inv_1", {"ln": 0.155, "lp": 0.175}, {0.155, 0.175}),
+    ("co12t_conb_1", {"ln": 0.165, "lp": 0.185}, {0.165, 0.185}),
+    ("co12t_xor2_1", {"ln": 0.155, "lp": 0.165, "ln_inv": 0.175, "lp_inv": 0.18},
+     {0.155, 0.165, 0.175, 0.18}),
+    ("co12t_cmp1_1", {"ln_gt": 0.165, "lp_gt": 0.155, "ln": 0.16, "lp": 0.195},
+     {0.15, 0.155, 0.16, 0.165, 0.195}),
+])
+def test_gates_are_drawn_at_their_length(cell, sizes, expected):
+    table = dict(layout.load_sizes(cell), **sizes)
+    assert set(gate_widths(layout.draw(cell, RULES, table))) == expected
+
+
+def test_gate_span_keeps_the_length():
+    assert layout.gate_span(0.23, 0.155) == (0.15, 0.305)
+    assert layout.gate_span(0.2175, 0.155) == (0.14, 0.295)
+    assert layout.gate_span(0.23, 0.15) == (0.155, 0.305)
