@@ -162,12 +162,20 @@ def test_committed_tree_is_refused_before_anything_is_written(tmp_path):
     assert not (ROOT / "cells" / "figures.csv").exists()
 
 
+def built():
+    """Every file under the project's build folder, with its time."""
+    return {path: path.stat().st_mtime_ns for path in (ROOT / "build").rglob("*")
+            if path.is_file()}
+
+
 # The middle candidate drives 1 nF, so its output never crosses 50 % in the
 # window and the shared session stops. Each is then run alone.
 def test_batch_with_an_unmeasurable_middle_candidate(tmp_path):
     batch = [Candidate("co12t_inv_1_c000"), Candidate("co12t_inv_1_c001", load=1e-9),
              Candidate("co12t_inv_1_c002", {"wn": "0.6"})]
+    before = built()
     outcomes, _ = evaluate.evaluate("co12t_inv_1", batch, tmp_path / "w", [TT], count=2)
+    assert built() == before
     first, middle, last = outcomes
     assert first.measured and last.measured, (first.error, last.error)
     assert not middle.measured

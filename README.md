@@ -53,7 +53,8 @@ Each stage is a make target and prints its wall time.
 | `original` | a comparison of the cells without devices with every kit cell | gdstk |
 | `kit` | build/kit/CELL.gds and .spice for the kit cells of the comparison, then their extraction | gdstk, `signoff extract` |
 | `leakage` | build/leakage/CELL.csv for every drawn cell and kit cell | ngspice |
-| `arcs` | build/arcs/CELL.csv for every drawn cell with inputs and their kit cells, the load check, the second-deck check, then build/doc/comparison.rst | ngspice |
+| `arcs` | build/arcs/CELL.csv for every drawn cell with inputs and their kit cells, the load check, the second-deck check, build/doc/comparison.rst, then co12t_inv_1 rebuilt by the evaluator in build/evaluate and held to them | ngspice, `signoff extract` |
+| `bench-evaluate` | nine candidates of co12t_xor2_1 in build/bench-evaluate, and the rate printed | xschem, gdstk, `signoff extract`, ngspice |
 | `comparison` | doc/comparison.rst from the last leakage and arc runs | Python |
 | `views` | copies of the built LEF files into lef/ | make |
 | `signoff` | build/signoff/cotune/report.json | `signoff run` |
