@@ -490,8 +490,6 @@ def section(text, heading, following):
     return text.split(heading, 1)[1].split(following, 1)[0]
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss, pending row compare:document: "
-                   "doc/comparison.rst is regenerated once the second decks exist")
 def test_method_names_the_pins_of_the_cell_table():
     text = rendered({"sources": "commit 0000000", "date": "2026-01-01",
                      "ngspice": "ngspice-45", "kit": "sky130A"})
