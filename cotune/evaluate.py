@@ -440,7 +440,8 @@ def run_benchmark(folder):
     measured = sum(outcome.measured for outcome in outcomes)
     spent = times.layout + times.extraction + times.simulation
     print(f"{measured} of {len(outcomes)} candidates measured in {wall:.1f} s on {pool} "
-          f"cores in {batches} folders: {measured / (wall / 60 * pool):.2f} candidates "
+          f"cores in {batches} folder{'s' if batches != 1 else ''}: "
+          f"{measured / (wall / 60 * pool):.2f} candidates "
           f"per core-minute")
     if spent > 0:
         print("time in each folder: " + ", ".join(

@@ -171,3 +171,41 @@ contact, and the two pins hold vias on the outer site centres. Every
 row number the generators use (site, track pitch, rails, wells, device rows and
 tap diffusion) is read from tech/co12t.toml, and kit rule values are kept in
 `cotune/layout.py`.
+
+## 6. Evaluator
+
+`python -m cotune.evaluate CELL --set NAME=VALUE ... --folder DIR` builds one
+candidate sizing of a cell and measures it. The sizes not given keep their
+committed values in cells/CELL/sizes.toml, whose `[range]` table bounds each
+size name. A value off the 0.005 um grid, outside its range, or in a model
+bin that tech/bins.toml marks as stopping ngspice is refused with the cell and
+the size named. The candidate is named CELL_cNNN (`--number`), and its sizes,
+schematic netlist, layout and LEF are written under DIR, with a generated
+sign-off configuration from which `signoff extract` runs. DIR must lie outside
+the project or below a subfolder of build/, so no committed file is written.
+
+Every candidate of one call shares one ngspice session per corner, which
+holds the leakage states and the arcs with the solver settings of
+`make leakage` and `make arcs`. Each figure carries its candidate's name.
+When a session stops, each of its candidates runs again in a session of its
+own, and only those that fail alone are recorded as failed, with their error.
+The figures (width in sites, worst-arc delay, switching energy, largest input
+capacitance, worst-state and mean leakage, at tt and ss) are printed and
+written to DIR/figures.csv. With `--reproduce` the committed sizing is held to
+the last `make leakage` and `make arcs` within 0.1 %, which `make arcs` does
+for co12t_inv_1.
+
+Pull-down widths start at 0.42 um, although the generator draws 0.36 um,
+because the extraction of `signoff extract` names a narrower nfet
+sky130_fd_pr__nfet_01v8, which has no model there (signoff/pending,
+sizing:narrow_pull_down).
+
+`make bench-evaluate` evaluates the committed sizing of co12t_xor2_1 and eight
+seeded variations of it, each size moved by up to four grid steps inside its
+range, in as many folders as the pool holds pairs of corner sessions. The
+following table gives its rate, printed and not gated.
+
+| Run | Cores | Folders | Measured | Wall time | Candidates per core-minute | Layout, extraction, simulation |
+|---|---|---|---|---|---|---|
+| `make bench-evaluate` at fadcb76 | 8 | 4 | 9 of 9 | 56.3 s | 1.20 | 2 %, 6 %, 92 % |
+| `python -m cotune.evaluate --bench` at fadcb76, `taskset -c 0,1`, `COTUNE_JOBS=2` | 2 | 1 | 9 of 9 | 248.2 s | 1.09 | 1 %, 3 %, 96 % |
