@@ -197,18 +197,20 @@ def output_pairs(cell, functions=cell_functions):
     return pairs
 
 
+def largest(values, what="value", where=""):
+    """Key of the largest value, picked as the arc bench picks its worst arc."""
+    try:
+        return arcs.pick(values, what)
+    except ArcError as error:
+        raise CompareError(f"{where}: {error}" if where else str(error)) from None
+
+
 def worst_arc(result, output, where):
     """Slowest arc to an output. Equal delays go to the first arc in key order."""
-    found = sorted((arc for arc in result.arcs if arc.output == output),
-                   key=lambda arc: arc.key)
+    found = {arc.key: arc for arc in result.arcs if arc.output == output}
     if not found:
         raise CompareError(f"{where}: no arc to {output}")
-    return max(found, key=lambda arc: arc.delay)
-
-
-def largest(values):
-    """Key of the largest value. Equal values go to the first key in sorted order."""
-    return max(sorted(values), key=lambda key: values[key])
+    return found[largest({key: arc.delay for key, arc in found.items()}, "delay", where)]
 
 
 @dataclass
@@ -246,8 +248,10 @@ def figures(cell, results, corner, functions=cell_functions):
             total, pins = loads[driver]
             loads[driver] = (total + theirs[name].capacitance[kit_pin],
                              pins + [f"{short(name)} {kit_pin}"])
-    mine = largest({pin: ours.capacitance[pin] for pin in cell.inputs})
-    kit = largest({pin: loads[pin][0] for pin in cell.inputs})
+    where = f"{cell.name} {corner}"
+    mine = largest({pin: ours.capacitance[pin] for pin in cell.inputs}, "capacitance",
+                   where)
+    kit = largest({pin: loads[pin][0] for pin in cell.inputs}, "capacitance", where)
     capacitance = (mine, ours.capacitance[mine], kit, loads[kit][0], tuple(loads[kit][1]))
     return Figures(delays, energy, capacitance)
 
