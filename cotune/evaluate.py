@@ -48,7 +48,7 @@ class Candidate:
 
 
 @dataclass
-class Corner:
+class AtCorner:
     delay: float
     arc: str
     energy: float
@@ -115,7 +115,7 @@ def corner_figures(member, corner, figures):
     except (LeakageError, ArcError) as error:
         raise EvaluateError(str(error)) from None
     state, _, worst = result.rows[result.worst]
-    return Corner(arc.worst.delay, arc.worst.name, arc.energy,
+    return AtCorner(arc.worst.delay, arc.worst.name, arc.energy,
                   max(arc.capacitance.values()), worst, state, result.mean)
 
 
@@ -410,7 +410,7 @@ def main(argv=None):
 
 
 def run_one(arguments):
-    folder = candidate.checked_folder(arguments.folder)
+    folder = arguments.folder
     corners = spice.load_corners()
     name = candidate.candidate_name(arguments.cell, arguments.number)
     item = Candidate(name, settings_of(arguments.set))

@@ -9,7 +9,7 @@ import pytest
 
 from cotune import ROOT, arcs, evaluate, spice
 from cotune.arcs import Arc, Result
-from cotune.evaluate import Candidate, Corner, EvaluateError, Outcome
+from cotune.evaluate import AtCorner, Candidate, EvaluateError, Outcome
 
 TT = spice.Corner("tt", "tt", 1.8, 25.0)
 SS = spice.Corner("ss", "ss", 1.6, 100.0)
@@ -52,7 +52,7 @@ def test_reproduce_takes_no_sizes():
 def outcome(delay=100e-12, energy=10e-15, worst=1e-12, mean=0.5e-12, arc="A rise"):
     found = Outcome("co12t_inv_1_c000", "co12t_inv_1", {"wn": 0.52}, 3)
     for corner in (TT, SS):
-        found.corners[corner.name] = Corner(delay, arc, energy, 2e-15, worst, "A=1", mean)
+        found.corners[corner.name] = AtCorner(delay, arc, energy, 2e-15, worst, "A=1", mean)
     return found
 
 
