@@ -9,11 +9,11 @@ import math
 import re
 import sys
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from cotune import ROOT, kitcells, logic, shown, spice
-from cotune.leakage import EXTRACTED, LeakageError, subject
+from cotune.leakage import EXTRACTED, LeakageError, option_line, subject
 from cotune.rules import RuleError, load_cells
 from cotune.spice import Figures, Job, SpiceError
 
@@ -51,12 +51,14 @@ CHECK_LOADS = (5e-15, 105e-15)
 CHECK_TOLERANCE = 0.03
 
 
+# The maximum step is the largest of the step study that holds delay and
+# transition within 0.2 % and energy within 0.5 % of a 0.1 ps step.
 @dataclass(frozen=True)
 class Timing:
-    half_period: float = 1e-9
+    half_period: float = 2e-9
     first_edge: float = 0.1e-9
     step: float = 0.1e-12
-    max_step: float = 0.5e-12
+    max_step: float = 5e-12
 
     def start(self, cycle, edge):
         """Start of the input edge of a cycle, cycles counted from 1."""
@@ -66,13 +68,26 @@ class Timing:
     def stop(self):
         return self.first_edge + 2 * CYCLES * self.half_period
 
+    def longer(self, doublings):
+        return replace(self, half_period=self.half_period * 2 ** doublings)
+
 
 TIMING = Timing()
 CHECK_TIMING = Timing(half_period=6e-9, max_step=2e-12)
 
 
+# The transient keeps ngspice's own tolerances. The held states before it are
+# solved with the leakage study's, which are far tighter.
+TRANSIENT_OPTIONS = "option gmin=1e-12 abstol=1e-12 vntol=1e-06"
+HELD_LEVELS = (0, 1)
+
+
 class ArcError(Exception):
     pass
+
+
+class Unsettled(ArcError):
+    """An edge whose delay or transition does not fit its window."""
 
 
 # ------------------------------------------------------------------------------
@@ -223,8 +238,11 @@ def stimulus_lines(bench, index, number, stimulus, corner, timing):
         if port in ("VPWR", "VPB"):
             lines.append(f"v{here}_{port.lower()} {nets[port]} 0 {corner.vdd:g}")
         elif port == stimulus.pin:
-            lines.append(f"v{here}_{port.lower()} {nets[port]} 0 "
+            # The ramp sits on a held level, which is 0 V but for the
+            # operating points of the held states.
+            lines.append(f"v{here}_{port.lower()} {nets[port]} {nets[port]}_held "
                          f"{input_wave(corner.vdd, timing)}")
+            lines.append(f"v{here}_{port.lower()}_held {nets[port]}_held 0 0")
         elif port in dict(stimulus.side):
             lines.append(f"v{here}_{port.lower()} {nets[port]} 0 "
                          f"{dict(stimulus.side)[port] * corner.vdd:g}")
@@ -269,26 +287,44 @@ def stimulus_measures(measures, bench, here, stimulus, corner, timing):
                              f"targ {node} val={last:g} {td} {moving}=1")
             for source, current in sources.items():
                 measures.add(f"{base}.charge.{source}", f"integ {current} {window}")
-            for source in ("vpwr", "vpb"):
-                for moment, when in (("before", begin), ("after", end)):
-                    measures.add(f"{base}.{moment}.{source}",
-                                 f"find {sources[source]} at={seconds(when)}")
+
+
+def held_lines(places, corner, figures):
+    """Operating points of both input levels of every stimulus, drawn from VPWR and VPB.
+
+    places holds (bench, stimulus, instance prefix) of every stimulus.
+    """
+    control = [option_line({})]
+    for level in HELD_LEVELS:
+        for bench, stimulus, here in places:
+            control.append(f"alter v{here}_{stimulus.pin.lower()}_held "
+                           f"dc={level * corner.vdd:g}")
+        control.append("op")
+        for bench, stimulus, here in places:
+            for rail in ("vpwr", "vpb"):
+                control += figures.add(f"{bench.tag}.{stimulus.key}.held{level}.{rail}",
+                                       f"-i(v{here}_{rail})")
+    for bench, stimulus, here in places:
+        control.append(f"alter v{here}_{stimulus.pin.lower()}_held dc=0")
+    return control + [TRANSIENT_OPTIONS]
 
 
 def arcs_deck(benches, corner, figures, timing=TIMING):
     """Circuit and control lines of every stimulus of every bench."""
-    lines, control, vectors = [], [], {}
+    lines, measured, vectors, places = [], [], {}, []
     for index, bench in enumerate(benches):
         measures = Measures(figures, f"m{index}")
         for number, stimulus in enumerate(bench.stimuli):
             here, circuit = stimulus_lines(bench, index, number, stimulus, corner, timing)
             lines += [""] + circuit
+            places.append((bench, stimulus, here))
             stimulus_measures(measures, bench, here, stimulus, corner, timing)
-        control += measures.lines
+        measured += measures.lines
         vectors.update(measures.vectors)
-    control.insert(0, f"tran {seconds(timing.step)} {seconds(timing.stop)} 0 "
-                      f"{seconds(timing.max_step)}")
-    return lines, control, vectors
+    control = held_lines(places, corner, figures)
+    control.append(f"tran {seconds(timing.step)} {seconds(timing.stop)} 0 "
+                   f"{seconds(timing.max_step)}")
+    return lines, control + measured, vectors
 
 
 def arcs_job(benches, corner, name, timing=TIMING):
@@ -312,6 +348,13 @@ def explain(error, vectors):
              for vector in dict.fromkeys(re.findall(r"\bm\d+_\d+\b", text))
              if vector in vectors]
     return text + (f" ({'; '.join(named)})" if named else "")
+
+
+def unsettled_measure(error, vectors):
+    """True when an engine error names a delay or transition measure of the job."""
+    named = [vectors[vector] for vector in re.findall(r"\bm\d+_\d+\b", str(error))
+             if vector in vectors]
+    return any(".delay." in figure or ".transition." in figure for figure in named)
 
 
 def run_jobs(jobs, runs=spice.RUNS):
@@ -399,12 +442,15 @@ class Result:
     capacitance: dict
 
 
-def edge_energy(get, base, vdd, timing):
-    """Supply energy of one window, less the leakage at its two ends."""
+def edge_energy(get, base, vdd, timing, before, after):
+    """Supply energy of one window, less the DC leakage of the held states.
+
+    before and after are the leakage powers of the states held before and
+    after the edge, which change over when the input crosses mid-supply.
+    """
     drawn = -(get(f"{base}.charge.vpwr") + get(f"{base}.charge.vpb"))
-    before = -(get(f"{base}.before.vpwr") + get(f"{base}.before.vpb"))
-    after = -(get(f"{base}.after.vpwr") + get(f"{base}.after.vpb"))
-    return vdd * drawn - vdd * (before + after) / 2 * timing.half_period
+    crossing = FULL_RAMP * DELAY_LEVEL
+    return vdd * drawn - before * crossing - after * (timing.half_period - crossing)
 
 
 def switching_energy(rise, fall, load, vdd, outputs):
@@ -440,13 +486,16 @@ def collect(bench, corner, figures, timing=TIMING):
             raise ArcError(f"{where}: input ramp of {ramp * 1e12:.2f} ps, expected "
                            f"{RAMP * 1e12:g} ps")
 
+        held = [-vdd * (get(f"{key}.held{level}.vpwr") + get(f"{key}.held{level}.vpb"))
+                for level in HELD_LEVELS]
         energy = {}
         for edge in EDGES:
+            before, after = held if edge == "rise" else held[::-1]
             figures_of = {}
             for cycle in (MEASURED_CYCLE, REPEAT_CYCLE):
                 base = f"{key}.c{cycle}.{edge}"
                 figures_of[cycle] = {
-                    "energy": edge_energy(get, base, vdd, timing),
+                    "energy": edge_energy(get, base, vdd, timing, before, after),
                     "charge": -get(f"{base}.charge.pin"),
                     **{f"delay.{output}": get(f"{base}.delay.{output}")
                        for output, _ in stimulus.outputs},
@@ -468,11 +517,11 @@ def collect(bench, corner, figures, timing=TIMING):
                 transition = measured[f"transition.{output}"]
                 repeats(f"{arc}, delay", delay, again[f"delay.{output}"])
                 if not 0 < delay < timing.half_period / 2:
-                    raise ArcError(f"{arc}: delay of {delay * 1e12:.2f} ps lies outside "
-                                   f"its half window")
+                    raise Unsettled(f"{arc}: delay of {delay * 1e12:.2f} ps lies outside "
+                                    f"its half window")
                 if not 0 < transition < timing.half_period / 2:
-                    raise ArcError(f"{arc}: transition of {transition * 1e12:.2f} ps lies "
-                                   f"outside its half window")
+                    raise Unsettled(f"{arc}: transition of {transition * 1e12:.2f} ps "
+                                    f"lies outside its half window")
                 arcs.append(Arc(output, stimulus.pin, edge, stimulus.side_label,
                                 output_edge(edge, positive), delay, transition,
                                 measured["energy"], capacitance))

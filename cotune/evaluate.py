@@ -21,11 +21,11 @@ from cotune.leakage import LeakageError
 from cotune.rules import RuleError, load_cells, load_rules
 from cotune.spice import Figures, Job, SpiceError
 
-# The transient runs keep ngspice's own tolerances, which the leakage study
-# tightens before it in the same session.
-TRANSIENT_OPTIONS = "option gmin=1e-12 abstol=1e-12 vntol=1e-06"
-
 REPRODUCE_TOLERANCE = 0.001
+
+# A candidate whose edge does not fit its window is run alone with the window
+# doubled, up to this count of doublings.
+WINDOW_DOUBLINGS = 4
 BENCH_CELL = "co12t_xor2_1"
 BENCH_VARIATIONS = 8
 BENCH_SEED = 15
@@ -33,6 +33,10 @@ BENCH_STEPS = 4                 # grid steps each size may move, either way
 
 
 class EvaluateError(Exception):
+    pass
+
+
+class Unsettled(EvaluateError):
     pass
 
 
@@ -56,6 +60,7 @@ class AtCorner:
     worst: float
     worst_state: str
     mean: float
+    window: float = arcs.TIMING.half_period
 
 
 @dataclass
@@ -83,7 +88,7 @@ class Member:
 # Session of one corner
 # ------------------------------------------------------------------------------
 
-def session_job(members, corner, name):
+def session_job(members, corner, name, timing=arcs.TIMING):
     """Leakage states and arcs of every member in one ngspice session."""
     figures = Figures()
     lines = [f"* cotune candidates, {corner.name}"] + spice.model_lines(corner)
@@ -94,14 +99,14 @@ def session_job(members, corner, name):
     circuit, control = leakage.study_deck([member.subject for member in members],
                                           corner, figures)
     arc_circuit, arc_control, vectors = arcs.arcs_deck([member.bench for member in members],
-                                                       corner, figures)
+                                                       corner, figures, timing)
     lines += circuit + arc_circuit
-    control += [TRANSIENT_OPTIONS] + arc_control
+    control += arc_control
     lines += ["", ".control", *control, ".endc", ".end", ""]
     return Job(name, "\n".join(lines), figures.names, vectors)
 
 
-def corner_figures(member, corner, figures):
+def corner_figures(member, corner, figures, timing=arcs.TIMING):
     """Figures of one member at one corner, or the error that stops them."""
     item = member.subject
     try:
@@ -109,14 +114,17 @@ def corner_figures(member, corner, figures):
         found = leakage.problems(item, result)
         if found:
             raise LeakageError("; ".join(found))
-        arc = arcs.collect(member.bench, corner, figures)
+        arc = arcs.collect(member.bench, corner, figures, timing)
     except KeyError as error:
         raise EvaluateError(f"{item.name} {corner.name}: no figure {error}") from None
+    except arcs.Unsettled as error:
+        raise Unsettled(str(error)) from None
     except (LeakageError, ArcError) as error:
         raise EvaluateError(str(error)) from None
     state, _, worst = result.rows[result.worst]
     return AtCorner(arc.worst.delay, arc.worst.name, arc.energy,
-                  max(arc.capacitance.values()), worst, state, result.mean)
+                    max(arc.capacitance.values()), worst, state, result.mean,
+                    timing.half_period)
 
 
 def measure(members, corners, runs, count=None):
@@ -124,30 +132,60 @@ def measure(members, corners, runs, count=None):
     jobs = [session_job(members, corner, corner.name) for corner in corners]
     outcomes = spice.run_each(jobs, runs, count=count)
 
+    # (member, corner, doublings of the window) still to be measured
     alone = []
     for corner, job, outcome in zip(corners, jobs, outcomes):
         for member in members:
+            if isinstance(outcome, SpiceError) and len(members) > 1:
+                alone.append((member, corner, 0))
+                continue
             if isinstance(outcome, SpiceError):
-                alone.append((member, corner))
+                if arcs.unsettled_measure(outcome, job.vectors):
+                    alone.append((member, corner, 1))
+                else:
+                    fail(member.outcome,
+                         f"{corner.name}: {arcs.explain(outcome, job.vectors)}")
                 continue
             try:
                 member.outcome.corners[corner.name] = corner_figures(member, corner, outcome)
-            except EvaluateError:
-                alone.append((member, corner))
+            except Unsettled:
+                alone.append((member, corner, 1))
+            except EvaluateError as error:
+                if len(members) == 1:
+                    fail(member.outcome, f"{corner.name}: {error}")
+                else:
+                    alone.append((member, corner, 0))
 
     # A stopped or failed session is run again one member at a time, and only
-    # what fails alone is recorded.
-    jobs = [session_job([member], corner, f"{corner.name}-{member.outcome.name}")
-            for member, corner in alone]
-    for (member, corner), job, outcome in zip(alone, jobs,
-                                              spice.run_each(jobs, runs, count=count)):
-        if isinstance(outcome, SpiceError):
-            fail(member.outcome, f"{corner.name}: {arcs.explain(outcome, job.vectors)}")
-            continue
-        try:
-            member.outcome.corners[corner.name] = corner_figures(member, corner, outcome)
-        except EvaluateError as error:
-            fail(member.outcome, f"{corner.name}: {error}")
+    # what fails alone is recorded. An edge that does not fit its window is
+    # run again with the window doubled.
+    for _ in range(WINDOW_DOUBLINGS + 1):
+        if not alone:
+            break
+        timings = [arcs.TIMING.longer(doublings) for _, _, doublings in alone]
+        jobs = [session_job([member], corner,
+                            f"{corner.name}-{member.outcome.name}-w{doublings}", timing)
+                for (member, corner, doublings), timing in zip(alone, timings)]
+        again = []
+        for (member, corner, doublings), timing, job, outcome in zip(
+                alone, timings, jobs, spice.run_each(jobs, runs, count=count)):
+            try:
+                if isinstance(outcome, SpiceError):
+                    error = arcs.explain(outcome, job.vectors)
+                    if arcs.unsettled_measure(outcome, job.vectors):
+                        raise Unsettled(error)
+                    raise EvaluateError(error)
+                member.outcome.corners[corner.name] = corner_figures(member, corner, outcome,
+                                                                     timing)
+            except Unsettled as error:
+                if doublings == WINDOW_DOUBLINGS:
+                    fail(member.outcome, f"{corner.name}: {error} (window "
+                                         f"{timing.half_period * 1e9:g} ns, the longest)")
+                else:
+                    again.append((member, corner, doublings + 1))
+            except EvaluateError as error:
+                fail(member.outcome, f"{corner.name}: {error}")
+        alone = again
 
 
 def fail(outcome, message):
@@ -232,7 +270,7 @@ def columns(corners):
         name = corner.name
         header += [f"delay_{name}_s", f"energy_{name}_J", f"capacitance_{name}_F",
                    f"leakage_worst_{name}_W", f"leakage_mean_{name}_W",
-                   f"worst_arc_{name}", f"worst_state_{name}"]
+                   f"worst_arc_{name}", f"worst_state_{name}", f"window_{name}_s"]
     return header + ["sizes", "error"]
 
 
@@ -242,10 +280,11 @@ def row(outcome, corners):
     for corner in corners:
         found = outcome.corners.get(corner.name) if outcome.measured else None
         if found is None:
-            fields += [""] * 7
+            fields += [""] * 8
             continue
         fields += [f"{found.delay:.6g}", f"{found.energy:.6g}", f"{found.capacitance:.6g}",
-                   f"{found.worst:.6g}", f"{found.mean:.6g}", found.arc, found.worst_state]
+                   f"{found.worst:.6g}", f"{found.mean:.6g}", found.arc, found.worst_state,
+                   f"{found.window:.6g}"]
     sizes = " ".join(f"{key}={value}" for key, value in outcome.sizes.items())
     return fields + [sizes, outcome.error or ""]
 
@@ -267,7 +306,7 @@ def printed(outcome, corners):
         found = outcome.corners[corner.name]
         parts.append(f"{corner.name} delay {found.delay * 1e12:.2f} ps, energy "
                      f"{found.energy * 1e15:.3f} fJ, leakage worst {found.worst * 1e12:.4g} pW "
-                     f"mean {found.mean * 1e12:.4g} pW")
+                     f"mean {found.mean * 1e12:.4g} pW, window {found.window * 1e9:g} ns")
     return "; ".join(parts)
 
 

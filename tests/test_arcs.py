@@ -10,7 +10,7 @@ import pytest
 
 from faultcopy import patched_copy, run_python
 
-from cotune import arcs, kitcells, logic
+from cotune import arcs, kitcells, leakage, logic
 from cotune.arcs import Arc, ArcError, Result
 from cotune.rules import load_cells
 from cotune.spice import Corner
@@ -106,12 +106,37 @@ def test_cell_without_inputs_is_refused():
 
 # 50 ps from 20 % to 80 % is 83.3333 ps from rail to rail.
 def test_input_ramps_rail_to_rail():
-    wave = arcs.input_wave(1.8, arcs.TIMING)[4:-1].split()
+    timing = arcs.Timing(half_period=1e-9)
+    wave = arcs.input_wave(1.8, timing)[4:-1].split()
     points = [(float(when[:-1]), float(value)) for when, value in zip(wave[::2], wave[1::2])]
     assert points[:3] == [(0.0, 0.0), (100.0, 0.0), (183.3333, 1.8)]
     assert points[3:5] == [(1100.0, 1.8), (1183.3333, 0.0)]
     assert len(points) == 1 + 2 * 2 * arcs.CYCLES
-    assert points[-1][0] < arcs.TIMING.stop * 1e12
+    assert points[-1][0] < timing.stop * 1e12
+
+
+def test_longer_window_doubles_the_half_period():
+    timing = arcs.Timing(half_period=1e-9)
+    assert timing.longer(0) == timing
+    assert timing.longer(2).half_period == pytest.approx(4e-9, rel=1e-12, abs=0)
+    assert timing.longer(2).max_step == timing.max_step
+
+
+# The held states are solved with the leakage study's tolerances, and the
+# ramp's held level is back at 0 V before the transient starts.
+def test_held_states_come_before_the_transient():
+    job = arcs.arcs_job([inverter()], TT, "case")
+    control = job.deck.split(".control")[1].splitlines()
+    held = [number for number, line in enumerate(control) if "_held dc=" in line]
+    options = [number for number, line in enumerate(control) if line.startswith("option")]
+    tran = next(number for number, line in enumerate(control) if line.startswith("tran"))
+    assert control[options[0]] == leakage.option_line({})
+    assert control[options[-1]] == arcs.TRANSIENT_OPTIONS
+    assert options[0] < held[0] and held[-1] < options[-1] < tran
+    assert [control[number].split()[-1] for number in held] == ["dc=0", "dc=1.8", "dc=0"]
+    assert control.count("op") == 2
+    assert "va0s0_a a0s0_a a0s0_a_held pwl(" in job.deck
+    assert "va0s0_a_held a0s0_a_held 0 0" in job.deck
 
 
 def test_deck_loads_models_once_and_ties_the_wells():
@@ -121,7 +146,7 @@ def test_deck_loads_models_once_and_ties_the_wells():
     assert "Xa0s0 a0s0_a a0s0_y a0s0_vpwr 0 a0s0_vpb 0 co12t_inv_1" in lines
     assert "ca0s0_y a0s0_y 0 5e-15" in lines
     assert "va0s0_vpwr a0s0_vpwr 0 1.8" in lines and "va0s0_vpb a0s0_vpb 0 1.8" in lines
-    assert "tran 0.1000p 6100.0000p 0 0.5000p" in lines
+    assert "tran 0.1000p 12100.0000p 0 5.0000p" in lines
     assert all(name.startswith("co12t_inv_1.A.none.") for name in job.figures)
 
 
@@ -231,10 +256,13 @@ def made_up(job, item, corner, changes=None):
     return values
 
 
+WINDOW = arcs.Timing(half_period=1e-9)
+
+
 def collected(corner=TT, changes=None, load=arcs.LOAD):
     item = inverter(load)
-    job = arcs.arcs_job([item], corner, "case")
-    return arcs.collect(item, corner, made_up(job, item, corner, changes))
+    job = arcs.arcs_job([item], corner, "case", WINDOW)
+    return arcs.collect(item, corner, made_up(job, item, corner, changes), WINDOW)
 
 
 def test_hand_figures_of_an_inverter():
@@ -251,6 +279,21 @@ def test_hand_figures_of_an_inverter():
     assert result.energy == pytest.approx(rise + fall - 5e-15 * 1.8 ** 2, rel=1e-6, abs=0)
 
 
+# The state held before an edge leaks until the input crosses mid-supply,
+# 41.67 ps into the window, and the state after it for the rest. Unequal held
+# states are given in both orders, so a swapped pair changes both edges.
+@pytest.mark.parametrize("low, high", [(1e-6, 0.0), (0.0, 1e-6)])
+def test_held_states_split_at_the_input_crossing(low, high):
+    result = collected(changes={r"\.held0\.vpwr$": -low, r"\.held1\.vpwr$": -high,
+                                r"\.held\d\.vpb$": 0.0})
+    crossing = arcs.FULL_RAMP / 2
+    energies = {arc.edge: arc.energy for arc in result.arcs}
+    rise = 1.8 * 0.6e-15 * 1.8 - 1.8 * (low * crossing + high * (1e-9 - crossing))
+    fall = 1.8 * 11.1e-15 * 1.8 - 1.8 * (high * crossing + low * (1e-9 - crossing))
+    assert energies["rise"] == pytest.approx(rise, rel=1e-9, abs=0)
+    assert energies["fall"] == pytest.approx(fall, rel=1e-9, abs=0)
+
+
 def test_arc_with_a_moving_third_cycle_fails_with_its_name():
     with pytest.raises(ArcError, match="A under none, input fall, Y rise, delay"):
         collected(changes={r"\.c3\.fall\.delay": lambda value: value * 1.02})
@@ -261,9 +304,14 @@ def test_energy_that_moves_in_the_third_cycle_fails():
         collected(changes={r"\.c3\.rise\.charge\.vpwr": lambda value: value * 1.5})
 
 
-def test_delay_outside_the_window_fails():
-    with pytest.raises(ArcError, match="outside its half window"):
+def test_delay_outside_the_window_is_unsettled():
+    with pytest.raises(arcs.Unsettled, match="delay of 600.00 ps lies outside its half"):
         collected(changes={r"\.delay\.": 0.6e-9})
+
+
+def test_transition_outside_the_window_is_unsettled():
+    with pytest.raises(arcs.Unsettled, match="transition of 500.00 ps lies outside"):
+        collected(changes={r"\.transition\.": 0.5e-9})
 
 
 def test_pin_charge_of_the_wrong_sign_fails():
@@ -287,6 +335,15 @@ def test_missing_figure_fails():
     figures = made_up(job, item, TT)
     del figures[job.figures[-1]]
     with pytest.raises(ArcError, match="no figure"):
+        arcs.collect(item, TT, figures)
+
+
+def test_missing_held_state_fails():
+    item = inverter()
+    job = arcs.arcs_job([item], TT, "case")
+    figures = made_up(job, item, TT)
+    del figures[next(name for name in job.figures if name.endswith(".held1.vpb"))]
+    with pytest.raises(ArcError, match="no figure A.none.held1.vpb"):
         arcs.collect(item, TT, figures)
 
 

@@ -169,8 +169,10 @@ def built():
 
 
 # The middle candidate drives 1 nF, so its output never crosses 50 % in the
-# window and the shared session stops. Each is then run alone.
-def test_batch_with_an_unmeasurable_middle_candidate(tmp_path):
+# window and the shared session stops. Each is then run alone, with no longer
+# window, which the tests of growing windows cover.
+def test_batch_with_an_unmeasurable_middle_candidate(tmp_path, monkeypatch):
+    monkeypatch.setattr(evaluate, "WINDOW_DOUBLINGS", 0)
     batch = [Candidate("co12t_inv_1_c000"), Candidate("co12t_inv_1_c001", load=1e-9),
              Candidate("co12t_inv_1_c002", {"wn": "0.6"})]
     before = built()
@@ -184,8 +186,106 @@ def test_batch_with_an_unmeasurable_middle_candidate(tmp_path):
 
     # the shared session, then one each
     runs = sorted(path.name for path in (tmp_path / "w" / "runs").iterdir())
-    assert runs == ["tt", "tt-co12t_inv_1_c000", "tt-co12t_inv_1_c001",
-                    "tt-co12t_inv_1_c002"]
+    assert runs == ["tt", "tt-co12t_inv_1_c000-w0", "tt-co12t_inv_1_c001-w0",
+                    "tt-co12t_inv_1_c002-w0"]
     rows = list(csv.DictReader(open(tmp_path / "w" / "figures.csv")))
     assert [row["status"] for row in rows] == ["measured", "failed", "measured"]
     assert rows[0]["delay_tt_s"] and not rows[1]["delay_tt_s"]
+
+
+# ------------------------------------------------------------------------------
+# Windows that grow
+# ------------------------------------------------------------------------------
+
+class FakeSessions:
+    """Sessions whose members settle from a given window, without ngspice.
+
+    settles holds the half period in ns from which each member settles, or
+    None for one that never does.
+    """
+
+    def __init__(self, settles, stopping=()):
+        self.settles = settles
+        self.stopping = stopping
+        self.runs = []
+
+    def job(self, members, corner, name, timing=arcs.TIMING):
+        job = spice.Job(name, "", [], {"m0_0": f"{members[0].outcome.name}.A.none.c2.rise."
+                                                f"delay.Y"})
+        job.members = members
+        return job
+
+    def run_each(self, jobs, runs, count=None):
+        self.runs += [job.name for job in jobs]
+        return [spice.SpiceError("deck.sp: ngspice said: Error: measure m0_0 failed")
+                if any(member.outcome.name in self.stopping for member in job.members)
+                else "figures" for job in jobs]
+
+    def figures(self, member, corner, outcome, timing=arcs.TIMING):
+        start = self.settles[member.outcome.name]
+        if start is None or timing.half_period < start * 1e-9:
+            raise evaluate.Unsettled(f"{member.outcome.name}: delay lies outside its "
+                                     f"half window")
+        return AtCorner(1e-10, "A rise", 1e-14, 1e-15, 1e-12, "A=0", 1e-12,
+                        timing.half_period)
+
+
+def fake_measure(monkeypatch, settles, stopping=()):
+    fake = FakeSessions(settles, stopping)
+    monkeypatch.setattr(evaluate, "session_job", fake.job)
+    monkeypatch.setattr(evaluate, "corner_figures", fake.figures)
+    monkeypatch.setattr(evaluate.spice, "run_each", fake.run_each)
+    monkeypatch.setattr(evaluate.arcs, "explain", lambda error, vectors: str(error))
+    members = [evaluate.Member(Outcome(name, "co12t_xor2_1"), None, None) for name in settles]
+    evaluate.measure(members, [TT], Path("runs"))
+    return {member.outcome.name: member.outcome for member in members}, fake.runs
+
+
+def test_window_doubles_until_the_edge_settles(monkeypatch):
+    found, runs = fake_measure(monkeypatch, {"c0": 2, "c1": 8})
+    assert found["c0"].corners["tt"].window == pytest.approx(2e-9, rel=1e-12, abs=0)
+    assert found["c1"].corners["tt"].window == pytest.approx(8e-9, rel=1e-12, abs=0)
+    assert runs == ["tt", "tt-c1-w1", "tt-c1-w2"]
+
+
+def test_window_stops_growing_at_its_count(monkeypatch):
+    found, runs = fake_measure(monkeypatch, {"c0": None})
+    assert not found["c0"].measured
+    longest = arcs.TIMING.half_period * 2 ** evaluate.WINDOW_DOUBLINGS
+    assert f"window {longest * 1e9:g} ns, the longest" in found["c0"].error
+    assert runs == ["tt"] + [f"tt-c0-w{number}"
+                             for number in range(1, evaluate.WINDOW_DOUBLINGS + 1)]
+
+
+# A measure of a delay that fails alone is an edge that left the window, so
+# the window grows. In a shared session the member is first run alone as it was.
+def test_failed_delay_measure_grows_the_window(monkeypatch):
+    found, runs = fake_measure(monkeypatch, {"c0": 2, "c1": 2}, stopping=("c1",))
+    assert found["c0"].measured and not found["c1"].measured
+    assert runs[:3] == ["tt", "tt-c0-w0", "tt-c1-w0"]
+    assert runs[3:] == [f"tt-c1-w{number}"
+                        for number in range(1, evaluate.WINDOW_DOUBLINGS + 1)]
+
+
+def test_unsettled_measure_names_only_edges():
+    vectors = {"m0_1": "x.A.none.c2.rise.delay.Y", "m0_2": "x.A.none.c2.rise.charge.pin",
+               "m0_3": "x.A.none.c2.rise.transition.Y"}
+    assert arcs.unsettled_measure("measure m0_1 failed", vectors)
+    assert arcs.unsettled_measure("measure m0_3 failed", vectors)
+    assert not arcs.unsettled_measure("measure m0_2 failed", vectors)
+    assert not arcs.unsettled_measure("measure m9_9 failed", vectors)
+    assert not arcs.unsettled_measure("Fatal: Dsub = -0.13 is negative", vectors)
+
+
+# co12t_xor2_1 with pull-ups of 0.55/0.995 um switches in about 2.3 ns at tt,
+# past the half of the first window, and is measured in a window of 8 ns.
+def test_slow_candidate_is_measured_in_a_longer_window(tmp_path):
+    slow = Candidate("co12t_xor2_1_c000", {"lp": "0.995", "wp": "0.55"})
+    outcomes, _ = evaluate.evaluate("co12t_xor2_1", [slow], tmp_path / "w", [TT])
+    found = outcomes[0]
+    assert found.measured, found.error
+    assert found.corners["tt"].delay > arcs.TIMING.half_period / 2
+    assert found.corners["tt"].window > arcs.TIMING.half_period
+    rows = list(csv.DictReader(open(tmp_path / "w" / "figures.csv")))
+    assert float(rows[0]["window_tt_s"]) == pytest.approx(found.corners["tt"].window,
+                                                          rel=1e-5, abs=0)
