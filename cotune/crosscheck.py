@@ -24,6 +24,7 @@ VALUES = ROOT / "build" / "signoff" / "cotune" / "spec" / "values.csv"
 EXTRACTED = ROOT / "build" / "extracted"
 TIE_DECK = ROOT / "benches" / "conb_1_dc.sp"
 CORNER = "tt"
+EXTRACTED_NETLIST = "layout"
 TOLERANCE = 0.01
 SWEEP_STEP = 0.002
 
@@ -40,7 +41,7 @@ class CrossError(Exception):
 # ------------------------------------------------------------------------------
 
 def read_values(path=VALUES):
-    """{(row, corner): value} from the spec table that sign-off leaves."""
+    """{(row, corner): value} of the extracted layout, from sign-off's spec table."""
     path = Path(path)
     try:
         with open(path, newline="") as handle:
@@ -49,18 +50,33 @@ def read_values(path=VALUES):
         raise CrossError(f"{shown(path)}: file not found (run make signoff)") from None
     if not rows or rows[0][:3] != ["row", "where", "value"]:
         raise CrossError(f"{shown(path)}: not a sign-off spec table")
-    values = {}
+    header = rows[0]
+    if "netlist" not in header:
+        raise CrossError(f"{shown(path)}: no netlist column")
+    column = header.index("netlist")
+
+    # A schematic row carries the name of its layout row, so it would
+    # otherwise be compared with a simulation of the extracted netlist.
+    values, lines = {}, {}
     for number, row in enumerate(rows[1:], 2):
-        if len(row) < 3:
-            raise CrossError(f"{shown(path)}:{number}: {len(row)} fields")
+        where = f"{shown(path)}:{number}"
+        if len(row) != len(header):
+            raise CrossError(f"{where}: {len(row)} fields, expected {len(header)}")
+        name, corner = row[0], row[1]
+        if row[column] != EXTRACTED_NETLIST:
+            raise CrossError(f"{where}: row {name} at {corner} is from the "
+                             f"'{row[column]}' netlist, not the extracted layout")
+        if (name, corner) in lines:
+            raise CrossError(f"{where}: row {name} at {corner} is given again (first "
+                             f"on line {lines[name, corner]})")
         try:
             value = float(row[2])
         except ValueError:
-            raise CrossError(f"{shown(path)}:{number}: value '{row[2]}' is not a "
-                             f"number") from None
+            raise CrossError(f"{where}: value '{row[2]}' is not a number") from None
         if not math.isfinite(value):
-            raise CrossError(f"{shown(path)}:{number}: value is {row[2]}")
-        values[(row[0], row[1])] = value
+            raise CrossError(f"{where}: value is {row[2]}")
+        values[(name, corner)] = value
+        lines[(name, corner)] = number
     return values
 
 

@@ -102,10 +102,12 @@ The agreement in run B1 is given in the following table.
 The test cases of tests/test_crosscheck.py show that the check catches margins
 exchanged between the NML and NMH rows (0.367 against 0.500 at tt), a tie
 figure of the wrong sign, a row just over 1 % on either side, a row or corner
-missing from the table, and a missing, garbled or non-finite table. The sink
-and source moves of one tie output differ by 0.8 % (HI) and 0.15 % (LO), so a
-deck that exchanges them is not caught. That case stands in the tests as a
-listed miss, and on the pending list.
+missing from the table, a row given twice at one corner, a schematic row
+before or after its layout row, and a missing, garbled or non-finite table.
+The table is read only when every row comes from the extracted layout. The
+sink and source moves of one tie output differ by 0.8 % (HI) and 0.15 % (LO),
+so a deck that exchanges them is not caught. That case stands in the tests as
+a listed miss, and on the pending list.
 
 4. Run
 ======

@@ -68,6 +68,18 @@ def test_transfer_margins_follow_the_threshold():
     assert high["nml_fraction"] > high["nmh_fraction"]
 
 
+def test_crossing_in_the_last_segment():
+    assert crosscheck.crossing([0, 1, 2], [1, 1, -1], 0.0) == (1.5, 1)
+
+
+# A point that lies exactly on the level is taken whatever the direction
+# asked, so a falling touch stands in for the rising crossing after it.
+@pytest.mark.xfail(strict=True, reason="listed miss: a point exactly on the level is "
+                                       "returned without its direction being checked")
+def test_crossing_keeps_its_direction_at_a_point_on_the_level():
+    assert crosscheck.crossing([0, 1, 2, 3], [0, -1, -2, 0], -1.0, rising=True) == (2.5, 2)
+
+
 def test_transfer_refuses_a_curve_without_unity_gain():
     inputs = [index * 0.01 for index in range(181)]
     outputs = [SUPPLY - 0.5 * vin for vin in inputs]
@@ -120,9 +132,10 @@ def test_compare_limit_in_both_directions(signoff, passes):
     assert (found == []) == passes
 
 
+# NML and NMH of co12t_inv_1 at tt, run B1
 def test_compare_catches_swapped_margins():
-    rows = [Row("inv_1_nml", "nml_fraction", 0.4843, 0.3657),
-            Row("inv_1_nmh", "nmh_fraction", 0.3657, 0.4843)]
+    rows = [Row("inv_1_nml", "nml_fraction", 0.500, 0.367),
+            Row("inv_1_nmh", "nmh_fraction", 0.367, 0.500)]
     assert len(crosscheck.compare(rows)) == 2
 
 
@@ -186,10 +199,31 @@ def test_read_values():
     ("table.md", "not a sign-off spec table"),
     ("garbled_value.csv", "is not a number"),
     ("nan_value.csv", "value is nan"),
-    ("short_row.csv", "2 fields"),
+    ("short_row.csv", "2 fields, expected 5"),
+    ("no_netlist.csv", "no netlist column"),
+    ("empty_netlist.csv", "from the '' netlist"),
 ])
 def test_read_values_refuses(name, message):
     with pytest.raises(CrossError, match=message):
+        crosscheck.read_values(CASES / name)
+
+
+# A schematic row carries the name of its layout row, so it must be refused
+# on either side of it and never stand in for the extracted layout.
+@pytest.mark.parametrize("name, line", [
+    ("schematic_after_layout.csv", 4),
+    ("schematic_before_layout.csv", 2),
+])
+def test_read_values_refuses_a_schematic_row(name, line):
+    with pytest.raises(CrossError, match=rf"{name}:{line}: row inv_1_vm at tt is from the "
+                                         r"'schematic' netlist, not the extracted layout"):
+        crosscheck.read_values(CASES / name)
+
+
+@pytest.mark.parametrize("name", ["repeated_low_first.csv", "repeated_high_first.csv"])
+def test_read_values_refuses_a_repeated_row(name):
+    with pytest.raises(CrossError, match=rf"{name}:4: row inv_1_vm at tt is given again "
+                                         r"\(first on line 2\)"):
         crosscheck.read_values(CASES / name)
 
 
