@@ -335,11 +335,16 @@ def variations(cell, count=BENCH_VARIATIONS, seed=BENCH_SEED, steps=BENCH_STEPS)
     return found
 
 
+def batch_count(pool, corners, candidates):
+    """Folders of the benchmark, one for each pair of corner sessions the pool holds."""
+    return max(1, min(candidates, pool // corners))
+
+
 def benchmark(cell=BENCH_CELL, folder=ROOT / "build" / "bench-evaluate", signoff="signoff"):
     pool = spice.workers()
     corners = spice.load_corners()
     settings = [{}] + variations(cell)
-    batches = max(1, min(len(settings), pool // len(corners)))
+    batches = batch_count(pool, len(corners), len(settings))
     plans = [[] for _ in range(batches)]
     for number, values in enumerate(settings):
         plans[number % batches].append(Candidate(candidate.candidate_name(cell, number),

@@ -39,6 +39,14 @@ def test_committed_folder_is_refused(capsys):
     assert "must lie below build/" in capsys.readouterr().err
 
 
+def test_failed_candidate_fails_the_command(tmp_path, capsys):
+    code = evaluate.main(["co12t_inv_1", "--set", "wn=2.0", "--folder", str(tmp_path / "w")])
+    assert code == 1
+    assert "co12t_inv_1_c000: failed: co12t_inv_1: wn = 2.0" in capsys.readouterr().out
+    rows = list(csv.DictReader(open(tmp_path / "w" / "figures.csv")))
+    assert [row["status"] for row in rows] == ["failed"]
+
+
 def test_reproduce_takes_no_sizes():
     with pytest.raises(SystemExit):
         evaluate.main(["co12t_inv_1", "--folder", "build/x", "--reproduce",
@@ -49,10 +57,12 @@ def test_reproduce_takes_no_sizes():
 # Figures
 # ------------------------------------------------------------------------------
 
-def outcome(delay=100e-12, energy=10e-15, worst=1e-12, mean=0.5e-12, arc="A rise"):
+def outcome(delay=100e-12, energy=10e-15, worst=1e-12, mean=0.5e-12, arc="A rise",
+            capacitance=2e-15):
     found = Outcome("co12t_inv_1_c000", "co12t_inv_1", {"wn": 0.52}, 3)
     for corner in (TT, SS):
-        found.corners[corner.name] = AtCorner(delay, arc, energy, 2e-15, worst, "A=1", mean)
+        found.corners[corner.name] = AtCorner(delay, arc, energy, capacitance, worst, "A=1",
+                                              mean)
     return found
 
 
@@ -96,18 +106,26 @@ def test_reproduced_figures_pass(tmp_path):
     arc = "A rise under none to Y fall"
     rows = evaluate.reproduce(outcome(arc=arc, delay=100.09e-12), [TT, SS], leakage, timed)
     assert max(entry[4] for entry in rows) < 0.001
+    assert len(rows) == 10
+
+
+FIGURES = {"delay": "worst-arc delay", "energy": "switching energy",
+           "worst": "worst-state leakage", "mean": "mean leakage",
+           "capacitance": "input capacitance"}
 
 
 @pytest.mark.parametrize("change", [
     {"delay": 100.11e-12}, {"delay": 99.89e-12},
     {"energy": 10.011e-15}, {"energy": 9.989e-15},
     {"worst": 1.0011e-12}, {"worst": 0.9989e-12},
-    {"mean": 0.50056e-12},
+    {"mean": 0.50056e-12}, {"mean": 0.49944e-12},
+    {"capacitance": 2.0022e-15}, {"capacitance": 1.9978e-15},
 ])
 def test_figure_just_past_the_limit_fails(tmp_path, change):
     leakage, timed = stored(tmp_path)
     found = outcome(arc="A rise under none to Y fall", **change)
-    with pytest.raises(EvaluateError, match="apart"):
+    [key] = change
+    with pytest.raises(EvaluateError, match=f"tt: {FIGURES[key]} .* apart"):
         evaluate.reproduce(found, [TT, SS], leakage, timed)
 
 
@@ -127,6 +145,22 @@ def test_failed_candidate_is_not_compared(tmp_path):
     leakage, timed = stored(tmp_path)
     with pytest.raises(EvaluateError, match="nothing to compare"):
         evaluate.reproduce(Outcome("c", "co12t_inv_1", error="boom"), [TT], leakage, timed)
+
+
+# ------------------------------------------------------------------------------
+# Benchmark folders
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("pool, corners, candidates, expected", [
+    (8, 2, 9, 4),
+    (9, 2, 9, 4),
+    (7, 2, 9, 3),
+    (8, 2, 3, 3),
+    (2, 2, 9, 1),
+    (1, 2, 9, 1),
+])
+def test_batch_count(pool, corners, candidates, expected):
+    assert evaluate.batch_count(pool, corners, candidates) == expected
 
 
 # ------------------------------------------------------------------------------
