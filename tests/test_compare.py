@@ -75,6 +75,7 @@ def test_sides_pick_worst_and_least_in_both_orders():
     assert compare.side({"A=0": 1.0, "A=1": 3.0}).worst == ("A=1", 3.0)
     assert compare.side({"A=0": 3.0, "A=1": 1.0}).worst == ("A=0", 3.0)
     assert compare.side({"A=0": 3.0, "A=1": 1.0}).least == ("A=1", 1.0)
+    assert compare.side({"A=0": 1.0, "A=1": 3.0}).least == ("A=0", 1.0)
 
 
 @pytest.mark.parametrize("ours, theirs, expected", [
