@@ -3,15 +3,17 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import functools
 import math
 import sys
 from dataclasses import dataclass, field
+from decimal import Decimal
 from pathlib import Path
 
 import gdstk
 
 from cotune import ROOT
-from cotune.rules import RuleError, load_cells, load_rules, on_grid, read_toml
+from cotune.rules import RuleError, load_cells, load_rules, on_grid, read_toml, table_grid
 
 # ------------------------------------------------------------------------------
 # Kit rules used by the drawing
@@ -44,16 +46,28 @@ EDGE_LI = 0.085
 WELL_OVERHANG = 0.19
 
 
-def snap(value, grid=0.005):
-    return round(round(value / grid) * grid, 3)
+# ------------------------------------------------------------------------------
+# Grid
+# ------------------------------------------------------------------------------
+
+@functools.cache
+def decimals(grid):
+    return max(0, -Decimal(str(grid)).as_tuple().exponent)
 
 
-def snap_down(value, grid=0.005):
-    return round(math.floor(value / grid + 1e-6) * grid, 3)
+def snap(value, grid=None):
+    grid = grid or table_grid()
+    return round(round(value / grid) * grid, decimals(grid))
 
 
-def snap_up(value, grid=0.005):
-    return round(math.ceil(value / grid - 1e-6) * grid, 3)
+def snap_down(value, grid=None):
+    grid = grid or table_grid()
+    return round(math.floor(value / grid + 1e-6) * grid, decimals(grid))
+
+
+def snap_up(value, grid=None):
+    grid = grid or table_grid()
+    return round(math.ceil(value / grid - 1e-6) * grid, decimals(grid))
 
 
 def gate_span(centre, length):

@@ -2,6 +2,7 @@
 # rules.py : rule table, cell table and model bins
 # ------------------------------------------------------------------------------
 
+import functools
 import tomllib
 from dataclasses import dataclass, replace
 from decimal import Decimal
@@ -76,6 +77,16 @@ def load_rules(path=RULES_PATH):
     if abs(row["tracks"] * row["track_pitch"] - row["height"]) > 1e-9:
         raise RuleError(f"{path} [row]: height is not tracks times track_pitch")
     return table
+
+
+def table_grid():
+    """Grid of the rule table in um, read once for each table path."""
+    return grid_of(Path(RULES_PATH))
+
+
+@functools.cache
+def grid_of(path):
+    return load_rules(path)["grid"]
 
 
 # ------------------------------------------------------------------------------

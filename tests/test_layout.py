@@ -5,9 +5,9 @@
 import gdstk
 import pytest
 
-from cotune import layout, lef
+from cotune import layout, lef, rules
 from cotune.antenna import areas
-from cotune.rules import RuleError, load_cells, load_rules, on_grid
+from cotune.rules import RULES_PATH, RuleError, load_cells, load_rules, on_grid
 
 RULES = load_rules()
 CELLS = load_cells()
@@ -20,6 +20,39 @@ SIZES = {"wn": 0.52, "ln": 0.15, "wp": 1.00, "lp": 0.18, "nfn": 1, "nfp": 1}
 def boxes(canvas, layer, net=None):
     return [shape.box for shape in canvas.shapes
             if shape.layer == layer and (net is None or shape.net == net)]
+
+
+# ------------------------------------------------------------------------------
+# Grid
+# ------------------------------------------------------------------------------
+
+def test_snap_on_the_table_grid():
+    assert RULES["grid"] == 0.005
+    assert (layout.snap(0.1234), layout.snap_down(0.1249), layout.snap_up(0.1201)) == \
+        (0.125, 0.12, 0.125)
+
+
+@pytest.mark.parametrize("grid, expected", [
+    ("0.001", (0.123, 0.123, 0.124)),
+    ("0.0025", (0.1225, 0.1225, 0.125)),
+])
+def test_snap_follows_the_table_grid(tmp_path, monkeypatch, grid, expected):
+    table = tmp_path / "co12t.toml"
+    text = RULES_PATH.read_text()
+    assert text.count("grid = 0.005\n") == 1
+    table.write_text(text.replace("grid = 0.005\n", f"grid = {grid}\n"))
+    monkeypatch.setattr(rules, "RULES_PATH", table)
+    assert (layout.snap(0.1234), layout.snap_down(0.1239), layout.snap_up(0.1231)) == expected
+
+
+@pytest.mark.parametrize("text", [None, "grid = \n"])
+def test_snap_without_a_rule_table_fails(tmp_path, monkeypatch, text):
+    table = tmp_path / "co12t.toml"
+    if text is not None:
+        table.write_text(text)
+    monkeypatch.setattr(rules, "RULES_PATH", table)
+    with pytest.raises(RuleError, match="co12t.toml"):
+        layout.snap(0.1234)
 
 
 @pytest.mark.parametrize("name", DRAWN)
