@@ -95,10 +95,11 @@ built yet, the cover column says so and the part stands on the pending list.
        contact offset of 0.23 um, rounded down to 32 sites (14.72 um).
      - ``tests/test_taps.py`` (the derivation, and a model of tapcell's
        placement that holds at D and fails at D plus one site). On the block,
-       the tap distance is judged by sign-off, with ``signoff run --early
-       placed.odb`` on the placed block and the ``routed`` check on the routed
-       one. Both are pending until the block exists (row
-       ``block:sensor_logic``).
+       the tap distance is judged by sign-off's ``routed`` check alone, whose
+       DRC of the routed block runs Magic's full rules with LU.2 and LU.3.
+       ``signoff run --early`` refuses a configuration of kind cells, so the
+       placed block is not judged before routing. The check is pending until
+       the block exists (row ``block:sensor_logic``).
    * - DR7
      - A patch swaps the pin numbers of A and B in co12t_cmp1_1. If the LEF
        follows the schematic, netgen pairs pins by name and LVS passes. If the
