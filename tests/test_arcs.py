@@ -266,6 +266,11 @@ def test_delay_outside_the_window_fails():
         collected(changes={r"\.delay\.": 0.6e-9})
 
 
+def test_delay_of_zero_fails():
+    with pytest.raises(ArcError, match="input fall, Y rise: delay of 0.00 ps lies outside"):
+        collected(changes={r"\.fall\.delay\.": 0.0})
+
+
 def test_pin_charge_of_the_wrong_sign_fails():
     with pytest.raises(ArcError, match="wrong sign"):
         collected(changes={r"\.rise\.charge\.pin": 1e-15})

@@ -58,6 +58,12 @@ def test_name_refused(number):
         candidate_name("co12t_xor2_1", number)
 
 
+@pytest.mark.parametrize("cell", ["Co12t inv", "", "co12t_inv_1/..", None])
+def test_name_of_no_cell_refused(cell):
+    with pytest.raises(CandidateError, match="is not a cell name"):
+        candidate_name(cell, 0)
+
+
 # ------------------------------------------------------------------------------
 # Sizes
 # ------------------------------------------------------------------------------

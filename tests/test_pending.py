@@ -44,6 +44,7 @@ def test_row_without_reason_fails():
     ("report_no_item_list.json", "check drc has no list of items"),
     ("report_no_check_status.json", "check lock has no status"),
     ("report_no_status.json", "item 2 of check drc has no name and status"),
+    ("report_no_item_name.json", "item 2 of check drc has no name and status"),
 ])
 def test_bad_report_fails(name, message):
     with pytest.raises(PendingError, match=message):

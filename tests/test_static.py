@@ -98,6 +98,26 @@ def test_ring_holds_no_state():
     assert (state.assumed, state.consistent) == (("X", "a", "b"), 0)
 
 
+# With A=0 B=1 the joined inputs are driven to both levels, so the inverter's
+# gate has no value. It is no feedback net, and the tie beside it must still
+# be decided.
+def test_tie_beside_inputs_driven_to_both_levels():
+    cell = Cell("co12t_tieinv_1", ("Y = !A", "HI = 1", "LO = 0"),
+                ("A", "B", "Y", "HI", "LO") + SUPPLIES, False, ())
+    faults, vectors = static.check(CASES / "tie_beside_shorted_inputs.spice", cell)
+    assert vectors == 4
+    assert faults == ["co12t_tieinv_1: A=0 B=1: node Y is undecided (gate A has no value)",
+                      "co12t_tieinv_1: A=0 B=1: short (B against A)",
+                      "co12t_tieinv_1: A=1 B=0: node Y is undecided (gate A has no value)",
+                      "co12t_tieinv_1: A=1 B=0: short (A against B)"]
+
+    net, switches = static.read_cell(CASES / "tie_beside_shorted_inputs.spice", cell)
+    driven = {net["VPWR"]: {1}, net["VGND"]: {0}, net["A"]: {0, 1}}
+    state = static.evaluate(sorted(set(net.values())), switches, driven)
+    assert (state.value["HI"], state.value["LO"]) == (1, 0)
+    assert (state.assumed, state.consistent) == (("HI", "LO"), 1)
+
+
 # Four ties leave 8 gate nets without a value, which is the limit. Five leave
 # 10, and they are not tried although exactly one assignment would hold.
 def test_ties_at_the_limit_are_decided():
