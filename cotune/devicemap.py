@@ -217,9 +217,16 @@ def survey(bins, rules=None, corners=None, runs=spice.RUNS, run=spice.run, count
     waiting = {corner.name: [item for item in points if item.corner == corner]
                for corner in corners}
 
+    # A run either finishes its corner or drops one bin from it, so no corner
+    # needs more runs than there are bins. One that still waits then holds a
+    # stop that does not clear.
     corner_of = {corner.name: corner for corner in corners}
     attempt = 0
     while any(waiting.values()):
+        if attempt == len(bins):
+            stuck = ", ".join(name for name, items in waiting.items() if items)
+            raise SpiceError(f"devicemap: {stuck} still stopped after {attempt} runs, "
+                             f"one for each bin")
         attempt += 1
         names = [name for name, items in waiting.items() if items]
         jobs = [corner_job(waiting[name], corner_of[name],

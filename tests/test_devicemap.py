@@ -5,8 +5,11 @@
 import re
 from dataclasses import replace
 from functools import partial
+from pathlib import Path
 
 import pytest
+
+from faultcopy import patched_copy, run_python
 
 from cotune import ROOT, devicemap, layout, spice
 from cotune.devicemap import (STUDY_TEXT, TERMINALS, diffusion_length, marked, picoamps,
@@ -128,6 +131,42 @@ def test_fatal_that_is_not_the_model_check_is_an_error(tmp_path, log):
     run = fake_run({("tt", WIDE): FATAL}, log)
     with pytest.raises(SpiceError, match=r"devicemap/tt/run1/deck\.sp"):
         survey([NARROW, WIDE], RULES, CORNERS, tmp_path, run)
+
+
+# The fault keeps a stopping bin in its session, so ngspice stops on it again
+# in every run. The fake run gives up after 50 sessions, so a survey without
+# its bound fails here instead of running on.
+STUCK = f"""
+import sys
+sys.path.insert(0, {str(Path(__file__).parent)!r})
+import test_devicemap as case
+from cotune import devicemap
+from cotune.spice import SpiceError
+
+sessions = []
+stopping = case.fake_run({{("tt", case.NARROW): case.FATAL}}, case.MODEL_STOP)
+
+def run(job, runs):
+    sessions.append(job.name)
+    if len(sessions) > 50:
+        raise RuntimeError("the survey ran more than 50 sessions")
+    return stopping(job, runs)
+
+try:
+    devicemap.survey([case.NARROW, case.WIDE], case.RULES, [case.TT], "runs", run)
+except SpiceError as error:
+    print(error)
+print(" ".join(sessions))
+"""
+
+
+def test_stop_that_never_clears_fails(tmp_path):
+    root = patched_copy(tmp_path, "devicemap_stop_kept.patch")
+    done = run_python(root, STUCK)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.splitlines() == [
+        "devicemap: tt still stopped after 2 runs, one for each bin",
+        "devicemap/tt/run1 devicemap/tt/run2"]
 
 
 def test_fatal_ngspice(tmp_path):
@@ -403,6 +442,23 @@ def test_check_fails_on_a_failed_run(checked, monkeypatch, tmp_path):
     assert status == 1
     assert "devicemap/tt/run1/deck.sp: figure b9.w0.drain was not printed" in output.err
     assert not (tmp_path / "build" / "bins.toml").exists()
+
+
+def test_command_writes_both_files(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(devicemap, "BINS_PATH", tmp_path / "tech" / "bins.toml")
+    monkeypatch.setattr(devicemap, "DOC_PATH", tmp_path / "leakage.rst")
+    monkeypatch.setattr(devicemap, "survey",
+                        partial(survey, runs=tmp_path / "runs", run=fake_run(STOPPING, MODEL_STOP)))
+    assert devicemap.main([]) == 0, capsys.readouterr().err
+
+    table = (tmp_path / "tech" / "bins.toml").read_text()
+    bins = usable_bins(kit_bins())
+    assert table == render_bins([replace(entry, stops=("ss",)) if entry == NARROW else entry
+                                 for entry in bins], kit_path().name)
+    doc = (tmp_path / "leakage.rst").read_text()
+    assert ":Generated: by ``python -m cotune.devicemap``, do not edit" in doc
+    assert "0.42-0.55   0.5-1       ss      ``Fatal: Dsub = -0.0586198 is negative.``" in doc
+    assert "every box and stop mark" not in capsys.readouterr().out
 
 
 def test_check_fails_without_the_kit(checked, monkeypatch):
