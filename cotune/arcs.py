@@ -516,12 +516,11 @@ def collect(bench, corner, figures, timing=TIMING):
                 delay = measured[f"delay.{output}"]
                 transition = measured[f"transition.{output}"]
                 repeats(f"{arc}, delay", delay, again[f"delay.{output}"])
-                if not 0 < delay < timing.half_period / 2:
-                    raise Unsettled(f"{arc}: delay of {delay * 1e12:.2f} ps lies outside "
-                                    f"its half window")
-                if not 0 < transition < timing.half_period / 2:
-                    raise Unsettled(f"{arc}: transition of {transition * 1e12:.2f} ps "
-                                    f"lies outside its half window")
+                for quantity, value in (("delay", delay), ("transition", transition)):
+                    if not 0 < value < timing.half_period / 2:
+                        kind = Unsettled if value > 0 else ArcError
+                        raise kind(f"{arc}: {quantity} of {value * 1e12:.2f} ps lies "
+                                   f"outside its half window")
                 arcs.append(Arc(output, stimulus.pin, edge, stimulus.side_label,
                                 output_edge(edge, positive), delay, transition,
                                 measured["energy"], capacitance))

@@ -314,6 +314,20 @@ def test_transition_outside_the_window_is_unsettled():
         collected(changes={r"\.transition\.": 0.5e-9})
 
 
+# A delay of zero is no edge that left its window, so no longer window helps.
+def test_delay_of_zero_fails():
+    with pytest.raises(ArcError, match="input fall, Y rise: delay of 0.00 ps lies outside") \
+            as caught:
+        collected(changes={r"\.fall\.delay\.": 0.0})
+    assert not isinstance(caught.value, arcs.Unsettled)
+
+
+def test_transition_of_zero_fails():
+    with pytest.raises(ArcError, match="transition of 0.00 ps lies outside") as caught:
+        collected(changes={r"\.rise\.transition\.": 0.0})
+    assert not isinstance(caught.value, arcs.Unsettled)
+
+
 def test_pin_charge_of_the_wrong_sign_fails():
     with pytest.raises(ArcError, match="wrong sign"):
         collected(changes={r"\.rise\.charge\.pin": 1e-15})
