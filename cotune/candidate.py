@@ -136,7 +136,8 @@ def candidate_sizes(cell, settings, cells=CELLS_DIR, rules=RULES_PATH, bins=BINS
                                     grid)
 
     # The netlister's own expansion refuses a finger in a model bin that stops
-    # ngspice, so the candidate meets exactly the check that its netlist will.
+    # ngspice or of a misnamed pull-down width, so the candidate meets exactly
+    # the check that its netlist will.
     prefix = f"{cell}: {shown(path)}: "
     for device in devices:
         try:

@@ -30,6 +30,7 @@ BENCH_CELL = "co12t_xor2_1"
 BENCH_VARIATIONS = 8
 BENCH_SEED = 15
 BENCH_STEPS = 4                 # grid steps each size may move, either way
+BENCH_DRAWS = 10                # draws of each variation, refused ones redrawn
 
 
 class EvaluateError(Exception):
@@ -317,21 +318,36 @@ def reproduce(outcome, corners, leakage_tables=leakage.OUTPUT, arc_tables=arcs.O
 # Benchmark
 # ------------------------------------------------------------------------------
 
-def variations(cell, count=BENCH_VARIATIONS, seed=BENCH_SEED, steps=BENCH_STEPS):
-    """Seeded sizings near the default, on the grid and inside each range."""
+def variations(cell, count=BENCH_VARIATIONS, seed=BENCH_SEED, steps=BENCH_STEPS,
+               draws=BENCH_DRAWS):
+    """Seeded sizings near the default that the candidate check accepts."""
+    if isinstance(draws, bool) or not isinstance(draws, int) or draws < 1:
+        raise EvaluateError(f"{cell}: draws = {draws!r} is not a count from 1")
     generator = random.Random(seed)
     grid = Decimal(str(load_rules()["grid"]))
     _, sizes, ranges = candidate.read_table(cell, candidate.CELLS_DIR)
     found = []
-    for _ in range(count):
-        settings = {}
-        for name, value in sizes.items():
-            if name not in ranges:
+    for number in range(count):
+        # A draw inside every range can still hold a refused finger (a
+        # misnamed pull-down width, say), so it is drawn again.
+        for _ in range(draws):
+            settings = {}
+            for name, value in sizes.items():
+                if name not in ranges:
+                    continue
+                low, high = (Decimal(str(end)) for end in ranges[name])
+                moved = Decimal(str(value)) + generator.randint(-steps, steps) * grid
+                settings[name] = str(min(max(moved, low), high))
+            try:
+                candidate.candidate_sizes(cell, settings)
+            except CandidateError as error:
+                refused = error
                 continue
-            low, high = (Decimal(str(end)) for end in ranges[name])
-            moved = Decimal(str(value)) + generator.randint(-steps, steps) * grid
-            settings[name] = str(min(max(moved, low), high))
-        found.append(settings)
+            found.append(settings)
+            break
+        else:
+            raise EvaluateError(f"{cell}: variation {number + 1} was refused in each of "
+                                f"{draws} draw{'s' if draws != 1 else ''}, last: {refused}")
     return found
 
 

@@ -244,9 +244,7 @@ def finger_model(model, finger, kinds):
     """Model of one drawn finger.
 
     The kit names an nfet narrower than narrow_below under the standard-cell
-    marker as the special model. Note that the extraction of 'signoff
-    extract' names such a finger nfet_01v8 all the same, which has no model
-    there, so the size ranges keep pull-downs at narrow_below or wider.
+    marker as the special model.
     """
     if model == kinds["pull_down"] and Decimal(str(finger)) < Decimal(str(kinds["narrow_below"])):
         return kinds["narrow_pull_down"]
@@ -273,6 +271,15 @@ def expand(cell, schematic, sizes_path, sizes, rules, bins_path, bins, device):
                                f"um is off the {grid} um grid")
 
     model = finger_model(device.model, finger, kinds)
+
+    # The extraction of 'signoff extract' names a pull-down finger of these
+    # widths nfet_01v8 all the same, which has no bin there, so ngspice would
+    # stop on the extracted netlist.
+    misnamed = {Decimal(str(value)) for value in kinds["misnamed_pull_down"]}
+    if device.model == kinds["pull_down"] and finger in misnamed:
+        fail(cell, sizes_path, f"{device.name} finger W={number(finger)} um is extracted "
+                               f"as {kinds['pull_down']}, which has no bin there "
+                               f"(signoff/pending, sizing:narrow_pull_down)")
 
     holding = [entry for entry in bins
                if entry.model == model and entry.holds(float(finger), float(length))]

@@ -54,8 +54,9 @@ RULE_KEYS = {
               "psdm_bottom", "psdm_top", "hvtp_bottom", "hvtp_top",
               "rail_implant", "tap_psdm_top", "tap_nsdm_bottom"),
     "devices": ("pull_up", "pull_down", "narrow_pull_down", "narrow_below",
-                "min_width_pull_up", "min_width_pull_down", "min_length", "max_length",
-                "nfet_bottom", "nfet_top_limit", "pfet_top", "pfet_bottom_limit"),
+                "misnamed_pull_down", "min_width_pull_up", "min_width_pull_down",
+                "min_length", "max_length", "nfet_bottom", "nfet_top_limit", "pfet_top",
+                "pfet_bottom_limit"),
     "taps": ("cell", "rules", "contact_offset", "margin", "diffusion_bottom",
              "diffusion_top"),
     "layers": (),
@@ -75,7 +76,31 @@ def load_rules(path=RULES_PATH):
     row = table["row"]
     if abs(row["tracks"] * row["track_pitch"] - row["height"]) > 1e-9:
         raise RuleError(f"{path} [row]: height is not tracks times track_pitch")
+    misnamed_widths(table, path)
     return table
+
+
+def misnamed_widths(table, path):
+    devices = table["devices"]
+    where = f"{path} [devices] misnamed_pull_down"
+    widths = devices["misnamed_pull_down"]
+    if not isinstance(widths, list):
+        raise RuleError(f"{where} must be a list of finger widths in um")
+    low = Decimal(str(devices["min_width_pull_down"]))
+    high = Decimal(str(devices["narrow_below"]))
+    seen = set()
+    for width in widths:
+        if isinstance(width, bool) or not isinstance(width, (int, float)):
+            raise RuleError(f"{where}: {width!r} is not a width in um")
+        if not on_grid(width, table["grid"]):
+            raise RuleError(f"{where}: {width} is off the {table['grid']} um grid")
+        value = Decimal(str(width))
+        if not low <= value < high:
+            raise RuleError(f"{where}: {width} is not a narrow pull-down width, "
+                            f"from {low} to below {high} um")
+        if value in seen:
+            raise RuleError(f"{where}: {width} is listed twice")
+        seen.add(value)
 
 
 # ------------------------------------------------------------------------------

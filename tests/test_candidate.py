@@ -7,6 +7,7 @@ import shutil
 import subprocess
 import tomllib
 from decimal import Decimal
+from pathlib import Path
 
 import gdstk
 import pytest
@@ -14,13 +15,18 @@ import pytest
 from cotune import ROOT, layout
 from cotune.candidate import CandidateError, candidate_name, candidate_sizes, \
     extract, write_config, write_views
-from cotune.netlist import CELLS_DIR, read_sizes
-from cotune.rules import RuleError, load_rules
+from cotune.netlist import CELLS_DIR, read_sizes, schematic_devices, spice_lines
+from cotune.rules import RULES_PATH, RuleError, load_rules
 
 CASES = ROOT / "tests" / "cases" / "candidate"
 RULES = load_rules()
 GRID = Decimal(str(RULES["grid"]))
 SIZED = ["co12t_inv_1", "co12t_xor2_1", "co12t_xnor2_1", "co12t_cmp1_1"]
+PULL_DOWN = RULES["devices"]["pull_down"]
+SPECIAL = RULES["devices"]["narrow_pull_down"]
+MISNAMED = (f"finger W=0.415 um is extracted as {PULL_DOWN}, which has no bin there "
+            f"(signoff/pending, sizing:narrow_pull_down)")
+MISNAMED_LINE = re.compile(r"^misnamed_pull_down\s*=\s*\[[^\]]*\]$", re.MULTILINE)
 
 
 def committed(cell):
@@ -34,6 +40,16 @@ def copied_cell(tmp_path, cell, edit):
     path = cells / cell / "sizes.toml"
     path.write_text(edit(path.read_text()))
     return cells
+
+
+def rule_table(folder, widths):
+    """A copy of the rule table with its own list of misnamed widths."""
+    text = RULES_PATH.read_text()
+    assert len(MISNAMED_LINE.findall(text)) == 1
+    path = folder / "co12t.toml"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(MISNAMED_LINE.sub(f"misnamed_pull_down  = [{', '.join(widths)}]", text))
+    return path
 
 
 def tree_status():
@@ -73,6 +89,9 @@ def test_default_sizes_are_the_committed_table(cell):
 @pytest.mark.parametrize("cell, settings, expected", [
     ("co12t_xor2_1", {"wn": "0.5"}, {"wn": 0.5}),
     ("co12t_xor2_1", {"wn": 0.42, "wp": "1.035"}, {"wn": 0.42, "wp": 1.035}),
+    ("co12t_xor2_1", {"wn": "0.41", "wn_inv": 0.36}, {"wn": 0.41, "wn_inv": 0.36}),
+    ("co12t_cmp1_1", {"wn_gt": "0.36", "wn_inv": 0.41}, {"wn_gt": 0.36, "wn_inv": 0.41}),
+    ("co12t_inv_1", {"wn": "0.36"}, {"wn": 0.36}),
     ("co12t_xor2_1", {"ln": 0.995}, {"ln": 0.995}),
     ("co12t_cmp1_1", {"lp_gt": "0.495", "wp_gt": 0.42}, {"lp_gt": 0.495, "wp_gt": 0.42}),
     ("co12t_inv_1", {"wp": "1.55", "nfn": "1"}, {"wp": 1.55, "nfn": 1}),
@@ -90,21 +109,29 @@ def test_inside_a_range(cell, settings, expected):
     ("co12t_xor2_1", {"nfn": 1}, "'nfn' is not a size in [size]"),
     ("co12t_xor2_1", {"wn": "0.503"}, "wn = 0.503 um is off the 0.005 um grid"),
     ("co12t_xor2_1", {"wn": 0.5201}, "wn = 0.5201 um is off the 0.005 um grid"),
-    ("co12t_xor2_1", {"wn": 0.83}, "wn = 0.83 lies outside its range 0.42 to 0.825"),
-    ("co12t_xor2_1", {"wn": 0.415}, "wn = 0.415 lies outside its range 0.42 to 0.825"),
-    ("co12t_xor2_1", {"wn_inv": "0.36"}, "wn_inv = 0.36 lies outside its range 0.42 to"),
+    ("co12t_xor2_1", {"wn": 0.83}, "wn = 0.83 lies outside its range 0.36 to 0.825"),
+    ("co12t_xor2_1", {"wn_inv": "0.355"}, "wn_inv = 0.355 lies outside its range 0.36 to"),
+    ("co12t_xor2_1", {"wn": 0.415}, f"wn = 0.415, ln = 0.15: XMN1 {MISNAMED}"),
+    ("co12t_xor2_1", {"wn_inv": "0.415"}, f"wn_inv = 0.415, ln_inv = 0.15: XMNIA {MISNAMED}"),
+    ("co12t_cmp1_1", {"wn_gt": "0.415"}, f"wn_gt = 0.415, ln_gt = 0.15: XMN5 {MISNAMED}"),
+    ("co12t_inv_1", {"wn": 0.415}, f"wn = 0.415, ln = 0.15, nfn = 1: XMN {MISNAMED}"),
     ("co12t_xor2_1", {"wp_inv": "1.04"}, "wp_inv = 1.04 lies outside its range"),
     ("co12t_xor2_1", {"wp_inv": "0.415"}, "wp_inv = 0.415 lies outside its range"),
     ("co12t_xnor2_1", {"ln": 1.0}, "ln = 1.0 lies outside its range 0.15 to 0.995"),
     ("co12t_xnor2_1", {"ln": 0.145}, "ln = 0.145 lies outside its range"),
-    ("co12t_inv_1", {"wn": "1.215"}, "wn = 1.215 lies outside its range 0.42 to 1.21"),
+    ("co12t_inv_1", {"wn": "1.215"}, "wn = 1.215 lies outside its range 0.36 to 1.21"),
     ("co12t_inv_1", {"nfp": 2}, "nfp = 2 lies outside its range 1 to 1"),
     ("co12t_inv_1", {"nfp": "1.5"}, "nfp = 1.5 is not a finger count"),
     ("co12t_cmp1_1", {"lp_gt": 0.5, "wp_gt": 0.42}, "wp_gt = 0.42, lp_gt = 0.5: XMP"),
     ("co12t_xor2_1", {"lp_inv": "0.5"}, "wp_inv = 0.42, lp_inv = 0.5: XMPIA finger W=0.42 "
      "L=0.5 um lies in bin sky130_fd_pr__pfet_01v8_hvt W 0.42-0.55 L 0.5-1 um of "
      "tech/bins.toml, which stops ngspice at ss"),
-    ("co12t_xor2_1", {"wn": 0.4, "ln": 0.2}, "wn = 0.4 lies outside its range 0.42 to"),
+    ("co12t_xor2_1", {"wn": 0.4, "ln": 0.2}, "wn = 0.4, ln = 0.2: XMN1 finger W=0.4 L=0.2 um "
+     f"lies in no {SPECIAL} bin of tech/bins.toml"),
+    ("co12t_xor2_1", {"wn": 0.36, "ln": 0.25}, "wn = 0.36, ln = 0.25: XMN1 finger W=0.36 L=0.25 "
+     f"um lies in no {SPECIAL} bin of tech/bins.toml"),
+    ("co12t_xor2_1", {"wn_inv": 0.36, "ln_inv": "0.18"}, "wn_inv = 0.36, ln_inv = 0.18: XMNIA "
+     f"finger W=0.36 L=0.18 um lies in no {SPECIAL} bin"),
     ("co12t_xor2_1", {"wn": "abc"}, "wn = 'abc' is not a number"),
     ("co12t_xor2_1", {"wn": "nan"}, "wn = 'nan' is not a number"),
     ("co12t_xor2_1", {"wn": ""}, "wn = '' is not a number"),
@@ -136,16 +163,16 @@ def replaced(old, new):
     return lambda text: text.replace(old, new)
 
 
-RANGE = "wn     = [0.42, 0.825]"
+RANGE = "wn     = [0.36, 0.825]"
 
 
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.split("\n[range]")[0], "has no [range] table"),
     (replaced(RANGE, "wn     = [0.825]"), "wn has no range"),
-    (replaced(RANGE, "wn     = [0.825, 0.42]"), "wn has no range"),
-    (replaced(RANGE, 'wn     = [0.42, "x"]'), "wn has no range"),
+    (replaced(RANGE, "wn     = [0.825, 0.36]"), "wn has no range"),
+    (replaced(RANGE, 'wn     = [0.36, "x"]'), "wn has no range"),
     (replaced(RANGE + "\n", ""), "wn has no range"),
-    (replaced(RANGE, "wn     = [0.42, 0.825"), "is garbled"),
+    (replaced(RANGE, "wn     = [0.36, 0.825"), "is garbled"),
     (replaced("wn     = 0.52", "wn     = 0.83"), "wn = 0.83 lies outside"),
 ], ids=["no_table", "one_end", "reversed", "text_end", "no_entry", "garbled", "default_outside"])
 def test_garbled_table(tmp_path, edit, message):
@@ -161,9 +188,25 @@ def test_missing_table(tmp_path):
         candidate_sizes("co12t_xor2_1", {}, cells=tmp_path)
 
 
+def test_misnamed_widths_come_from_the_rule_table(tmp_path):
+    rules = rule_table(tmp_path, [])
+    assert candidate_sizes("co12t_xor2_1", {"wn": "0.415"}, rules=rules)["wn"] == 0.415
+
+    rules = rule_table(tmp_path, ["0.36", "0.41"])
+    for width in ("0.36", "0.41"):
+        with pytest.raises(CandidateError, match=rf"XMN1 finger W={width} um is extracted as"):
+            candidate_sizes("co12t_xor2_1", {"wn": width}, rules=rules)
+    for width in ("0.365", "0.405", "0.415"):
+        assert str(candidate_sizes("co12t_xor2_1", {"wn": width}, rules=rules)["wn"]) == width
+
+
 @pytest.mark.parametrize("cell", SIZED)
 def test_range_ends_are_the_generators(cell):
     table = committed(cell)
+    _, _, devices = schematic_devices(cell)
+    pull_downs = {device.parameters["W"] for device in devices
+                  if device.model == PULL_DOWN}
+    assert pull_downs and pull_downs <= set(table["range"])
     maximum = Decimal(str(RULES["devices"]["max_length"]))
     for name, (low, high) in table["range"].items():
         if name.startswith("nf"):
@@ -180,12 +223,9 @@ def test_range_ends_are_the_generators(cell):
 
         low, high = Decimal(str(low)), Decimal(str(high))
         assert draws(low) and draws(high), name
-        if name.startswith("wn"):
-            # The generator draws narrower pull-downs, which the extraction
-            # names nfet_01v8, a model without a bin below narrow_below.
-            assert low == Decimal(str(RULES["devices"]["narrow_below"])), name
-        else:
-            assert not draws(low - GRID), name
+        assert not draws(low - GRID), name
+        if name in pull_downs:
+            assert low == Decimal(str(RULES["devices"]["min_width_pull_down"])), name
         if name.startswith("l"):
             assert high + GRID == maximum, name
         else:
@@ -349,3 +389,55 @@ def test_extract_failures(tmp_path, program, message):
     found = extract(tmp_path, [name], signoff=str(CASES / program))
     assert isinstance(found[name], CandidateError)
     assert message in str(found[name])
+
+
+# ------------------------------------------------------------------------------
+# Models named by the extraction
+# ------------------------------------------------------------------------------
+
+def pull_down_fingers(text):
+    """(model, W) of every device on VNB in an extracted netlist."""
+    fingers = []
+    for line in spice_lines(text):
+        words = line.split()
+        if not words or not words[0].upper().startswith("X") or len(words) < 6:
+            continue
+        if words[4] == "VNB":
+            parameters = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+            fingers.append((words[5], Decimal(parameters["w"])))
+    return fingers
+
+
+# signoff extract names a pull-down finger of a width in misnamed_pull_down
+# nfet_01v8, which has no bin there, and every other width below narrow_below
+# special_nfet_01v8. Seen on candidates of co12t_xor2_1 with these widths, so a
+# change in Magic's naming fails here. The views are written under a rule
+# table without the refusal, because the candidate check refuses the
+# misnamed widths.
+def test_extracted_pull_down_models(tmp_path):
+    low = Decimal(str(RULES["devices"]["min_width_pull_down"]))
+    high = Decimal(str(RULES["devices"]["narrow_below"]))
+    widths = [low + step * GRID for step in range(int((high - low) / GRID))]
+    assert len(widths) == 12
+    misnamed = {Decimal(str(width)) for width in RULES["devices"]["misnamed_pull_down"]}
+    rules = rule_table(tmp_path / "rules", [])
+    folder = tmp_path / "candidates"
+
+    names = {}
+    for number, width in enumerate(widths):
+        name = candidate_name("co12t_xor2_1", number)
+        sizes = candidate_sizes("co12t_xor2_1", {"wn": str(width), "wn_inv": str(width)},
+                                rules=rules)
+        write_views("co12t_xor2_1", name, sizes, folder, rules=rules)
+        names[name] = width
+    write_config(folder, list(names))
+    found = extract(folder, list(names))
+
+    seen, expected = {}, {}
+    for name, width in names.items():
+        assert isinstance(found[name], Path), found[name]
+        fingers = pull_down_fingers(found[name].read_text())
+        assert len(fingers) == 6 and {finger for _, finger in fingers} == {width}, name
+        seen[str(width)] = sorted({model for model, _ in fingers})
+        expected[str(width)] = [PULL_DOWN if width in misnamed else SPECIAL]
+    assert seen == expected

@@ -189,3 +189,55 @@ def test_batch_with_an_unmeasurable_middle_candidate(tmp_path):
     rows = list(csv.DictReader(open(tmp_path / "w" / "figures.csv")))
     assert [row["status"] for row in rows] == ["measured", "failed", "measured"]
     assert rows[0]["delay_tt_s"] and not rows[1]["delay_tt_s"]
+
+
+# ------------------------------------------------------------------------------
+# Benchmark sizings
+# ------------------------------------------------------------------------------
+
+def test_every_variation_passes_the_candidate_check():
+    found = evaluate.variations(evaluate.BENCH_CELL)
+    assert len(found) == evaluate.BENCH_VARIATIONS
+    assert found == evaluate.variations(evaluate.BENCH_CELL)
+    for settings in found:
+        evaluate.candidate.candidate_sizes(evaluate.BENCH_CELL, settings)
+
+
+# With the bench's seed the third variation first draws wn_inv = 0.415 um,
+# which is refused, so one draw is not enough.
+def test_a_refused_draw_is_drawn_again():
+    with pytest.raises(EvaluateError, match="variation 3 was refused in each of 1 draw, "
+                                            "last: .*sizing:narrow_pull_down"):
+        evaluate.variations(evaluate.BENCH_CELL, draws=1)
+    assert len(evaluate.variations(evaluate.BENCH_CELL, draws=2)) == evaluate.BENCH_VARIATIONS
+
+
+@pytest.mark.parametrize("refusals, passes", [(2, True), (3, False)])
+def test_draws_are_bounded(monkeypatch, refusals, passes):
+    calls = []
+
+    def refusing(cell, settings):
+        calls.append(settings)
+        if len(calls) <= refusals:
+            raise evaluate.CandidateError(f"{cell}: refused {len(calls)}")
+        return settings
+
+    monkeypatch.setattr(evaluate.candidate, "candidate_sizes", refusing)
+    if passes:
+        found = evaluate.variations("co12t_xor2_1", count=1, draws=3)
+        assert found == [calls[-1]] and len(calls) == 3
+        return
+    with pytest.raises(EvaluateError, match="variation 1 was refused in each of 3 draws, "
+                                            "last: co12t_xor2_1: refused 3"):
+        evaluate.variations("co12t_xor2_1", count=1, draws=3)
+
+
+@pytest.mark.parametrize("draws", [0, -1, 2.0, True, None])
+def test_garbled_draw_count_fails(draws):
+    with pytest.raises(EvaluateError, match="is not a count from 1"):
+        evaluate.variations("co12t_xor2_1", draws=draws)
+
+
+def test_variations_of_a_cell_without_ranges_fail():
+    with pytest.raises(evaluate.CandidateError, match="has no \\[range\\] table"):
+        evaluate.variations("co12t_conb_1")

@@ -2,20 +2,38 @@
 # test_netlist.py : schematic netlister tests
 # ------------------------------------------------------------------------------
 
+import re
+
 import pytest
 
 from cotune import ROOT
 from cotune.netlist import CELLS_DIR, NetlistError, main, netlist
+from cotune.rules import RULES_PATH
 
 CASES = ROOT / "tests" / "cases" / "netlist"
 BINS = CASES / "bins.toml"
 SPECIAL = "sky130_fd_pr__special_nfet_01v8"
 
 
-def run(tmp_path, cell="co12t_inv_1", cells=CELLS_DIR, sizes=None):
+MISNAMED = ("finger W=0.415 um is extracted as sky130_fd_pr__nfet_01v8, which has no bin "
+            "there (signoff/pending, sizing:narrow_pull_down)")
+
+
+def run(tmp_path, cell="co12t_inv_1", cells=CELLS_DIR, sizes=None, rules=RULES_PATH):
     sizes = CASES / "sizes" / f"{sizes}.toml" if sizes else None
-    path = netlist(cell, cells=cells, output=tmp_path, sizes=sizes, bins=BINS)
+    path = netlist(cell, cells=cells, output=tmp_path, sizes=sizes, rules=rules, bins=BINS)
     return path.read_text().splitlines()
+
+
+def without_misnamed_widths(folder):
+    """A copy of the rule table with an empty list of misnamed widths."""
+    text, count = re.subn(r"^misnamed_pull_down\s*=\s*\[[^\]]*\]$",
+                          "misnamed_pull_down  = []", RULES_PATH.read_text(),
+                          flags=re.MULTILINE)
+    assert count == 1
+    path = folder / "co12t.toml"
+    path.write_text(text)
+    return path
 
 
 def devices(lines):
@@ -51,14 +69,24 @@ def test_folded_nfet(tmp_path):
     assert all(words[5:] == [SPECIAL, "W=0.4", "L=0.15"] for words in fingers)
 
 
+# The misnamed widths are taken out of the rule table, so that the model
+# change itself is seen at 0.415 um.
 @pytest.mark.parametrize("sizes, model, width", [
     ("edge", "sky130_fd_pr__nfet_01v8", "W=0.42"),
     ("narrow", SPECIAL, "W=0.415"),
 ])
 def test_narrow_limit(tmp_path, sizes, model, width):
-    pull_down = [words for words in devices(run(tmp_path, sizes=sizes))
+    rules = without_misnamed_widths(tmp_path)
+    pull_down = [words for words in devices(run(tmp_path, sizes=sizes, rules=rules))
                  if words[3] == "VGND"]
     assert [words[5:7] for words in pull_down] == [[model, width]]
+
+
+def test_folded_misnamed_fingers_without_the_refusal(tmp_path):
+    rules = without_misnamed_widths(tmp_path)
+    fingers = [words for words in devices(run(tmp_path, sizes="folded_misnamed", rules=rules))
+               if words[3] == "VGND"]
+    assert [words[5:] for words in fingers] == [[SPECIAL, "W=0.415", "L=0.15"]] * 2
 
 
 # ------------------------------------------------------------------------------
@@ -67,6 +95,8 @@ def test_narrow_limit(tmp_path, sizes, model, width):
 
 @pytest.mark.parametrize("cell, cells, sizes, file, message", [
     ("co12t_inv_1", CELLS_DIR, "long", "long.toml", f"no {SPECIAL} bin"),
+    ("co12t_inv_1", CELLS_DIR, "narrow", "narrow.toml", f"XMN {MISNAMED}"),
+    ("co12t_inv_1", CELLS_DIR, "folded_misnamed", "folded_misnamed.toml", f"XMN {MISNAMED}"),
     ("co12t_inv_1", CELLS_DIR, "offgrid", "offgrid.toml", "off the 0.005 um grid"),
     ("co12t_inv_1", CELLS_DIR, "missing", "missing.toml", "'wn' (W of XMN) has no value"),
     ("co12t_inv_1", CELLS_DIR, "garbled", "garbled.toml", "garbled"),

@@ -9,6 +9,7 @@ from cotune.rules import (BINS_PATH, CELLS_PATH, RULES_PATH, Bin, RuleError, loa
                           load_cells, load_rules)
 
 PFET = "sky130_fd_pr__pfet_01v8_hvt"
+MISNAMED = "misnamed_pull_down  = [0.415]\n"
 PINS = 'kit_pins = { sky130_fd_sc_hd__nor2b_1 = { A = "B", B_N = "A" } }'
 BIN_TEXT = f"""\
 [[bin]]
@@ -29,6 +30,13 @@ stops = []
 """
 
 
+def misnamed(value):
+    def edit(text):
+        assert text.count(MISNAMED) == 1
+        return text.replace(MISNAMED, f"misnamed_pull_down  = {value}\n")
+    return edit
+
+
 def test_tables_load():
     rules = load_rules()
     assert rules["row"]["height"] == pytest.approx(12 * rules["row"]["track_pitch"])
@@ -41,12 +49,29 @@ def test_tables_load():
     (lambda text: text.replace("nwell_bottom", "nwell_base"), "missing key 'nwell_bottom'"),
     (lambda text: text.replace("max_length", "max_gate"), "missing key 'max_length'"),
     (lambda text: text.replace("[row]", "[row"), "co12t.toml"),
+    (misnamed("0.415"), "misnamed_pull_down must be a list"),
+    (misnamed("[0.355]"), "0.355 is not a narrow pull-down width"),
+    (misnamed("[0.42]"), "0.42 is not a narrow pull-down width"),
+    (misnamed("[0.413]"), "0.413 is off the 0.005 um grid"),
+    (misnamed('["0.415"]'), "'0.415' is not a width"),
+    (misnamed("[true]"), "True is not a width"),
+    (misnamed("[0.415, 0.36, 0.415]"), "0.415 is listed twice"),
+    (misnamed("[0.415"), "co12t.toml"),
+    (lambda text: text.replace(MISNAMED, ""), "missing key 'misnamed_pull_down'"),
 ])
 def test_bad_rule_table_fails(edit, message, tmp_path):
     path = tmp_path / "co12t.toml"
     path.write_text(edit(RULES_PATH.read_text()))
     with pytest.raises(RuleError, match=message):
         load_rules(path)
+
+
+@pytest.mark.parametrize("widths, loaded", [
+    ("[]", []), ("[0.36]", [0.36]), ("[0.415, 0.36]", [0.415, 0.36])])
+def test_misnamed_widths_at_their_limits_load(widths, loaded, tmp_path):
+    path = tmp_path / "co12t.toml"
+    path.write_text(misnamed(widths)(RULES_PATH.read_text()))
+    assert load_rules(path)["devices"]["misnamed_pull_down"] == loaded
 
 
 @pytest.mark.parametrize("edit, message", [

@@ -195,14 +195,20 @@ written to DIR/figures.csv. With `--reproduce` the committed sizing is held to
 the last `make leakage` and `make arcs` within 0.1 %, which `make arcs` does
 for co12t_inv_1.
 
-Pull-down widths start at 0.42 um, although the generator draws 0.36 um,
-because the extraction of `signoff extract` names a narrower nfet
-sky130_fd_pr__nfet_01v8, which has no model there (signoff/pending,
-sizing:narrow_pull_down).
+Pull-down widths start at 0.36 um, the least width the generator draws.
+`signoff extract` names a pull-down finger of 0.415 um sky130_fd_pr__nfet_01v8,
+which has no bin there, so ngspice stops, and it names fingers of 0.36 to
+0.41 um special_nfet_01v8 (signoff/pending, sizing:narrow_pull_down). The
+netlister therefore refuses every pull-down finger of a width listed in
+`misnamed_pull_down` of tech/co12t.toml, in a library cell as in a candidate,
+and a folded device is judged per finger. A test extracts co12t_xor2_1 at each
+pull-down width from 0.36 to 0.415 um and holds the extracted models to that
+list.
 
 `make bench-evaluate` evaluates the committed sizing of co12t_xor2_1 and eight
 seeded variations of it, each size moved by up to four grid steps inside its
-range, in as many folders as the pool holds pairs of corner sessions. The
+range, in as many folders as the pool holds pairs of corner sessions. A
+variation that the candidate check refuses is drawn again, up to ten draws. The
 following table gives its rate, printed and not gated.
 
 | Run | Cores | Folders | Measured | Wall time | Candidates per core-minute | Layout, extraction, simulation |
