@@ -21,7 +21,7 @@ ARCED := co12t_inv_1 co12t_xor2_1 co12t_xnor2_1 co12t_cmp1_1
 
 .PHONY: library check test devicemap netlists layouts extract original kit leakage arcs \
         comparison views signoff crosscheck pending liberty sizing block gatesim routes \
-        bench-evaluate clean
+        bench-evaluate steps clean
 
 library: extract original
 
@@ -84,6 +84,11 @@ arcs: leakage
 # Nine candidates of co12t_xor2_1 on the pool, printed and not gated
 bench-evaluate: $(VENV)/installed
 	@$(STAGE) bench-evaluate $(PYTHON) -m cotune.evaluate --bench
+
+# Worst arcs of co12t_xor2_1 and co12t_cmp1_1 at maximum steps of 0.5 to 5 ps
+# against 0.1 ps. It fails when the bench's step is not the largest that holds.
+steps: extract
+	@$(STAGE) steps $(PYTHON) -m cotune.steps
 
 # Rewrites the committed comparison from the last leakage and arc runs
 comparison:

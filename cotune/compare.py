@@ -752,7 +752,8 @@ def document(tables, record, corners):
         ["", "simulator", f"{record['ngspice']}, one thread"],
         ["", "models", f"{record['kit']} libs.tech/combined"],
         ["", "corners", "as in " + RUN],
-        ["", "solver", f"ngspice defaults, maximum step {timing.max_step * 1e12:g} ps "
+        ["", "solver", f"held states as in {RUN}, transient at ngspice defaults, "
+                       f"maximum step {timing.max_step * 1e12:g} ps "
                        f"({check.max_step * 1e12:g} ps in the load check)"],
     ]), ""]
 
@@ -795,8 +796,16 @@ def document(tables, record, corners):
     ]), ""]
     lines += wrapped(
         "The energy of an input edge is VDD times the charge drawn from VPWR and VPB "
-        "over the edge's window, less the leakage at the window's two ends, whose mean "
-        "is taken over the whole window. The switching energy of an arc is the energy "
+        "over the edge's window, less the DC leakage of the two states that the edge "
+        "joins. Both states are solved in operating points in the same session, at "
+        "the leakage study's tolerances, and the state before the edge is taken to "
+        "leak until the input crosses mid-supply, the state after it for the rest of "
+        "the window. Nothing else is taken off, so the current that still flows at "
+        "the window's end counts up to the end and no further. That current charges "
+        "an inner node which a pass device has left a threshold short of its rail, "
+        "and it falls off so slowly that the energy grows by about 0.4 % at tt and "
+        "0.5 % to 1 % at ss for each doubling of the window (signoff/pending, "
+        "arcs:energy_window). The switching energy of an arc is the energy "
         "of the input's rise plus that of its fall, less C VDD^2 for each output that "
         "toggles, so the charge that the load keeps is not counted. A cell's energy "
         "figure is the mean over its arcs. The input capacitance of a pin is the "

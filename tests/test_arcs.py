@@ -532,3 +532,31 @@ def test_lost_vpb_fails_the_load_check(tmp_path):
     done = run_python(root, LOAD_CHECK)
     assert done.returncode == 1, done.stdout + done.stderr
     assert "energy grows" in done.stdout
+
+
+# ------------------------------------------------------------------------------
+# Window of the energy
+# ------------------------------------------------------------------------------
+
+# Node m of co12t_xor2_1 is passed towards VDD by its nfets and keeps charging
+# below threshold after the output has settled, so the supply current at the
+# window's end falls off about as 1/t and the energy grows by about 0.4 % at tt
+# for each doubling of the window (0.40 % from 2 ns to 4 ns in a probe).
+@pytest.mark.xfail(strict=True, reason="listed miss: the switching energy grows with the "
+                                       "window (signoff/pending arcs:energy_window)")
+def test_energy_holds_in_a_window_twice_as_long(tmp_path):
+    from cotune.candidate import candidate_sizes, extract, write_config, write_views
+    name = "co12t_xor2_1_c000"
+    folder = tmp_path / "candidate"
+    write_views("co12t_xor2_1", name, candidate_sizes("co12t_xor2_1", {}), folder)
+    write_config(folder, [name])
+    netlist = extract(folder, [name])[name]
+    assert isinstance(netlist, Path), netlist
+
+    item = arcs.bench(name, netlist.parent, like="co12t_xor2_1")
+    timings = (arcs.TIMING, arcs.TIMING.longer(1))
+    jobs = [arcs.arcs_job([item], TT, f"w{number}", timing)
+            for number, timing in enumerate(timings)]
+    energies = [arcs.collect(item, TT, figures, timing).energy
+                for figures, timing in zip(arcs.run_jobs(jobs, tmp_path / "runs"), timings)]
+    assert arcs.relative(energies[1], energies[0]) <= 0.002, energies

@@ -150,6 +150,17 @@ def test_refused(cell, settings, message):
     assert str(error.value).startswith(f"{cell}: {message}")
 
 
+# An off pfet_01v8_hvt of W 0.42 um stops ngspice at ss from L 0.43 um (Dsub
+# negative, seen in a probe), inside the bin of L 0.25 to 0.5 um, which the
+# device map runs at its lower corner only and leaves unmarked.
+@pytest.mark.xfail(strict=True, reason="listed miss: a bin that stops ngspice inside its "
+                                       "box is not marked (signoff/pending "
+                                       "devicemap:stops_inside_a_bin)")
+def test_pull_up_that_stops_at_ss_is_refused():
+    with pytest.raises(CandidateError, match="ss"):
+        candidate_sizes("co12t_xor2_1", {"wp": "0.42", "lp": "0.43"})
+
+
 def test_bin_edge_below_the_stop():
     sizes = candidate_sizes("co12t_xor2_1", {"lp_inv": "0.495"})
     assert sizes["lp_inv"] == 0.495
