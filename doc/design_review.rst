@@ -10,12 +10,14 @@ Design review
 1. Findings
 ===========
 
-The findings below come from three reviews of the plan against the
-specification, the first before any design work, the second later, and the
-third on the plan for the sizing loop (rows L1 to L5). Each was raised with
-a failing case. The table gives the case, its severity, the
-fix in the design, and the test or run that covers it. Where the part that carries the fix is not
-built yet, the cover column says so and the part stands on the pending list.
+The findings below come from four reviews of the plan against the
+specification, the first before any design work, the second later, the third
+on the plan for the sizing loop (rows L1 to L5) and the fourth on the views and
+pin access, whose design faults found on the built evaluator are rows F1 and F2.
+Each was raised with a failing case. The table gives the case, its severity,
+the fix in the design, and the test or run that covers it. Where the part that
+carries the fix is not built yet, the cover column says so and the part stands
+on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -189,6 +191,45 @@ built yet, the cover column says so and the part stands on the pending list.
        rounds, and the smoke run is four candidates.
      - Not built yet (``sizing:loop``). The rate of ``make bench-evaluate``
        (README, section on the evaluator) is measured and fixes the counts.
+   * - F1
+     - The pull-down ranges started at 0.42 um, because every narrower
+       pull-down was thought to be extracted as nfet_01v8, which has no bin
+       there. Candidates of co12t_xor2_1 showed 0.36 um to 0.41 um extracted
+       as special_nfet_01v8 and measured, and only 0.415 um as nfet_01v8, on
+       which ngspice stops. The loop could not reach the narrowest
+       pull-downs.
+     - medium
+     - The pull-down ranges start at 0.36 um. The rule table lists the finger
+       widths that the extraction misnames (0.415 um), and the netlister
+       refuses them per finger, naming the pending row
+       ``sizing:narrow_pull_down``. The bin check refuses a narrow pull-down
+       longer than 0.18 um.
+     - ``test_extracted_pull_down_models`` in ``tests/test_candidate.py``
+       extracts one candidate per width from 0.36 um to 0.415 um with
+       ``signoff extract`` and holds the model names to the list, so a change
+       in Magic fails it. The refusals are held by ``test_refused`` there and
+       by the folded case of ``tests/test_netlist.py``.
+   * - F2
+     - The arc bench took the supply current at the two ends of each 1 ns
+       window as leakage. On co12t_xor2_1 at tt it is 51 nW to 228 nW there,
+       against 2 pW to 8 pW of leakage, so the energy depended on the window.
+       An arc slower than half the window failed instead of being measured
+       (co12t_xor2_1 with lp 0.25 and wp 1.0 at ss, 540.88 ps).
+     - high
+     - The energy is taken less the DC leakage of the held states, solved in
+       operating points in the same session. The window is 2 ns at a maximum
+       step of 5 ps, the largest of the step study. The evaluator runs a
+       candidate whose edge does not fit alone again with the window doubled,
+       up to four times. The energy still grows by about 0.4 % at tt for each
+       doubling of the window, because node m charges below threshold after
+       the output has settled, so the case holds in part.
+     - ``tests/test_arcs.py`` (held states split at the input's mid-supply
+       crossing, given in both orders, and solved before the transient).
+       ``tests/test_evaluate.py`` (windows that double until the edge fits,
+       stop at their count, and grow after a failed delay measure, and
+       co12t_xor2_1 with pull-ups of 0.55/0.995 um, measured at tt in a window
+       of 8 ns). The window test of the energy is a listed miss
+       (``arcs:energy_window``).
 
 2. Probes of the second review
 ==============================

@@ -55,6 +55,7 @@ Each stage is a make target and prints its wall time.
 | `leakage` | build/leakage/CELL.csv for every drawn cell and kit cell | ngspice |
 | `arcs` | build/arcs/CELL.csv for every drawn cell with inputs and their kit cells, the load check, the second-deck check, build/doc/comparison.rst, then co12t_inv_1 rebuilt by the evaluator in build/evaluate and held to them | ngspice, `signoff extract` |
 | `bench-evaluate` | nine candidates of co12t_xor2_1 in build/bench-evaluate, and the rate printed | xschem, gdstk, `signoff extract`, ngspice |
+| `steps` | build/steps/steps.csv, the worst arcs at each maximum step against 0.1 ps, and fails when the bench's step is not the largest that holds | ngspice |
 | `comparison` | doc/comparison.rst from the last leakage and arc runs | Python |
 | `views` | copies of the built LEF files into lef/ | make |
 | `signoff` | build/signoff/cotune/report.json | `signoff run` |
@@ -96,9 +97,17 @@ extracted netlists, at tt and ss, in one ngspice session per corner. An arc is
 one input switching under a side state in which an output follows it, and it
 gives the delay, the output transition, the switching energy and the input
 capacitance. The input is a straight ramp of 50 ps from 20 % to 80 %, every
-output carries 5 fF, and delays run from 50 % to 50 %. Each edge is taken in
-the second input cycle from the DC state, and the third cycle must agree
-within 1 %. `make arcs` stops when the worst arc of co12t_inv_1 or
+output carries 5 fF, and delays run from 50 % to 50 %. Each edge opens a
+window of 2 ns, and the transient runs at a maximum step of 5 ps (section 7).
+Each edge is taken in the second input cycle from the DC state, and the third
+cycle must agree within 1 %. The energy of an edge is the supply energy of its
+window less the DC leakage of the two states it joins, solved in operating
+points in the same session with the leakage study's tolerances. The current
+that still flows at the window's end is not taken off. It charges node m of
+the XOR cells below threshold long after the output has settled, so the
+energy grows by about 0.4 % at tt for each doubling of the window
+(signoff/pending, arcs:energy_window). `make arcs` stops when the worst arc of
+co12t_inv_1 or
 co12t_xor2_1 at tt differs by more than 1 % from its second deck in
 tests/cases/arcs, written apart from the module, or when the energy of
 co12t_inv_1 with 100 fF more load does not grow by that load's C V^2 within
@@ -189,6 +198,9 @@ holds the leakage states and the arcs with the solver settings of
 `make leakage` and `make arcs`. Each figure carries its candidate's name.
 When a session stops, each of its candidates runs again in a session of its
 own, and only those that fail alone are recorded as failed, with their error.
+A candidate whose delay or transition does not fit half its window, or whose
+delay measure finds no crossing, runs again alone with the window doubled, up
+to four times (32 ns), and figures.csv gives the window of every corner.
 The figures (width in sites, worst-arc delay, switching energy, largest input
 capacitance, worst-state and mean leakage, at tt and ss) are printed and
 written to DIR/figures.csv. With `--reproduce` the committed sizing is held to
@@ -215,3 +227,39 @@ following table gives its rate, printed and not gated.
 |---|---|---|---|---|---|---|
 | `make bench-evaluate` at fadcb76 | 8 | 4 | 9 of 9 | 56.3 s | 1.20 | 2 %, 6 %, 92 % |
 | `python -m cotune.evaluate --bench` at fadcb76, `taskset -c 0,1`, `COTUNE_JOBS=2` | 2 | 1 | 9 of 9 | 248.2 s | 1.09 | 1 %, 3 %, 96 % |
+
+## 7. Time step
+
+Simulation is most of the evaluator's time, so the arc bench and the evaluator
+run at the largest maximum step that holds the worst-arc delay and transition
+within 0.2 % and the mean switching energy within 0.5 % of a 0.1 ps step.
+`make steps` measures co12t_xor2_1 and co12t_cmp1_1 at tt and ss in the 2 ns
+window at maximum steps of 0.5, 1, 2 and 5 ps, takes the steps in order from
+the finest, and fails when the largest that holds is not the bench's. The
+second decks of `make arcs` keep their own finer step, so a bench step that is
+too coarse still shows there. The following table gives the differences from
+the 0.1 ps step, from `make steps` at 333ff0a with `COTUNE_JOBS=5` on 8 cores.
+
+| Cell | Corner | Step | Delay | Transition | Energy |
+|---|---|---|---|---|---|
+| co12t_xor2_1 | tt | 0.5 ps | 0.001 % | 0.005 % | 0.002 % |
+| co12t_xor2_1 | tt | 1 ps | 0.003 % | 0.004 % | 0.001 % |
+| co12t_xor2_1 | tt | 2 ps | 0.004 % | 0.003 % | 0.004 % |
+| co12t_xor2_1 | tt | 5 ps | 0.000 % | 0.009 % | 0.033 % |
+| co12t_xor2_1 | ss | 0.5 ps | 0.002 % | 0.005 % | 0.001 % |
+| co12t_xor2_1 | ss | 1 ps | 0.002 % | 0.006 % | 0.000 % |
+| co12t_xor2_1 | ss | 2 ps | 0.003 % | 0.003 % | 0.000 % |
+| co12t_xor2_1 | ss | 5 ps | 0.015 % | 0.003 % | 0.017 % |
+| co12t_cmp1_1 | tt | 0.5 ps | 0.005 % | 0.003 % | 0.003 % |
+| co12t_cmp1_1 | tt | 1 ps | 0.006 % | 0.003 % | 0.004 % |
+| co12t_cmp1_1 | tt | 2 ps | 0.008 % | 0.015 % | 0.009 % |
+| co12t_cmp1_1 | tt | 5 ps | 0.029 % | 0.065 % | 0.033 % |
+| co12t_cmp1_1 | ss | 0.5 ps | 0.003 % | 0.006 % | 0.002 % |
+| co12t_cmp1_1 | ss | 1 ps | 0.005 % | 0.004 % | 0.001 % |
+| co12t_cmp1_1 | ss | 2 ps | 0.007 % | 0.005 % | 0.002 % |
+| co12t_cmp1_1 | ss | 5 ps | 0.021 % | 0.040 % | 0.022 % |
+
+Every step holds, so the bench runs at 5 ps. Steps above 5 ps were not
+measured. The two sessions of each step took 234.6 s at 0.1 ps, 57.6 s at
+0.5 ps, 35.0 s at 1 ps, 26.3 s at 2 ps and 19.9 s at 5 ps, each session with
+about 8 s of model loading.
