@@ -73,7 +73,12 @@ class Timing:
 
 
 TIMING = Timing()
-CHECK_TIMING = Timing(half_period=6e-9, max_step=2e-12)
+
+# The output-fall edge of the load check nets to under 1 fJ, against 349 fJ on
+# the rise, so its third cycle is held to 1 % of a small difference. At a 2 ps
+# step the two cycles differed by 0.86 % at tt and 1.2 % at ss, at 0.5 ps by
+# 0.16 % and 0.23 %.
+CHECK_TIMING = Timing(half_period=6e-9, max_step=0.5e-12)
 
 
 # The transient keeps ngspice's own tolerances. The held states before it are

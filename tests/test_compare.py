@@ -514,7 +514,7 @@ def test_bench_table_takes_the_arc_constants():
                      "ngspice": "ngspice-45", "kit": "sky130A"})
     runs = section(text, "2. Runs", "3. Leakage")
     assert ("| held states as in L1, transient at ngspice defaults, maximum step 5 ps "
-            "(2 ps in the load check) |") in runs
+            "(0.5 ps in the load check) |") in runs
     bench = " ".join(section(text, "5. Arc bench", "6. Delay").split())
     for phrase in ("50 ps from 20 % to 80 % (83.33 ps rail to rail), within 1 %",
                    "5 fF on every output", "input 50 % to output 50 %",
