@@ -38,8 +38,10 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/pip install -q --disable-pip-version-check -e ".[test]"
 	touch $@
 
+# One worker for each slot of the ngspice pool (COTUNE_JOBS, or else the
+# processors), through the hook in tests/conftest.py
 test: $(VENV)/installed
-	@$(STAGE) test $(PYTHON) -m pytest -q
+	@$(STAGE) test $(PYTHON) -m pytest -q -n auto
 
 # Reruns the device map into build/devicemap and fails when a box or stop mark
 # of tech/bins.toml differs from it. 'python -m cotune.devicemap' rewrites

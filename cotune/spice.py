@@ -15,8 +15,12 @@ from pathlib import Path
 from cotune import ROOT, kit_name, shown
 
 LIMITS_PATH = ROOT / "signoff" / "cotune.limits.toml"
-RUNS = ROOT / "build" / "runs"
 MODEL_LIBRARY = Path("libs.tech", "combined", "sky130.lib.spice")
+
+# The tests give each of their workers a run folder of its own through
+# COTUNE_RUNS. It is read once, on the first import, so every default run
+# folder of the package follows it.
+RUNS = Path(os.environ.get("COTUNE_RUNS") or ROOT / "build" / "runs")
 
 SPICEINIT = """\
 set ngbehavior=hsa

@@ -283,6 +283,10 @@ def test_second_deck_without_its_tokens_fails(tmp_path):
 # near 0.005 pA, is held as tightly as the drain. abstol (1e-20 A) lies far
 # below 2 % of the smallest non-zero figure, the nfet body at tt near 7e-16 A.
 # The kit's models give the gates no current, so both decks read 0 there.
+#
+# The tests on both_decks share one worker under pytest-xdist, so that the
+# survey and the second deck are simulated once and not on every worker.
+@pytest.mark.xdist_group("second_deck")
 @pytest.mark.parametrize("terminal", TERMINALS)
 @pytest.mark.parametrize("device", SECOND_DEVICES)
 @pytest.mark.parametrize("corner", ["tt", "ss"])
@@ -292,6 +296,7 @@ def test_map_agrees_with_second_deck(both_decks, corner, device, terminal):
                                   f"second deck {second:.6g} A")
 
 
+@pytest.mark.xdist_group("second_deck")
 def test_off_pfet_leaks_into_its_body(both_decks):
     # Hand figure: GIDL of the off pfet_01v8_hvt, about 1.5 pA at W 1.0 um,
     # L 0.15 um and tt, almost all of it into the body.

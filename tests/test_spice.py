@@ -2,9 +2,18 @@
 # test_spice.py : simulation engine tests
 # ------------------------------------------------------------------------------
 
+import importlib
+import inspect
+import os
+import pkgutil
+import subprocess
+import sys
+from pathlib import Path
+
 import pytest
 
-from cotune import spice
+import cotune
+from cotune import ROOT, spice
 from cotune.spice import Figures, Job, SpiceError
 
 
@@ -230,6 +239,50 @@ def test_model_lines_name_the_kit_library(monkeypatch, tmp_path):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(SpiceError, match="PDK_ROOT is not set"):
         spice.model_lines(spice.corner("tt"))
+
+
+# ------------------------------------------------------------------------------
+# Run folders
+# ------------------------------------------------------------------------------
+
+def imported_runs(environment):
+    """spice.RUNS as a fresh interpreter sets it."""
+    done = subprocess.run([sys.executable, "-c", "from cotune import spice; print(spice.RUNS)"],
+                          cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    return Path(done.stdout.strip())
+
+
+def test_runs_from_the_variable(tmp_path):
+    environment = dict(os.environ, COTUNE_RUNS=str(tmp_path / "runs"))
+    assert imported_runs(environment) == tmp_path / "runs"
+
+
+@pytest.mark.parametrize("value", [None, ""])
+def test_runs_without_the_variable(value):
+    environment = {name: text for name, text in os.environ.items() if name != "COTUNE_RUNS"}
+    if value is not None:
+        environment["COTUNE_RUNS"] = value
+    assert imported_runs(environment) == ROOT / "build" / "runs"
+
+
+# Each default is bound when its module is imported, so a module imported
+# before tests/conftest.py set COTUNE_RUNS would still name build/runs.
+def test_every_default_run_folder_is_the_workers_own():
+    own = ROOT / "build" / "test-runs" / os.environ.get("PYTEST_XDIST_WORKER", "main")
+    assert spice.RUNS == own
+    assert spice.folder(Job("tt", "")) == own / "tt"
+
+    defaults = {}
+    for module in pkgutil.iter_modules(cotune.__path__, "cotune."):
+        for name, function in inspect.getmembers(importlib.import_module(module.name),
+                                                 inspect.isfunction):
+            parameter = inspect.signature(function).parameters.get("runs")
+            if parameter is not None and parameter.default is not parameter.empty:
+                defaults[f"{function.__module__}.{name}"] = parameter.default
+    assert {"cotune.spice.run_all", "cotune.arcs.measure", "cotune.leakage.study",
+            "cotune.devicemap.survey", "cotune.crosscheck.check"} <= set(defaults)
+    assert {name: default for name, default in defaults.items() if default != own} == {}
 
 
 # ------------------------------------------------------------------------------

@@ -21,6 +21,13 @@ Both create the Python environment in `.venv` from `pyproject.toml` when it is
 missing. `bash .ci/run` is what CI runs: it installs the system packages that
 are missing, checks for the tools below and then calls `make check`.
 
+`make test` shares the unit tests over pytest-xdist workers, as many as the
+ngspice pool holds. tests/conftest.py points `COTUNE_RUNS` at
+build/test-runs/WORKER (gw0, gw1 and so on, or main without workers), so no
+two workers share a run folder, and every other file a test writes lies in its
+own pytest folder. The tests that read the second-deck survey of the device
+map are kept on one worker, which simulates it once.
+
 ## 2. Tools
 
 The flow needs the tools in the following table on the path, and `PDK_ROOT`
@@ -33,7 +40,7 @@ pointing at a folder that holds `sky130A`.
 | Magic, netgen | extraction and LVS, run by `signoff` |
 | KLayout | DRC, run by `signoff` |
 | ngspice | simulation |
-| Python 3.11 | the `cotune` package (gdstk, numpy, pytest) |
+| Python 3.11 | the `cotune` package (gdstk, numpy, pytest, pytest-xdist) |
 
 Sign-off is the command `signoff`, configured in `signoff/cotune.toml`. Only
 its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every
@@ -78,11 +85,11 @@ bands taken out and every position and orientation tried.
 The leakage study (`cotune.leakage`) holds every input state of every cell in
 a DC operating point on the extracted netlist, at tt and ss, and takes VDD
 times the current drawn from VPWR and VPB together. Every ngspice run goes
-through `cotune.spice`, which gives each run its own folder under build/runs,
-loads the models once per session and fails on any figure, line or message it
-does not expect. Its pool takes its size from `COTUNE_JOBS`, or else from the
-number of processors. The study checks itself in three ways, and any miss
-stops `make leakage`:
+through `cotune.spice`, which gives each run its own folder under build/runs
+(or under `COTUNE_RUNS` when it is set), loads the models once per session and
+fails on any figure, line or message it does not expect. Its pool takes its
+size from `COTUNE_JOBS`, or else from the number of processors. The study
+checks itself in three ways, and any miss stops `make leakage`:
 
 - the terminal currents of every device on VPWR or VPB add up to the reported
   leakage within 1 % in every state,
