@@ -121,9 +121,13 @@ def run_xschem(cell, schematic):
         # lvs_netlist turns the top level into a real .subckt (by default it
         # is written commented out as **.subckt) and selects the kit's short
         # lvs_format device lines, which carry no area or perimeter terms.
+        # xschem names a scratch folder under XSCHEM_TMP_DIR (/tmp) from a
+        # seed that repeats within a second, and of twelve runs started
+        # together seven failed to make theirs, so each run keeps it here.
         command = [program, "-n", "-s", "-q", "-x", "-l", str(log),
                    "--rcfile", str(rcfile),
-                   "--tcl", "set undo_type memory; set lvs_netlist 1",
+                   "--tcl", f"set undo_type memory; set lvs_netlist 1; "
+                            f"set XSCHEM_TMP_DIR {{{folder}}}",
                    "-o", str(folder), "-N", f"{cell}.spice", str(copy)]
         try:
             result = subprocess.run(command, cwd=folder, env=environment,
