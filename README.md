@@ -28,6 +28,18 @@ two workers share a run folder, and every other file a test writes lies in its
 own pytest folder. The tests that read the second-deck survey of the device
 map are kept on one worker, which simulates it once.
 
+The following table gives the stage time of the tests in one process at
+bb500b5 and in workers at c54cb68, measured on a machine that other jobs
+shared (load average 2 to 5). On 8 cores the evaluator's batch test, about
+26 s alone, sets the floor.
+
+| Run | Cores | Workers | Stage time |
+|---|---|---|---|
+| `pytest -q` at bb500b5, `taskset -c 0,1` | 2 | 1 | 81.0 s, 90.7 s, 90.7 s |
+| `pytest -q` at bb500b5 | 8 | 1 | 84.5 s, 82.8 s |
+| `make test` at c54cb68, `taskset -c 0,1` | 2 | 2 | 56.2 s, 53.7 s, 55.7 s |
+| `make test` at c54cb68 | 8 | 8 | 32.4 s, 31.1 s, 31.7 s |
+
 ## 2. Tools
 
 The flow needs the tools in the following table on the path, and `PDK_ROOT`
