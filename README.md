@@ -21,6 +21,25 @@ Both create the Python environment in `.venv` from `pyproject.toml` when it is
 missing. `bash .ci/run` is what CI runs: it installs the system packages that
 are missing, checks for the tools below and then calls `make check`.
 
+`make test` shares the unit tests over pytest-xdist workers, as many as the
+ngspice pool holds. tests/conftest.py points `COTUNE_RUNS` at
+build/test-runs/WORKER (gw0, gw1 and so on, or main without workers), so no
+two workers share a run folder, and every other file a test writes lies in its
+own pytest folder. The tests that read the second-deck survey of the device
+map are kept on one worker, which simulates it once.
+
+The following table gives the stage time of the tests in one process at
+bb500b5 and in workers at c54cb68, measured on a machine that other jobs
+shared (load average 2 to 5). On 8 cores the evaluator's batch test, about
+26 s alone, sets the floor.
+
+| Run | Cores | Workers | Stage time |
+|---|---|---|---|
+| `pytest -q` at bb500b5, `taskset -c 0,1` | 2 | 1 | 81.0 s, 90.7 s, 90.7 s |
+| `pytest -q` at bb500b5 | 8 | 1 | 84.5 s, 82.8 s |
+| `make test` at c54cb68, `taskset -c 0,1` | 2 | 2 | 56.2 s, 53.7 s, 55.7 s |
+| `make test` at c54cb68 | 8 | 8 | 32.4 s, 31.1 s, 31.7 s |
+
 ## 2. Tools
 
 The flow needs the tools in the following table on the path, and `PDK_ROOT`
@@ -33,7 +52,7 @@ pointing at a folder that holds `sky130A`.
 | Magic, netgen | extraction and LVS, run by `signoff` |
 | KLayout | DRC, run by `signoff` |
 | ngspice | simulation |
-| Python 3.11 | the `cotune` package (gdstk, numpy, pytest) |
+| Python 3.11 | the `cotune` package (gdstk, numpy, pytest, pytest-xdist) |
 
 Sign-off is the command `signoff`, configured in `signoff/cotune.toml`. Only
 its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every
@@ -79,11 +98,11 @@ bands taken out and every position and orientation tried.
 The leakage study (`cotune.leakage`) holds every input state of every cell in
 a DC operating point on the extracted netlist, at tt and ss, and takes VDD
 times the current drawn from VPWR and VPB together. Every ngspice run goes
-through `cotune.spice`, which gives each run its own folder under build/runs,
-loads the models once per session and fails on any figure, line or message it
-does not expect. Its pool takes its size from `COTUNE_JOBS`, or else from the
-number of processors. The study checks itself in three ways, and any miss
-stops `make leakage`:
+through `cotune.spice`, which gives each run its own folder under build/runs
+(or under `COTUNE_RUNS` when it is set), loads the models once per session and
+fails on any figure, line or message it does not expect. Its pool takes its
+size from `COTUNE_JOBS`, or else from the number of processors. The study
+checks itself in three ways, and any miss stops `make leakage`:
 
 - the terminal currents of every device on VPWR or VPB add up to the reported
   leakage within 1 % in every state,
