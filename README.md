@@ -246,6 +246,12 @@ following table gives its rate, printed and not gated.
 |---|---|---|---|---|---|---|
 | `make bench-evaluate` at fadcb76 | 8 | 4 | 9 of 9 | 56.3 s | 1.20 | 2 %, 6 %, 92 % |
 | `python -m cotune.evaluate --bench` at fadcb76, `taskset -c 0,1`, `COTUNE_JOBS=2` | 2 | 1 | 9 of 9 | 248.2 s | 1.09 | 1 %, 3 %, 96 % |
+| `make bench-evaluate` at 7659060 | 8 | 4 | 9 of 9 | 16.9 s | 4.00 | 4 %, 11 %, 85 % |
+| `python -m cotune.evaluate --bench` at 7659060, `taskset -c 0,1`, `COTUNE_JOBS=2` | 2 | 1 | 9 of 9 | 67.6 s | 4.00 | 2 %, 6 %, 91 % |
+
+The runs at fadcb76 used a 1 ns window at a maximum step of 0.5 ps and an
+earlier draw of the variations. The runs at 7659060 use the 2 ns window at
+5 ps of section 7.
 
 ## 7. Time step
 
