@@ -752,9 +752,9 @@ def document(tables, record, corners):
         ["", "simulator", f"{record['ngspice']}, one thread"],
         ["", "models", f"{record['kit']} libs.tech/combined"],
         ["", "corners", "as in " + RUN],
-        ["", "solver", f"held states as in {RUN}, transient at ngspice defaults, "
-                       f"maximum step {timing.max_step * 1e12:g} ps "
+        ["", "solver", f"ngspice defaults, maximum step {timing.max_step * 1e12:g} ps "
                        f"({check.max_step * 1e12:g} ps in the load check)"],
+        ["", "held states", f"solved as in {RUN}"],
     ]), ""]
 
     lines += title("3. Leakage", "-")

@@ -513,8 +513,8 @@ def test_bench_table_takes_the_arc_constants():
     text = rendered({"sources": "commit 0000000", "date": "2026-01-01",
                      "ngspice": "ngspice-45", "kit": "sky130A"})
     runs = section(text, "2. Runs", "3. Leakage")
-    assert ("| held states as in L1, transient at ngspice defaults, maximum step 5 ps "
-            "(0.5 ps in the load check) |") in runs
+    assert "| ngspice defaults, maximum step 5 ps (0.5 ps in the load check) |" in runs
+    assert "| held states | solved as in L1" in runs
     bench = " ".join(section(text, "5. Arc bench", "6. Delay").split())
     for phrase in ("50 ps from 20 % to 80 % (83.33 ps rail to rail), within 1 %",
                    "5 fF on every output", "input 50 % to output 50 %",
