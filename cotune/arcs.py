@@ -346,20 +346,22 @@ def arcs_job(benches, corner, name, timing=TIMING):
     return Job(name, "\n".join(lines), figures.names, vectors)
 
 
+def named_vectors(error, vectors):
+    """Measure vectors of the job that an engine error names, each once."""
+    return [vector for vector in dict.fromkeys(re.findall(r"\bm\d+_\d+\b", str(error)))
+            if vector in vectors]
+
+
 def explain(error, vectors):
     """An engine error with each measure vector it names given as its figure."""
-    text = str(error)
-    named = [f"{vector} is {vectors[vector]}"
-             for vector in dict.fromkeys(re.findall(r"\bm\d+_\d+\b", text))
-             if vector in vectors]
-    return text + (f" ({'; '.join(named)})" if named else "")
+    named = [f"{vector} is {vectors[vector]}" for vector in named_vectors(error, vectors)]
+    return str(error) + (f" ({'; '.join(named)})" if named else "")
 
 
 def unsettled_measure(error, vectors):
     """True when an engine error names a delay or transition measure of the job."""
-    named = [vectors[vector] for vector in re.findall(r"\bm\d+_\d+\b", str(error))
-             if vector in vectors]
-    return any(".delay." in figure or ".transition." in figure for figure in named)
+    return any(".delay." in vectors[vector] or ".transition." in vectors[vector]
+               for vector in named_vectors(error, vectors))
 
 
 def run_jobs(jobs, runs=spice.RUNS):

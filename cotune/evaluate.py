@@ -128,38 +128,46 @@ def corner_figures(member, corner, figures, timing=arcs.TIMING):
                     timing.half_period)
 
 
+def session_figures(member, corner, job, outcome, timing=arcs.TIMING):
+    """Figures of one member from a session's outcome, or the error that stops them.
+
+    A session stopped by a delay or transition measure that found no crossing
+    is unsettled, as is an edge that does not fit half its window.
+    """
+    if isinstance(outcome, SpiceError):
+        error = arcs.explain(outcome, job.vectors)
+        if arcs.unsettled_measure(outcome, job.vectors):
+            raise Unsettled(error)
+        raise EvaluateError(error)
+    return corner_figures(member, corner, outcome, timing)
+
+
 def measure(members, corners, runs, count=None):
     """Figures of every member, each corner in one session, failures run alone."""
     jobs = [session_job(members, corner, corner.name) for corner in corners]
     outcomes = spice.run_each(jobs, runs, count=count)
 
-    # (member, corner, doublings of the window) still to be measured
+    # (member, corner, doublings of the window) still to be measured. A
+    # shared session that stops may have been stopped by another member, so
+    # each member first runs alone in the same window.
+    shared = len(members) > 1
     alone = []
     for corner, job, outcome in zip(corners, jobs, outcomes):
+        stopped = shared and isinstance(outcome, SpiceError)
         for member in members:
-            if isinstance(outcome, SpiceError) and len(members) > 1:
-                alone.append((member, corner, 0))
-                continue
-            if isinstance(outcome, SpiceError):
-                if arcs.unsettled_measure(outcome, job.vectors):
-                    alone.append((member, corner, 1))
-                else:
-                    fail(member.outcome,
-                         f"{corner.name}: {arcs.explain(outcome, job.vectors)}")
-                continue
             try:
-                member.outcome.corners[corner.name] = corner_figures(member, corner, outcome)
+                member.outcome.corners[corner.name] = session_figures(member, corner, job,
+                                                                      outcome)
             except Unsettled:
-                alone.append((member, corner, 1))
+                alone.append((member, corner, 0 if stopped else 1))
             except EvaluateError as error:
-                if len(members) == 1:
-                    fail(member.outcome, f"{corner.name}: {error}")
-                else:
+                if shared:
                     alone.append((member, corner, 0))
+                else:
+                    fail(member.outcome, f"{corner.name}: {error}")
 
-    # A stopped or failed session is run again one member at a time, and only
-    # what fails alone is recorded. An edge that does not fit its window is
-    # run again with the window doubled.
+    # Only what fails alone is recorded. An edge that does not fit its window
+    # is run again with the window doubled.
     for _ in range(WINDOW_DOUBLINGS + 1):
         if not alone:
             break
@@ -171,13 +179,8 @@ def measure(members, corners, runs, count=None):
         for (member, corner, doublings), timing, job, outcome in zip(
                 alone, timings, jobs, spice.run_each(jobs, runs, count=count)):
             try:
-                if isinstance(outcome, SpiceError):
-                    error = arcs.explain(outcome, job.vectors)
-                    if arcs.unsettled_measure(outcome, job.vectors):
-                        raise Unsettled(error)
-                    raise EvaluateError(error)
-                member.outcome.corners[corner.name] = corner_figures(member, corner, outcome,
-                                                                     timing)
+                member.outcome.corners[corner.name] = session_figures(member, corner, job,
+                                                                      outcome, timing)
             except Unsettled as error:
                 if doublings == WINDOW_DOUBLINGS:
                     fail(member.outcome, f"{corner.name}: {error} (window "
