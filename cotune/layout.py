@@ -12,7 +12,7 @@ from pathlib import Path
 
 import gdstk
 
-from cotune import ROOT
+from cotune import ROOT, pins
 from cotune.rules import RuleError, load_cells, load_rules, on_grid, read_toml, table_grid
 
 # ------------------------------------------------------------------------------
@@ -503,13 +503,16 @@ def draw_tap_1(rules, sizes):
 # column is contacted on the track of its gate. Diffusion straps stay in their
 # row unless a line of their net picks them up. Nets that join the two rows
 # (outputs, inverter outputs) cross the channel on met1, so no li1 strap ever
-# blocks a track.
+# blocks a track. The channel tracks lie on the met1 tracks of the platform,
+# so that a router can drop an mcon on a pin line at every site centre that
+# the met1 crossings leave free.
 
-MET1_SPACE = 0.14
-MCON_SIDE = 0.06
-MCON_END = 0.03
+MET1_SPACE = pins.MET1_SPACE
+MCON_SIDE = pins.MCON_SIDE
+MCON_END = pins.MCON_END
 PAD_WIDTH = LICON + 2 * LICON_POLY_SIDE
 PAD_HEIGHT = LICON + 2 * LICON_POLY_END
+LEAST_ACCESS = 2
 
 
 @dataclass
@@ -529,39 +532,37 @@ class Plan:
     verticals: list = field(default_factory=list)
 
 
-# Line references: Lk and Uk pick up the lower or upper strap at position k,
-# "pin" stretches the line over the next site centre to the right.
+# Line references: Lk and Uk pick up the lower or upper strap at position k.
+# A vertical joins the straps of its net at position k on met1 and lands on
+# the listed tracks, where its net must hold a line.
 PLANS = {
     "co12t_xor2_1": Plan(
-        blocks=[Block("", ["X", "m", "VGND", "m", "X"], ["p", "VPWR", "p", "X", "p"],
-                      ["A", "B", "An", "Bn"]),
-                Block("_inv", ["An", "VGND", "Bn"], ["An", "VPWR", "Bn"], ["A", "B"])],
-        gate_tracks={"An": 2, "A": 3, "Bn": 4, "B": 5},
-        lines=[("m", 1, ["L1", "L3"]), ("X", 1, ["L4", "pin"]),
-               ("p", 6, ["U0", "U2", "U4"])],
-        jumpers=[("X", "lower", [0, 4])],
-        verticals=[("X", 3, []), ("An", 5, [2]), ("Bn", 7, [4])]),
+        blocks=[Block("_inv", ["An", "VGND", "Bn"], ["An", "VPWR", "Bn"], ["A", "B"]),
+                Block("", ["m", "VGND", "m", "X", "m"], ["X", "p", "VPWR", "p", "X"],
+                      ["An", "B", "A", "Bn"])],
+        gate_tracks={"A": 2, "An": 3, "Bn": 4, "B": 5},
+        lines=[("m", 1, ["L3", "L5", "L7"]), ("X", 6, ["U3", "U7"]),
+               ("p", 7, ["U4", "U6"])],
+        verticals=[("An", 0, [3]), ("Bn", 2, [4]), ("X", 6, [6])]),
     "co12t_xnor2_1": Plan(
-        blocks=[Block("", ["m", "VGND", "m", "Y", "m"], ["Y", "p", "VPWR", "p", "Y"],
-                      ["A", "B", "An", "Bn"]),
-                Block("_inv", ["An", "VGND", "Bn"], ["An", "VPWR", "Bn"], ["A", "B"])],
+        blocks=[Block("_inv", ["An", "VGND", "Bn"], ["An", "VPWR", "Bn"], ["A", "B"]),
+                Block("", ["m", "VGND", "m", "Y", "m"], ["Y", "p", "VPWR", "p", "Y"],
+                      ["A", "B", "An", "Bn"])],
         gate_tracks={"An": 2, "A": 3, "Bn": 4, "B": 5},
-        lines=[("m", 1, ["L0", "L2", "L4"]), ("p", 6, ["U1", "U3"]),
-               ("Y", 6, ["U4", "pin"])],
-        jumpers=[("Y", "upper", [0, 4])],
-        verticals=[("Y", 3, []), ("An", 5, [2]), ("Bn", 7, [4])]),
+        lines=[("m", 1, ["L3", "L5", "L7"]), ("Y", 6, ["U3", "U7"]),
+               ("p", 7, ["U4", "U6"])],
+        verticals=[("An", 0, [2]), ("Bn", 2, [4]), ("Y", 6, [6])]),
     "co12t_cmp1_1": Plan(
-        blocks=[Block("", ["m", "VGND", "m", "EQ", "m"], ["EQ", "p", "VPWR", "p", "EQ"],
+        blocks=[Block("_inv", ["An", "VGND", "Bn"], ["An", "VPWR", "Bn"], ["A", "B"]),
+                Block("", ["m", "VGND", "m", "EQ", "m"], ["EQ", "p", "VPWR", "p", "EQ"],
                       ["A", "B", "An", "Bn"]),
-                Block("_gt", ["GT", "VGND", "GT", None], ["VPWR", "q", "GT", "q"],
-                      ["An", "B", "A"]),
-                Block("_inv", ["An", "VGND", "Bn"], ["An", "VPWR", "Bn"], ["A", "B"])],
+                Block("_gt", [None, "GT", "VGND", "GT"], ["q", "GT", "q", "VPWR"],
+                      ["A", "B", "An"])],
         gate_tracks={"An": 2, "A": 3, "Bn": 4, "B": 5},
-        lines=[("m", 1, ["L0", "L2", "L4"]), ("p", 6, ["U1", "U3"]),
-               ("EQ", 6, ["U4", "pin"]), ("GT", 1, ["L5", "L7", "pin"]),
-               ("q", 6, ["U6", "U8"])],
-        jumpers=[("EQ", "upper", [0, 4])],
-        verticals=[("EQ", 3, []), ("GT", 7, []), ("An", 9, [2]), ("Bn", 11, [4])]),
+        lines=[("m", 1, ["L3", "L5", "L7"]), ("EQ", 6, ["U3", "U7"]),
+               ("p", 7, ["U4", "U6"]), ("GT", 6, ["U9"])],
+        jumpers=[("GT", "lower", [9, 11]), ("q", "upper", [8, 10])],
+        verticals=[("An", 0, [2]), ("Bn", 2, [4]), ("EQ", 6, [6]), ("GT", 11, [6])]),
 }
 
 
@@ -631,8 +632,8 @@ def channel_contact_space():
     return LI_END + LI_SPACE + LI_WIDTH / 2
 
 
-def channel_tracks(name, plan, blocks, rules):
-    """Track heights, centred in the room the device rows leave."""
+def channel_room(name, plan, blocks, rules):
+    """Lowest and highest height of the first track that the devices allow."""
     devices = rules["devices"]
     n_low = devices["nfet_bottom"]
     p_high = devices["pfet_top"]
@@ -650,17 +651,26 @@ def channel_tracks(name, plan, blocks, rules):
                  n_high + LICON / 2 + LICON_POLY_DIFF_SPACE - (lowest_gate - 1) * pitch)
     highest = min(p_high - LICON_DIFF_END - LICON - space - (count - 1) * pitch,
                   p_low - LICON / 2 - LICON_POLY_PDIFF_SPACE - (highest_gate - 1) * pitch)
+    return count, lowest, highest
+
+
+def channel_tracks(name, plan, blocks, rules):
+    """Track heights on the met1 tracks, as near the middle of the room as they go."""
+    count, lowest, highest = channel_room(name, plan, blocks, rules)
+    offset, pitch = pins.met1_grid(rules)
+    if abs(pitch - rules["row"]["track_pitch"]) > 1e-9:
+        raise RuleError(f"{name}: the channel pitch differs from the met1 pitch")
     if lowest > highest + 1e-9:
         raise RuleError(f"{name}: devices do not fit the row, the channel needs "
                         f"{count} tracks")
-    first = max(snap_down((lowest + highest) / 2), snap_up(lowest))
+    firsts = pins.grid_points(offset, pitch, lowest, highest)
+    if not firsts:
+        raise RuleError(f"{name}: devices do not fit the row, the channel of {count} "
+                        f"tracks must start between {snap(lowest)} and {snap(highest)} um "
+                        f"and no met1 track lies there")
+    middle = (lowest + highest) / 2
+    first = min(firsts, key=lambda y: (round(abs(y - middle), 6), y))
     return [None] + [snap(first + index * pitch) for index in range(count)]
-
-
-def covers_site_centre(left, right, site):
-    """True when a via on some site centre lies wholly on [left, right]."""
-    first = math.ceil((left + MCON / 2) / site - 0.5 - 1e-9)
-    return (first + 0.5) * site + MCON / 2 <= right + 1e-9
 
 
 def anchored_contacts(name, low, high, from_low):
@@ -674,16 +684,29 @@ def anchored_contacts(name, low, high, from_low):
     return [snap(high - LICON / 2 - index * pitch) for index in range(count)]
 
 
-def draw_plan(canvas, plan, sizes, inputs):
+def check_pads(name, plan, columns):
+    """Pads of neighbouring columns must sit two tracks apart."""
+    for first, second in zip(columns, columns[1:]):
+        if second.x - first.x > PAD_WIDTH + POLY_SPACE - 1e-9:
+            continue
+        tracks = [plan.gate_tracks.get(column.gate) for column in (first, second)]
+        if None in tracks:
+            continue
+        if abs(tracks[0] - tracks[1]) < 2:
+            raise RuleError(f"{name}: the pads of {first.gate} and {second.gate} on "
+                            f"neighbouring columns need tracks two apart")
+
+
+def draw_plan(canvas, plan, sizes, ports):
     rules = canvas.rules
     devices = rules["devices"]
-    site = rules["row"]["site_width"]
     height = canvas.height
     name = canvas.name
     positions, columns, blocks = place(name, plan, sizes, rules)
     tracks = channel_tracks(name, plan, blocks, rules)
 
     # cell width and left offset
+    site = rules["row"]["site_width"]
     content = positions[-1].x + LICON / 2 + LICON_DIFF_SIDE + EDGE_DIFF
     first = LICON / 2 + LICON_DIFF_SIDE + EDGE_DIFF
     sites = math.ceil((first + content) / site - 1e-9)
@@ -693,6 +716,7 @@ def draw_plan(canvas, plan, sizes, inputs):
         item.x = snap(item.x + offset)
     for column in columns:
         column.centre += offset
+    check_pads(name, plan, columns)
 
     n_low = devices["nfet_bottom"]
     p_high = devices["pfet_top"]
@@ -753,15 +777,19 @@ def draw_plan(canvas, plan, sizes, inputs):
                 top = height
             strap_span[(row, index)] = [bottom, top]
 
-    # lines along the tracks
-    lines = []
+    # line stretches along the tracks, one per net and track
+    stretches = {}
+
+    def widen(net, track, left, right):
+        stretch = stretches.setdefault((net, track), [left, right])
+        stretch[0], stretch[1] = min(stretch[0], left), max(stretch[1], right)
+
     for net, track, references in plan.lines:
-        xs, pin = [], False
         for reference in references:
-            if reference == "pin":
-                pin = True
-                continue
-            row = "lower" if reference[0] == "L" else "upper"
+            row = {"L": "lower", "U": "upper"}.get(reference[:1])
+            if row is None or not reference[1:].isdigit() \
+                    or int(reference[1:]) >= len(positions):
+                raise RuleError(f"{name}: line {net} names no strap with {reference!r}")
             index = int(reference[1:])
             if getattr(positions[index], row) != net:
                 raise RuleError(f"{name}: line {net} picks up a {row} strap of "
@@ -771,23 +799,37 @@ def draw_plan(canvas, plan, sizes, inputs):
                 span[1] = max(span[1], tracks[track] + LI_WIDTH / 2)
             else:
                 span[0] = min(span[0], tracks[track] - LI_WIDTH / 2)
-            xs.append(positions[index].x)
-        left, right = min(xs) - LI_WIDTH / 2, max(xs) + LI_WIDTH / 2
-        if pin and not covers_site_centre(left, right, site):
-            centre = (math.floor(max(xs) / site) + 0.5) * site
-            if centre < max(xs):
-                centre += site
-            right = max(right, snap(centre + MCON / 2))
-        lines.append((net, track, left, right, pin))
+            x = positions[index].x
+            widen(net, track, x - LI_WIDTH / 2, x + LI_WIDTH / 2)
 
-    # gate columns on their tracks
-    pads = {}
+    reach = LICON / 2 + LI_END
     for column in columns:
         if column.gate not in plan.gate_tracks:
             raise RuleError(f"{name}: gate {column.gate} has no track")
-        track = plan.gate_tracks[column.gate]
-        y = tracks[track]
-        pads.setdefault(column.gate, []).append(column.x)
+        widen(column.gate, plan.gate_tracks[column.gate], column.x - reach, column.x + reach)
+
+    owned = {(net, track) for net, track, _ in plan.lines}
+    owned |= set(plan.gate_tracks.items())
+    for net, index, landed in plan.verticals:
+        for track in landed:
+            if (net, track) not in owned:
+                raise RuleError(f"{name}: vertical {net} lands on track {track}, "
+                                f"which holds no line of {net}")
+            x = positions[index].x
+            widen(net, track, x - reach, x + reach)
+
+    lines = [(net, track, left, right) for (net, track), (left, right) in stretches.items()]
+    for first_line in lines:
+        for second in lines:
+            if first_line is second or first_line[1] != second[1]:
+                continue
+            if first_line[2] < second[3] + LI_SPACE - 1e-9 and second[2] < first_line[3] + LI_SPACE - 1e-9:
+                raise RuleError(f"{name}: lines {first_line[0]} and {second[0]} "
+                                f"overlap on track {first_line[1]}")
+
+    # gate columns on their tracks
+    for column in columns:
+        y = tracks[plan.gate_tracks[column.gate]]
         lower_length = column.lower.length if column.lower else 0
         upper_length = column.upper.length if column.upper else 0
         length = max(lower_length, upper_length)
@@ -813,44 +855,26 @@ def draw_plan(canvas, plan, sizes, inputs):
                    y - LICON / 2 - NPC_ENCLOSURE, column.x + LICON / 2 + NPC_ENCLOSURE,
                    y + LICON / 2 + NPC_ENCLOSURE)
 
-    # gate lines reach every pad and every landing of their net
-    landings = {}
-    for net, index, landed in plan.verticals:
-        for track in landed:
-            if plan.gate_tracks.get(net) != track:
-                raise RuleError(f"{name}: vertical {net} lands on track {track}, "
-                                f"which is not its own")
-            landings.setdefault(net, []).append(positions[index].x)
-    for net, xs in pads.items():
-        xs = xs + landings.get(net, [])
-        reach = LICON / 2 + LI_END
-        lines.append((net, plan.gate_tracks[net], min(xs) - reach, max(xs) + reach,
-                      net in inputs))
-
-    # no two lines share a stretch of track
-    for first_line in lines:
-        for second in lines:
-            if first_line is second or first_line[1] != second[1]:
-                continue
-            if first_line[2] < second[3] + LI_SPACE - 1e-9 and second[2] < first_line[3] + LI_SPACE - 1e-9:
-                raise RuleError(f"{name}: lines {first_line[0]} and {second[0]} "
-                                f"overlap on track {first_line[1]}")
-
-    for net, track, left, right, pin in lines:
+    # li1 lines and straps
+    for net, track, left, right in sorted(lines, key=lambda line: (line[1], line[2])):
         y = tracks[track]
-        if pin:
+        if net in ports:
             canvas.pin(net, left, y - LI_WIDTH / 2, right, y + LI_WIDTH / 2)
         else:
             canvas.box("li1.drawing", left, y - LI_WIDTH / 2, right, y + LI_WIDTH / 2, net)
-
     for (row, index), (bottom, top) in strap_span.items():
         member = positions[index]
         canvas.box("li1.drawing", member.x - LI_WIDTH / 2, bottom,
                    member.x + LI_WIDTH / 2, top, getattr(member, row))
 
     # met1 jumpers in the rows and verticals across the channel
+    cuts = set()
+
     def mcon(x, y, net):
-        canvas.box("mcon.drawing", x - MCON / 2, y - MCON / 2, x + MCON / 2, y + MCON / 2, net)
+        if (x, y) not in cuts:
+            cuts.add((x, y))
+            canvas.box("mcon.drawing", x - MCON / 2, y - MCON / 2, x + MCON / 2,
+                       y + MCON / 2, net)
 
     half_x = MCON / 2 + MCON_SIDE
     half_y = MCON / 2 + MCON_END
@@ -867,20 +891,96 @@ def draw_plan(canvas, plan, sizes, inputs):
                    y + half_y, net)
     for net, index, landed in plan.verticals:
         member = positions[index]
-        for row, y in (("lower", y_lower), ("upper", y_upper)):
-            if getattr(member, row) == net:
-                mcon(member.x, y, net)
-        for track in landed:
-            mcon(member.x, tracks[track], net)
-        canvas.box("met1.drawing", member.x - half_x, y_lower - half_y,
-                   member.x + half_x, y_upper + half_y, net)
+        ys = [y for row, y in (("lower", y_lower), ("upper", y_upper))
+              if getattr(member, row) == net]
+        ys += [tracks[track] for track in landed]
+        if len(ys) < 2:
+            raise RuleError(f"{name}: vertical {net} at position {index} joins nothing")
+        for y in ys:
+            mcon(member.x, y, net)
+        canvas.box("met1.drawing", member.x - half_x, min(ys) - half_y,
+                   member.x + half_x, max(ys) + half_y, net)
+
+
+# ------------------------------------------------------------------------------
+# Pin access
+# ------------------------------------------------------------------------------
+
+def metal_boxes(canvas):
+    return [shape.box for shape in canvas.shapes if shape.layer == "met1.drawing"]
+
+
+def pin_points(canvas, net):
+    boxes = [shape.box for shape in canvas.shapes
+             if shape.layer == "li1.pin" and shape.net == net]
+    return pins.access_points(boxes, metal_boxes(canvas), canvas.width, canvas.height,
+                              canvas.rules)
+
+
+def li1_clear(canvas, box, net):
+    """True when a box of net keeps the li1 space to other nets and the cell edge."""
+    if box[0] < EDGE_LI - 1e-9 or box[2] > canvas.width - EDGE_LI + 1e-9:
+        return False
+    for shape in canvas.shapes:
+        if shape.layer != "li1.drawing" or shape.box == box:
+            continue
+        if shape.net == net and pins.gap(shape.box, box) == 0:
+            continue
+        if pins.gap(shape.box, box) < LI_SPACE - 1e-9:
+            return False
+    return True
+
+
+def stretch_pin(canvas, net, wanted):
+    """Lengthen a pin line along its track over free site centres."""
+    boxes = {shape.box for shape in canvas.shapes
+             if shape.net == net and shape.layer == "li1.pin"}
+    if len(boxes) != 1:
+        return
+    (box,) = boxes
+    shapes = [shape for shape in canvas.shapes if shape.net == net and shape.box == box
+              and shape.layer in ("li1.drawing", "li1.pin")]
+    y = (box[1] + box[3]) / 2
+    metal = metal_boxes(canvas)
+    site_offset, site = pins.site_grid(canvas.rules)
+    found = len(pin_points(canvas, net))
+    centres = pins.grid_points(site_offset, site, 0.0, canvas.width)
+    outside = [x for x in centres if x - MCON / 2 < box[0] - 1e-9 or x + MCON / 2 > box[2] + 1e-9]
+    for x in sorted(outside, key=lambda x: (min(abs(x - box[0]), abs(x - box[2])), x)):
+        if found >= wanted:
+            break
+        if not pins.clear(x, y, metal):
+            continue
+        grown = (snap(min(box[0], x - MCON / 2)), box[1],
+                 snap(max(box[2], x + MCON / 2)), box[3])
+        for shape in shapes:
+            shape.box = grown
+        if li1_clear(canvas, grown, net):
+            box = grown
+            found = len(pin_points(canvas, net))
+        else:
+            for shape in shapes:
+                shape.box = box
+
+
+def check_access(canvas, ports):
+    """Every signal pin must hold two access points, or the cell is refused."""
+    for net in ports:
+        points = pin_points(canvas, net)
+        if len(points) < LEAST_ACCESS:
+            held = f"{len(points)} access point{'s' if len(points) != 1 else ''}"
+            raise RuleError(f"{canvas.name}: pin {net} holds {held} on the met1 tracks, "
+                            f"{LEAST_ACCESS} are needed")
 
 
 def plan_generator(cell):
     def generate(rules, sizes):
         canvas = Canvas(cell, 1, rules)
-        draw_plan(canvas, PLANS[cell], sizes, load_cells()[cell].inputs)
+        signals = load_cells()[cell].signals
+        draw_plan(canvas, PLANS[cell], sizes, signals)
         row_template(canvas)
+        for net in signals:
+            stretch_pin(canvas, net, LEAST_ACCESS)
         return canvas
     return generate
 
@@ -904,7 +1004,16 @@ def draw(cell, rules=None, sizes=None):
     if sizes is None:
         path = ROOT / "cells" / cell / "sizes.toml"
         sizes = load_sizes(cell) if path.exists() else {}
-    canvas = GENERATORS[cell](rules, sizes)
+    try:
+        canvas = GENERATORS[cell](rules, sizes)
+        entry = load_cells().get(cell)
+        if entry is not None:
+            check_access(canvas, entry.signals)
+    except RuleError as error:
+        if not sizes:
+            raise
+        named = ", ".join(f"{key} = {value}" for key, value in sizes.items())
+        raise RuleError(f"{error} (sizes {named})") from None
     grid = rules["grid"]
     for shape in canvas.shapes:
         for value in shape.box:
