@@ -19,9 +19,12 @@ BARE  := co12t_tap_1
 # Drawn cells with inputs, whose arcs are measured beside their kit cells
 ARCED := co12t_inv_1 co12t_xor2_1 co12t_xnor2_1 co12t_cmp1_1
 
+# Cells whose sizes.toml gives size ranges
+SIZED := co12t_inv_1 co12t_xor2_1 co12t_xnor2_1 co12t_cmp1_1
+
 .PHONY: library check test devicemap netlists layouts extract original kit leakage arcs \
         comparison views signoff crosscheck pending liberty sizing block gatesim routes \
-        bench-evaluate steps clean
+        bench-evaluate steps corners clean
 
 library: extract original
 
@@ -82,6 +85,11 @@ arcs: leakage
 	@$(STAGE) compare $(PYTHON) -m cotune.compare --output build/doc/comparison.rst
 	@$(STAGE) reproduce $(PYTHON) -m cotune.evaluate co12t_inv_1 \
 	    --folder build/evaluate/co12t_inv_1 --reproduce
+
+# The all-low corner of each sized cell's ranges and the largest sizing that
+# draws toward the all-high one, through signoff drc and lvs in build/corners
+corners: $(VENV)/installed
+	@$(STAGE) corners $(PYTHON) -m cotune.corners $(SIZED)
 
 # Nine candidates of co12t_xor2_1 on the pool, printed and not gated
 bench-evaluate: $(VENV)/installed

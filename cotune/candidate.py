@@ -33,6 +33,10 @@ class CandidateError(Exception):
     pass
 
 
+class Refused(CandidateError):
+    """A sizing that the candidate check turns away before anything is simulated."""
+
+
 # ------------------------------------------------------------------------------
 # Names
 # ------------------------------------------------------------------------------
@@ -90,21 +94,20 @@ def size_names(devices):
 def checked_value(cell, name, value, key, limits, grid):
     number = decimal(value)
     if number is None:
-        raise CandidateError(f"{cell}: {name} = {value!r} is not a number")
+        raise Refused(f"{cell}: {name} = {value!r} is not a number")
 
     if key == "nf":
         if number != number.to_integral_value():
-            raise CandidateError(f"{cell}: {name} = {value} is not a finger count")
+            raise Refused(f"{cell}: {name} = {value} is not a finger count")
     elif number % grid:
-        raise CandidateError(f"{cell}: {name} = {value} um is off the {grid} um grid")
+        raise Refused(f"{cell}: {name} = {value} um is off the {grid} um grid")
 
     ends = [decimal(end) for end in limits] if isinstance(limits, list) else []
     if len(ends) != 2 or None in ends or ends[0] > ends[1]:
         raise CandidateError(f"{cell}: {name} has no range [low, high] in sizes.toml")
     low, high = ends
     if not low <= number <= high:
-        raise CandidateError(f"{cell}: {name} = {value} lies outside its range "
-                             f"{low} to {high}")
+        raise Refused(f"{cell}: {name} = {value} lies outside its range {low} to {high}")
     return int(number) if key == "nf" else float(number)
 
 
@@ -148,7 +151,7 @@ def candidate_sizes(cell, settings, cells=CELLS_DIR, rules=RULES_PATH, bins=BINS
                               (device.parameters.get(key, "") for key in ("W", "L", "nf"))
                               if token in sizes)
             detail = str(error).removeprefix(prefix)
-            raise CandidateError(f"{cell}: {named}: {detail}") from None
+            raise Refused(f"{cell}: {named}: {detail}") from None
     return sizes
 
 
@@ -220,10 +223,14 @@ def write_views(cell, name, sizes, folder, cells=CELLS_DIR, rules=RULES_PATH,
         entry = load_cells(table).get(cell)
         if entry is None:
             raise CandidateError(f"{cell}: not in the cell table")
-        drawn = layout.draw(cell, rule_table, layout.load_sizes(cell, paths["sizes"]))
+        try:
+            drawn = layout.draw(cell, rule_table, layout.load_sizes(cell, paths["sizes"]))
+        except RuleError as error:
+            raise Refused(f"{name}: {error}") from None
         canvas = replace(drawn, name=name)
         layout.write_gds(canvas, paths["gds"])
         lef.write_macro(canvas, replace(entry, name=name), paths["lef"])
+        reachable(name, paths["lef"], entry.signals, rule_table)
     except (CandidateError, NetlistError, RuleError, ValueError) as error:
         for path in paths.values():
             path.unlink(missing_ok=True)
@@ -231,6 +238,20 @@ def write_views(cell, name, sizes, folder, cells=CELLS_DIR, rules=RULES_PATH,
             raise
         raise CandidateError(f"{name}: {error}") from None
     return canvas.sites
+
+
+def reachable(name, path, signals, rules):
+    """Refuse a candidate whose abstract leaves a signal pin short of access points."""
+    try:
+        counts = lef.access_counts(lef.read_macro(path), signals, rules)
+    except lef.LefError as error:
+        raise CandidateError(f"{name}: {error}") from None
+    short = [f"pin {pin} with {count} access point{'' if count == 1 else 's'}"
+             for pin, count in counts.items() if count < layout.LEAST_ACCESS]
+    if short:
+        raise Refused(f"{name}: refused, its LEF leaves {' and '.join(short)} on the met1 "
+                      f"tracks, {layout.LEAST_ACCESS} are needed")
+    return counts
 
 
 # ------------------------------------------------------------------------------

@@ -16,7 +16,7 @@ from pathlib import Path
 
 from cotune import ROOT, arcs, candidate, leakage, shown, spice
 from cotune.arcs import ArcError
-from cotune.candidate import CandidateError
+from cotune.candidate import CandidateError, Refused
 from cotune.leakage import LeakageError
 from cotune.rules import RuleError, load_cells, load_rules
 from cotune.spice import Figures, Job, SpiceError
@@ -72,10 +72,15 @@ class Outcome:
     width: int = None
     corners: dict = field(default_factory=dict)
     error: str = None
+    refused: bool = False
 
     @property
     def measured(self):
         return self.error is None
+
+    @property
+    def status(self):
+        return "measured" if self.measured else "refused" if self.refused else "failed"
 
 
 @dataclass
@@ -227,6 +232,9 @@ def evaluate(cell, candidates, folder, corners=None, signoff="signoff", count=No
         try:
             outcome.sizes = candidate.candidate_sizes(cell, item.settings)
             outcome.width = candidate.write_views(cell, item.name, outcome.sizes, folder)
+        except Refused as error:
+            outcome.refused = True
+            fail(outcome, str(error))
         except (CandidateError, RuleError) as error:
             fail(outcome, str(error))
     times.layout = time.monotonic() - start
@@ -279,7 +287,7 @@ def columns(corners):
 
 
 def row(outcome, corners):
-    fields = [outcome.name, outcome.cell, "measured" if outcome.measured else "failed",
+    fields = [outcome.name, outcome.cell, outcome.status,
               "" if outcome.width is None else str(outcome.width)]
     for corner in corners:
         found = outcome.corners.get(corner.name) if outcome.measured else None
@@ -304,7 +312,7 @@ def write_figures(outcomes, corners, path):
 
 def printed(outcome, corners):
     if not outcome.measured:
-        return f"{outcome.name}: failed: {outcome.error}"
+        return f"{outcome.name}: {outcome.status}: {outcome.error}"
     parts = [f"{outcome.name}: {outcome.width} sites"]
     for corner in corners:
         found = outcome.corners[corner.name]

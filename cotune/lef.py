@@ -2,8 +2,10 @@
 # lef.py : LEF abstracts from the drawn geometry
 # ------------------------------------------------------------------------------
 
+from dataclasses import dataclass, field
 from pathlib import Path
 
+from cotune import pins
 from cotune.antenna import areas
 from cotune.rules import SUPPLIES
 
@@ -122,3 +124,144 @@ def write_macro(canvas, cell, path):
 
 def write_site(rules, path):
     write_text(site_text(rules), path)
+
+
+# ------------------------------------------------------------------------------
+# Reading a cell abstract back
+# ------------------------------------------------------------------------------
+
+class LefError(Exception):
+    pass
+
+
+@dataclass
+class Macro:
+    name: str
+    width: float
+    height: float
+    pins: dict = field(default_factory=dict)            # pin: {layer: [box]}
+    obstructions: dict = field(default_factory=dict)    # layer: [box]
+
+    def boxes(self, layer):
+        found = list(self.obstructions.get(layer, []))
+        for layers in self.pins.values():
+            found += layers.get(layer, [])
+        return found
+
+
+# Keywords of the cell abstracts that write_macro writes, with the values
+# they carry. Anything else is refused, so a garbled file never reads short.
+KEPT = {"CLASS", "FOREIGN", "ORIGIN", "SYMMETRY", "SITE", "DIRECTION", "USE",
+        "ANTENNAGATEAREA", "ANTENNADIFFAREA", "SHAPE", "VERSION", "BUSBITCHARS",
+        "DIVIDERCHAR"}
+
+
+def statements(text):
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if line:
+            yield number, line.rstrip(";").split()
+
+
+def parse_macro(text, where="LEF"):
+    """The one macro of a cell abstract, with its pin and obstruction boxes."""
+    macro, pin, layer, block = None, None, None, None
+    ended = False
+    for number, words in statements(text):
+        keyword = words[0]
+        at = f"{where}:{number}"
+        if keyword == "MACRO":
+            if macro is not None or len(words) != 2:
+                raise LefError(f"{at}: one MACRO with a name is expected")
+            macro = Macro(words[1], None, None)
+        elif keyword in KEPT:
+            continue
+        elif macro is None:
+            if keyword == "END" and words[1:] == ["LIBRARY"]:
+                continue
+            raise LefError(f"{at}: {keyword} outside a MACRO")
+        elif keyword == "SIZE":
+            if len(words) != 4 or words[2] != "BY":
+                raise LefError(f"{at}: SIZE W BY H is expected")
+            macro.width, macro.height = number_of(words[1], at), number_of(words[3], at)
+        elif keyword == "PIN":
+            if len(words) != 2 or words[1] in macro.pins:
+                raise LefError(f"{at}: PIN needs one new name")
+            pin, block = words[1], "pin"
+            macro.pins[pin] = {}
+        elif keyword == "PORT":
+            if block != "pin":
+                raise LefError(f"{at}: PORT outside a PIN")
+            block = "port"
+        elif keyword == "OBS":
+            block, layer = "obs", None
+        elif keyword == "LAYER":
+            if block not in ("port", "obs") or len(words) != 2:
+                raise LefError(f"{at}: LAYER outside a PORT or OBS")
+            layer = words[1]
+        elif keyword == "RECT":
+            if block not in ("port", "obs") or layer is None or len(words) != 5:
+                raise LefError(f"{at}: RECT needs a LAYER and four numbers")
+            box = tuple(number_of(word, at) for word in words[1:])
+            if box[0] >= box[2] or box[1] >= box[3]:
+                raise LefError(f"{at}: RECT {box} is empty")
+            table = macro.pins[pin] if block == "port" else macro.obstructions
+            table.setdefault(layer, []).append(box)
+        elif keyword == "END":
+            name = words[1] if len(words) > 1 else None
+            if block == "port" and name is None:
+                block, layer = "pin", None
+            elif block == "pin" and name == pin:
+                block, pin = None, None
+            elif block == "obs" and name is None:
+                block, layer = None, None
+            elif block is None and name == macro.name:
+                ended = True
+            elif name == "LIBRARY" and ended:
+                continue
+            else:
+                raise LefError(f"{at}: END {name or ''} does not close what is open")
+        else:
+            raise LefError(f"{at}: {keyword} is not read")
+    if macro is None or not ended:
+        raise LefError(f"{where}: no complete MACRO")
+    if macro.width is None:
+        raise LefError(f"{where}: MACRO {macro.name} has no SIZE")
+    return macro
+
+
+def number_of(word, at):
+    try:
+        value = float(word)
+    except ValueError:
+        raise LefError(f"{at}: {word!r} is not a number") from None
+    if value != value or value in (float("inf"), float("-inf")):
+        raise LefError(f"{at}: {word!r} is not a number")
+    return value
+
+
+def read_macro(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise LefError(f"{path}: {error.strerror or error}") from None
+    return parse_macro(text, str(path))
+
+
+def access_counts(macro, signals, rules):
+    """On-track access points of each signal pin of a cell abstract."""
+    metal = macro.boxes("met1")
+    counts = {}
+    for name in signals:
+        if name not in macro.pins:
+            raise LefError(f"{macro.name}: no PIN {name}")
+        shapes = macro.pins[name].get("li1", [])
+        if not shapes:
+            raise LefError(f"{macro.name}: PIN {name} has no li1 box")
+        try:
+            counts[name] = len(pins.access_points(shapes, metal, macro.width, macro.height,
+                                                  rules))
+        except pins.PinError as error:
+            raise LefError(f"{macro.name}: PIN {name}: {error}") from None
+    return counts

@@ -13,7 +13,7 @@ import gdstk
 import pytest
 
 from cotune import ROOT, layout
-from cotune.candidate import CandidateError, candidate_name, candidate_sizes, \
+from cotune.candidate import CandidateError, Refused, candidate_name, candidate_sizes, \
     extract, write_config, write_views
 from cotune.netlist import CELLS_DIR, read_sizes, schematic_devices, spice_lines
 from cotune.rules import RULES_PATH, RuleError, load_rules
@@ -94,13 +94,13 @@ def test_default_sizes_are_the_committed_table(cell):
 
 @pytest.mark.parametrize("cell, settings, expected", [
     ("co12t_xor2_1", {"wn": "0.5"}, {"wn": 0.5}),
-    ("co12t_xor2_1", {"wn": 0.42, "wp": "1.035"}, {"wn": 0.42, "wp": 1.035}),
+    ("co12t_xor2_1", {"wn": 0.42, "wp": "1.27"}, {"wn": 0.42, "wp": 1.27}),
     ("co12t_xor2_1", {"wn": "0.41", "wn_inv": 0.36}, {"wn": 0.41, "wn_inv": 0.36}),
     ("co12t_cmp1_1", {"wn_gt": "0.36", "wn_inv": 0.41}, {"wn_gt": 0.36, "wn_inv": 0.41}),
     ("co12t_inv_1", {"wn": "0.36"}, {"wn": 0.36}),
     ("co12t_xor2_1", {"ln": 0.995}, {"ln": 0.995}),
     ("co12t_cmp1_1", {"lp_gt": "0.495", "wp_gt": 0.42}, {"lp_gt": 0.495, "wp_gt": 0.42}),
-    ("co12t_inv_1", {"wp": "1.55", "nfn": "1"}, {"wp": 1.55, "nfn": 1}),
+    ("co12t_inv_1", {"wp": "1.325", "nfn": "1"}, {"wp": 1.325, "nfn": 1}),
 ])
 def test_inside_a_range(cell, settings, expected):
     sizes = candidate_sizes(cell, settings)
@@ -115,17 +115,17 @@ def test_inside_a_range(cell, settings, expected):
     ("co12t_xor2_1", {"nfn": 1}, "'nfn' is not a size in [size]"),
     ("co12t_xor2_1", {"wn": "0.503"}, "wn = 0.503 um is off the 0.005 um grid"),
     ("co12t_xor2_1", {"wn": 0.5201}, "wn = 0.5201 um is off the 0.005 um grid"),
-    ("co12t_xor2_1", {"wn": 0.83}, "wn = 0.83 lies outside its range 0.36 to 0.825"),
+    ("co12t_xor2_1", {"wn": 0.64}, "wn = 0.64 lies outside its range 0.36 to 0.635"),
     ("co12t_xor2_1", {"wn_inv": "0.355"}, "wn_inv = 0.355 lies outside its range 0.36 to"),
     ("co12t_xor2_1", {"wn": 0.415}, f"wn = 0.415, ln = 0.15: XMN1 {MISNAMED}"),
     ("co12t_xor2_1", {"wn_inv": "0.415"}, f"wn_inv = 0.415, ln_inv = 0.15: XMNIA {MISNAMED}"),
     ("co12t_cmp1_1", {"wn_gt": "0.415"}, f"wn_gt = 0.415, ln_gt = 0.15: XMN5 {MISNAMED}"),
     ("co12t_inv_1", {"wn": 0.415}, f"wn = 0.415, ln = 0.15, nfn = 1: XMN {MISNAMED}"),
-    ("co12t_xor2_1", {"wp_inv": "1.04"}, "wp_inv = 1.04 lies outside its range"),
+    ("co12t_xor2_1", {"wp_inv": "1.275"}, "wp_inv = 1.275 lies outside its range"),
     ("co12t_xor2_1", {"wp_inv": "0.415"}, "wp_inv = 0.415 lies outside its range"),
     ("co12t_xnor2_1", {"ln": 1.0}, "ln = 1.0 lies outside its range 0.15 to 0.995"),
     ("co12t_xnor2_1", {"ln": 0.145}, "ln = 0.145 lies outside its range"),
-    ("co12t_inv_1", {"wn": "1.215"}, "wn = 1.215 lies outside its range 0.36 to 1.21"),
+    ("co12t_inv_1", {"wn": "1.33"}, "wn = 1.33 lies outside its range 0.36 to 1.325"),
     ("co12t_inv_1", {"nfp": 2}, "nfp = 2 lies outside its range 1 to 1"),
     ("co12t_inv_1", {"nfp": "1.5"}, "nfp = 1.5 is not a finger count"),
     ("co12t_cmp1_1", {"lp_gt": 0.5, "wp_gt": 0.42}, "wp_gt = 0.42, lp_gt = 0.5: XMP"),
@@ -169,7 +169,7 @@ def test_bin_edge_below_the_stop():
 def test_size_unused_by_the_schematic(tmp_path):
     cells = copied_cell(tmp_path, "co12t_xor2_1", lambda text: text
                         .replace("[size]\n", "[size]\nwx = 0.5\n")
-                        .replace("[range]\n", "[range]\nwx = [0.36, 0.825]\n"))
+                        .replace("[range]\n", "[range]\nwx = [0.36, 0.635]\n"))
     assert candidate_sizes("co12t_xor2_1", {}, cells=cells)["wx"] == 0.5
     with pytest.raises(CandidateError, match="co12t_xor2_1: size wx is not used by "
                                              "co12t_xor2_1.sch"):
@@ -180,17 +180,17 @@ def replaced(old, new):
     return lambda text: text.replace(old, new)
 
 
-RANGE = "wn     = [0.36, 0.825]"
+RANGE = "wn     = [0.36, 0.635]"
 
 
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.split("\n[range]")[0], "has no [range] table"),
-    (replaced(RANGE, "wn     = [0.825]"), "wn has no range"),
-    (replaced(RANGE, "wn     = [0.825, 0.36]"), "wn has no range"),
+    (replaced(RANGE, "wn     = [0.635]"), "wn has no range"),
+    (replaced(RANGE, "wn     = [0.635, 0.36]"), "wn has no range"),
     (replaced(RANGE, 'wn     = [0.36, "x"]'), "wn has no range"),
     (replaced(RANGE + "\n", ""), "wn has no range"),
-    (replaced(RANGE, "wn     = [0.36, 0.825"), "is garbled"),
-    (replaced("wn     = 0.52", "wn     = 0.83"), "wn = 0.83 lies outside"),
+    (replaced(RANGE, "wn     = [0.36, 0.635"), "is garbled"),
+    (replaced("wn     = 0.52", "wn     = 0.64"), "wn = 0.64 lies outside"),
 ], ids=["no_table", "one_end", "reversed", "text_end", "no_entry", "garbled", "default_outside"])
 def test_garbled_table(tmp_path, edit, message):
     cells = copied_cell(tmp_path, "co12t_xor2_1", edit)
@@ -217,8 +217,27 @@ def test_misnamed_widths_come_from_the_rule_table(tmp_path):
         assert str(candidate_sizes("co12t_xor2_1", {"wn": width}, rules=rules)["wn"]) == width
 
 
+def range_corner(table, pick):
+    sizes = dict(table["size"])
+    for name, ends in table["range"].items():
+        if not name.startswith("nf"):
+            sizes[name] = pick(name, ends)
+    return sizes
+
+
+def draws(cell, sizes):
+    try:
+        layout.draw(cell, RULES, sizes)
+    except RuleError:
+        return False
+    return True
+
+
+# The ranges are found together, so both corners of the box draw, and the box
+# cannot grow: one grid step more on every pull-down, or on every pull-up,
+# with the rest at the top, leaves the channel without a met1 track.
 @pytest.mark.parametrize("cell", SIZED)
-def test_range_ends_are_the_generators(cell):
+def test_ranges_are_one_box_that_draws(cell):
     table = committed(cell)
     _, _, devices = schematic_devices(cell)
     pull_downs = {device.parameters["W"] for device in devices
@@ -228,25 +247,17 @@ def test_range_ends_are_the_generators(cell):
     for name, (low, high) in table["range"].items():
         if name.startswith("nf"):
             assert low == high == table["size"][name] == 1
-            continue
-
-        def draws(value):
-            sizes = dict(table["size"], **{name: float(value)})
-            try:
-                layout.draw(cell, RULES, sizes)
-            except RuleError:
-                return False
-            return True
-
-        low, high = Decimal(str(low)), Decimal(str(high))
-        assert draws(low) and draws(high), name
-        assert not draws(low - GRID), name
-        if name in pull_downs:
-            assert low == Decimal(str(RULES["devices"]["min_width_pull_down"])), name
-        if name.startswith("l"):
-            assert high + GRID == maximum, name
-        else:
-            assert not draws(high + GRID), name
+        elif name in pull_downs:
+            assert Decimal(str(low)) == Decimal(str(RULES["devices"]["min_width_pull_down"]))
+        elif name.startswith("l"):
+            assert Decimal(str(high)) + GRID == maximum, name
+    assert draws(cell, range_corner(table, lambda name, ends: ends[0]))
+    assert draws(cell, range_corner(table, lambda name, ends: ends[1]))
+    for kind in ("wn", "wp"):
+        def beyond(name, ends, kind=kind):
+            step = GRID if name.startswith(kind) else 0
+            return float(Decimal(str(ends[1])) + step)
+        assert not draws(cell, range_corner(table, beyond)), kind
 
 
 # ------------------------------------------------------------------------------
@@ -279,10 +290,10 @@ def test_write_views(tmp_path):
 
 def test_write_views_of_a_sizing(tmp_path):
     name = candidate_name("co12t_inv_1", 1)
-    sizes = candidate_sizes("co12t_inv_1", {"wp": 1.55, "lp": 0.15})
+    sizes = candidate_sizes("co12t_inv_1", {"wp": 1.325, "lp": 0.15})
     write_views("co12t_inv_1", name, sizes, tmp_path)
     spice = (tmp_path / "spice" / f"{name}.spice").read_text()
-    assert "sky130_fd_pr__pfet_01v8_hvt W=1.55 L=0.15" in spice
+    assert "sky130_fd_pr__pfet_01v8_hvt W=1.325 L=0.15" in spice
 
 
 @pytest.mark.parametrize("folder, name, message", [
@@ -305,7 +316,7 @@ DEFAULTS = committed("co12t_xor2_1")["size"]
 
 
 @pytest.mark.parametrize("sizes, message", [
-    (dict(DEFAULTS, wn=0.825, wp=1.035), "devices do not fit the row"),
+    (dict(DEFAULTS, wn=0.975, wp=1.27), "devices do not fit the row"),
     ({name: value for name, value in DEFAULTS.items() if name != "wn"},
      "size name 'wn' (W of XMN1) has no value"),
     (dict(DEFAULTS, wn="x"), "wn = 'x' is not a length in um"),
@@ -313,9 +324,37 @@ DEFAULTS = committed("co12t_xor2_1")["size"]
 def test_write_views_leaves_nothing_of_a_failure(tmp_path, sizes, message):
     name = candidate_name("co12t_xor2_1", 4)
     write_views("co12t_xor2_1", name, DEFAULTS, tmp_path)
-    with pytest.raises(CandidateError, match=re.escape(message)):
+    with pytest.raises(CandidateError, match=re.escape(message)) as error:
         write_views("co12t_xor2_1", name, sizes, tmp_path)
+    assert isinstance(error.value, Refused) == (message == "devices do not fit the row")
     assert not [path for path in tmp_path.rglob("*") if path.is_file()]
+
+
+# The output line of co12t_xor2_1 holds two access points at its default
+# sizing. An obstruction over the landing of one of them, written into the
+# abstract, leaves one, and the candidate is refused before it is simulated.
+def test_pin_short_of_access_points_is_refused(tmp_path):
+    from cotune import candidate, lef, pins
+    name = candidate_name("co12t_xor2_1", 5)
+    write_views("co12t_xor2_1", name, DEFAULTS, tmp_path)
+    path = tmp_path / "lef" / f"{name}.lef"
+    counts = candidate.reachable(name, path, ["A", "B", "X"], RULES)
+    assert counts["X"] == 2
+    macro = lef.read_macro(path)
+    points = pins.access_points(macro.pins["X"]["li1"], macro.boxes("met1"), macro.width,
+                                macro.height, RULES)
+    x, y = points[0]
+    cover = f"        RECT {x - 0.05:.3f} {y - 0.02:.3f} {x + 0.05:.3f} {y + 0.02:.3f} ;\n"
+    text = path.read_text()
+    assert "  OBS\n      LAYER li1 ;\n" in text
+    path.write_text(text.replace("  OBS\n", "  OBS\n      LAYER met1 ;\n" + cover, 1))
+    with pytest.raises(Refused, match=f"{name}: refused, its LEF leaves pin X with 1 access "
+                                      f"point on the met1 tracks, 2 are needed"):
+        candidate.reachable(name, path, ["A", "B", "X"], RULES)
+    path.write_text("MACRO garbled\n")
+    with pytest.raises(CandidateError, match="no complete MACRO") as error:
+        candidate.reachable(name, path, ["A", "B", "X"], RULES)
+    assert not isinstance(error.value, Refused)
 
 
 # ------------------------------------------------------------------------------

@@ -42,9 +42,9 @@ def test_committed_folder_is_refused(capsys):
 def test_failed_candidate_fails_the_command(tmp_path, capsys):
     code = evaluate.main(["co12t_inv_1", "--set", "wn=2.0", "--folder", str(tmp_path / "w")])
     assert code == 1
-    assert "co12t_inv_1_c000: failed: co12t_inv_1: wn = 2.0" in capsys.readouterr().out
+    assert "co12t_inv_1_c000: refused: co12t_inv_1: wn = 2.0" in capsys.readouterr().out
     rows = list(csv.DictReader(open(tmp_path / "w" / "figures.csv")))
-    assert [row["status"] for row in rows] == ["failed"]
+    assert [row["status"] for row in rows] == ["refused"]
 
 
 def test_reproduce_takes_no_sizes():
@@ -167,19 +167,22 @@ def test_batch_count(pool, corners, candidates, expected):
 # Evaluations
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("cell, settings, message", [
-    ("co12t_inv_1", {"wx": "0.5"}, "co12t_inv_1: 'wx' is not a size"),
-    ("co12t_inv_1", {"wn": "0.523"}, "co12t_inv_1: wn = 0.523"),
-    ("co12t_inv_1", {"wn": "2.0"}, "co12t_inv_1: wn = 2.0"),
-    ("co12t_xor2_1", {"lp_inv": "0.5"}, "co12t_xor2_1: wp_inv = 0.42, lp_inv = 0.5"),
+# A size name that the cell does not have is a fault of the caller, not a
+# sizing that the candidate check turns away, so it is a failure.
+@pytest.mark.parametrize("cell, settings, message, status", [
+    ("co12t_inv_1", {"wx": "0.5"}, "co12t_inv_1: 'wx' is not a size", "failed"),
+    ("co12t_inv_1", {"wn": "0.523"}, "co12t_inv_1: wn = 0.523", "refused"),
+    ("co12t_inv_1", {"wn": "2.0"}, "co12t_inv_1: wn = 2.0", "refused"),
+    ("co12t_xor2_1", {"lp_inv": "0.5"}, "co12t_xor2_1: wp_inv = 0.42, lp_inv = 0.5", "refused"),
 ])
-def test_refused_sizes_are_recorded_with_the_cell(tmp_path, cell, settings, message):
+def test_refused_sizes_are_recorded_with_the_cell(tmp_path, cell, settings, message, status):
     outcomes, _ = evaluate.evaluate(cell, [Candidate(f"{cell}_c000", settings)],
                                     tmp_path / "w", [TT])
     assert not outcomes[0].measured
+    assert outcomes[0].status == status
     assert outcomes[0].error.startswith(message)
     rows = list(csv.DictReader(open(tmp_path / "w" / "figures.csv")))
-    assert rows[0]["status"] == "failed" and rows[0]["error"].startswith(message)
+    assert rows[0]["status"] == status and rows[0]["error"].startswith(message)
 
 
 def test_unwritten_extraction_is_a_failure(tmp_path):
