@@ -60,8 +60,11 @@ RULE_KEYS = {
                 "pfet_bottom_limit"),
     "taps": ("cell", "rules", "contact_offset", "margin", "diffusion_bottom",
              "diffusion_top"),
+    "tracks": ("li1", "met1", "met2", "met3", "met4", "met5"),
     "layers": (),
 }
+
+TRACK_KEYS = ("x_offset", "x_pitch", "y_offset", "y_pitch")
 
 
 def load_rules(path=RULES_PATH):
@@ -78,6 +81,7 @@ def load_rules(path=RULES_PATH):
     if abs(row["tracks"] * row["track_pitch"] - row["height"]) > 1e-9:
         raise RuleError(f"{path} [row]: height is not tracks times track_pitch")
     misnamed_widths(table, path)
+    track_table(table, path)
     return table
 
 
@@ -112,6 +116,31 @@ def misnamed_widths(table, path):
         if value in seen:
             raise RuleError(f"{where}: {width} is listed twice")
         seen.add(value)
+
+
+def track_table(table, path):
+    for layer, entry in table["tracks"].items():
+        where = f"{path} [tracks] {layer}"
+        if not isinstance(entry, dict):
+            raise RuleError(f"{where} must be a table of {', '.join(TRACK_KEYS)}")
+        require(entry, TRACK_KEYS, where)
+        for key in entry:
+            if key not in TRACK_KEYS:
+                raise RuleError(f"{where}: unknown key '{key}'")
+        for key in TRACK_KEYS:
+            value = entry[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise RuleError(f"{where} {key} = {value!r} is not a length in um")
+            if not on_grid(value, table["grid"]):
+                raise RuleError(f"{where} {key} = {value} is off the "
+                                f"{table['grid']} um grid")
+        for axis in ("x", "y"):
+            offset, pitch = entry[f"{axis}_offset"], entry[f"{axis}_pitch"]
+            if not pitch > 0:
+                raise RuleError(f"{where}: {axis}_pitch must be above 0")
+            if not 0 <= offset < pitch:
+                raise RuleError(f"{where}: {axis}_offset must lie from 0 to below "
+                                f"{axis}_pitch")
 
 
 # ------------------------------------------------------------------------------

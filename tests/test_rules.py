@@ -97,6 +97,66 @@ def test_bad_cell_table_fails(edit, message, tmp_path):
         load_cells(path)
 
 
+# ------------------------------------------------------------------------------
+# Tracks
+# ------------------------------------------------------------------------------
+
+# The li1 entry is replaced by one of made-up values, so that no test types
+# the platform's tracks.
+def track(entry):
+    def edit(text):
+        lines = [line for line in text.splitlines(keepends=True) if line.startswith("li1 ")]
+        assert len(lines) == 1
+        return text.replace(lines[0], f"li1  = {entry}\n" if entry else "")
+    return edit
+
+
+MADE_UP = "x_offset = 0.10, x_pitch = 0.40, y_offset = 0.20, y_pitch = 0.30"
+
+
+def made_up(value="0.10", into="0.10", more=""):
+    return "{ " + MADE_UP.replace(value, into) + more + " }"
+
+
+@pytest.mark.parametrize("entry, loaded", [
+    (made_up(), (0.10, 0.40, 0.20, 0.30)),
+    ("{ x_offset = 0.395, x_pitch = 0.40, y_offset = 0, y_pitch = 0.30 }",
+     (0.395, 0.40, 0, 0.30)),
+])
+def test_tracks_at_their_limits_load(entry, loaded, tmp_path):
+    path = tmp_path / "co12t.toml"
+    path.write_text(track(entry)(RULES_PATH.read_text()))
+    assert tuple(load_rules(path)["tracks"]["li1"].values()) == loaded
+
+
+@pytest.mark.parametrize("entry, message", [
+    ("", "\\[tracks\\]: missing key 'li1'"),
+    ("0.10", "\\[tracks\\] li1 must be a table"),
+    ("{ x_offset = 0.10, x_pitch = 0.40, y_offset = 0.20 }", "li1: missing key 'y_pitch'"),
+    (made_up(more=", z_pitch = 0.30"), "li1: unknown key 'z_pitch'"),
+    (made_up("0.10", "0.40"), "x_offset must lie from 0 to below x_pitch"),
+    (made_up("0.20", "-0.005"), "y_offset must lie from 0 to below y_pitch"),
+    (made_up("0.30", "0"), "y_pitch must be above 0"),
+    (made_up("0.10", "0.102"), "x_offset = 0.102 is off the 0.005 um"),
+    (made_up("0.10", '"0.10"'), "x_offset = '0.10' is not a length"),
+    (made_up("0.10", "true"), "x_offset = True is not a length"),
+])
+def test_bad_tracks_fail(entry, message, tmp_path):
+    path = tmp_path / "co12t.toml"
+    path.write_text(track(entry)(RULES_PATH.read_text()))
+    with pytest.raises(RuleError, match=message):
+        load_rules(path)
+
+
+def test_tracks_table_is_required(tmp_path):
+    path = tmp_path / "co12t.toml"
+    text = RULES_PATH.read_text()
+    assert text.count("[tracks]\n") == 1
+    path.write_text(text.replace("[tracks]\n", ""))
+    with pytest.raises(RuleError, match="missing key 'tracks'"):
+        load_rules(path)
+
+
 def test_kit_pins_reach_the_cell_record():
     cells = load_cells()
     assert cells["co12t_cmp1_1"].drivers("sky130_fd_sc_hd__nor2b_1") == {"A": "B", "B_N": "A"}
