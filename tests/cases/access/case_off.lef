@@ -1,0 +1,44 @@
+# ------------------------------------------------------------------------------
+# case_off.lef : made-up cell, pin between site centres
+# ------------------------------------------------------------------------------
+
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO case_off
+  CLASS CORE ;
+  FOREIGN case_off ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 0.920 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE co12t ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.370 1.600 0.550 1.780 ;
+    END
+  END A
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 0.920 4.320 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 0.920 0.240 ;
+    END
+  END VGND
+END case_off
+
+END LIBRARY
