@@ -19,9 +19,9 @@ BARE  := co12t_tap_1
 # Drawn cells with inputs, whose arcs are measured beside their kit cells
 ARCED := co12t_inv_1 co12t_xor2_1 co12t_xnor2_1 co12t_cmp1_1
 
-.PHONY: library check test devicemap netlists layouts extract original kit leakage arcs \
-        comparison views signoff crosscheck pending liberty sizing block gatesim routes \
-        bench-evaluate steps clean
+.PHONY: library check test devicemap netlists layouts access access-doc extract original kit \
+        leakage arcs comparison views signoff crosscheck pending liberty sizing block gatesim \
+        routes bench-evaluate steps clean
 
 library: extract original
 
@@ -55,6 +55,16 @@ netlists: $(VENV)/installed
 
 layouts: $(VENV)/installed
 	@$(STAGE) layouts $(PYTHON) -m cotune.layout $(CELLS)
+
+# OpenROAD's pin access on a row of every cell, in N and in FS, into
+# build/access and build/doc/access.rst. It fails when a signal pin has fewer
+# than two access points on a track crossing.
+access: layouts
+	@$(STAGE) access $(PYTHON) -m cotune.access $(CELLS)
+
+# Rewrites the committed table, only after a passing run
+access-doc: access
+	cp build/doc/access.rst doc/access.rst
 
 extract: netlists layouts
 	@$(STAGE) extract $(SIGNOFF) extract $(CONFIG) $(CELLS)

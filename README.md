@@ -54,6 +54,7 @@ pointing at a folder that holds `sky130A`.
 | Magic, netgen | extraction and LVS, run by `signoff` |
 | KLayout | DRC, run by `signoff` |
 | ngspice | simulation |
+| OpenROAD | pin access of the row cells |
 | Python 3.11 | the `cotune` package (gdstk, numpy, pytest, pytest-xdist) |
 
 Sign-off is the command `signoff`, configured in `signoff/cotune.toml`. Only
@@ -70,6 +71,7 @@ Each stage is a make target and prints its wall time.
 | `devicemap` | build/devicemap/bins.toml and leakage.rst, a rerun of the device leakage map that must agree with tech/bins.toml | ngspice |
 | `netlists` | build/spice/CELL.spice from cells/CELL/CELL.sch and sizes.toml, then the static check | xschem, Python |
 | `layouts` | build/gds/CELL.gds and build/lef/CELL.lef | gdstk |
+| `access` | build/access/N and FS with a pin-access database and the point counts of each, and build/doc/access.rst, and fails when a signal pin has fewer than two access points on a track crossing (`make access-doc` then copies the table to doc/access.rst) | OpenROAD |
 | `extract` | build/extracted/CELL.spice, then the input-pin, static and antenna checks | `signoff extract` |
 | `original` | a comparison of the cells without devices with every kit cell | gdstk |
 | `kit` | build/kit/CELL.gds and .spice for the kit cells of the comparison, then their extraction | gdstk, `signoff extract` |
