@@ -29,8 +29,8 @@ SIZED := co12t_inv_1 co12t_xor2_1 co12t_xnor2_1 co12t_cmp1_1
 library: extract original
 
 check: $(VENV)/installed
-	@$(STAGE) total $(MAKE) --no-print-directory test devicemap library leakage arcs signoff \
-	    crosscheck
+	@$(STAGE) total $(MAKE) --no-print-directory test devicemap library access corners leakage \
+	    arcs signoff crosscheck
 
 # ------------------------------------------------------------------------------
 # Stages

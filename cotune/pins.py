@@ -32,14 +32,14 @@ class PinError(Exception):
 
 def met1_grid(rules):
     """Offset and pitch of the horizontal met1 tracks."""
-    pitch = rules["row"]["track_pitch"]
-    return pitch / 2, pitch
+    tracks = rules["tracks"]["met1"]
+    return tracks["y_offset"], tracks["y_pitch"]
 
 
 def site_grid(rules):
-    """Offset and pitch of the site centres, where the vertical tracks run."""
-    site = rules["row"]["site_width"]
-    return site / 2, site
+    """Offset and pitch of the vertical li1 tracks, which run on the site centres."""
+    tracks = rules["tracks"]["li1"]
+    return tracks["x_offset"], tracks["x_pitch"]
 
 
 def grid_points(offset, pitch, low, high):

@@ -13,7 +13,8 @@ Design review
 The findings below come from four reviews of the plan against the
 specification, the first before any design work, the second later, the third
 on the plan for the sizing loop (rows L1 to L5) and the fourth on the views and
-pin access, whose design faults found on the built evaluator are rows F1 and F2.
+pin access, whose design faults found on the built evaluator are rows F1 and F2
+and whose findings on pin access and range corners are rows V4 and V5.
 Each was raised with a failing case. The table gives the case, its severity,
 the fix in the design, and the test or run that covers it. Where the part that
 carries the fix is not built yet, the cover column says so and the part stands
@@ -230,6 +231,49 @@ on the pending list.
        co12t_xor2_1 with pull-ups of 0.55/0.995 um, measured at tt in a window
        of 8 ns). The window test of the energy is a listed miss
        (``arcs:energy_window``).
+   * - V4
+     - The channel of co12t_xor2_1 was centred in the room that the devices
+       leave. At the hand sizing (pull-downs 0.52 um, pull-ups 0.84 um) its
+       first track lay between 0.965 and 1.16 um, where no met1 track lies,
+       and a place-and-route probe found every pin's via off the met1 tracks.
+       The loop, which holds a chosen point to drc and lvs only, could write a
+       sizing that a router cannot reach.
+     - high
+     - The device rows move out to 0.28 um and 3.80 um, and the first channel
+       track sits on a met1 track, the one nearest the middle of the room. A
+       sizing that leaves none is refused with the cell and the sizes named.
+       The inverters stand left of the core, each output crosses on met1 to a
+       line above the gates, and every pin line is stretched over free site
+       centres until it holds two access points, or the sizing is refused. The
+       candidate check counts the access points of each candidate's LEF and
+       refuses a pin with fewer than two before anything is simulated.
+     - ``make access`` (OpenROAD's pin access on a row of every row cell in N
+       and FS, at least two points on track crossings per pin, counts in
+       doc/access.rst). ``tests/test_access.py`` (made-up cells off the tracks,
+       with one and two points, and with an obstruction over one landing),
+       ``tests/test_pins.py`` and ``tests/test_lef.py`` (the rule just past
+       the met1 space and the mcon enclosure, and garbled abstracts),
+       ``test_pin_short_of_access_points_is_refused`` in
+       ``tests/test_candidate.py``, and the channel and access tests of
+       ``tests/test_layout.py``.
+   * - V5
+     - Every size range was found with the other sizes at their defaults, so
+       the sizing with every size at the top of its range did not draw ("the
+       channel needs 6 tracks") for co12t_xor2_1, co12t_xnor2_1 and
+       co12t_cmp1_1, and the loop would spend candidates on sizings that
+       cannot be drawn.
+     - high
+     - The ranges of each sized cell are one box found together, in which
+       every sizing draws with two access points per pin: pull-downs up to
+       0.635 um, pull-ups up to 1.27 um and lengths up to 0.995 um for the
+       channel cells, and up to 1.325 um for co12t_inv_1. A sizing that is
+       refused all the same is recorded as refused, apart from the failures.
+     - ``make corners`` draws the all-low corner and the largest sizing that
+       draws toward the all-high corner of each sized cell and passes both
+       through ``signoff run --only drc,lvs``. ``tests/test_corners.py`` and
+       ``test_ranges_are_one_box_that_draws`` in ``tests/test_candidate.py``
+       (both corners draw, and one step wider on every pull-down or every
+       pull-up is refused).
 
 2. Probes of the second review
 ==============================

@@ -246,7 +246,7 @@ def test_map_diffusion_follows_the_contact_rules(monkeypatch):
     monkeypatch.setattr(layout, "LICON_DIFF_SIDE", 0.06)
     deck = "\n".join(point(entry, TT, RULES).lines)
     assert "W=1 L=0.15 nf=1 ad=0.285 as=0.285 pd=2.57 ps=2.57" in deck
-    assert "W=1.55 L=0.15 nf=1 ad=0.44175 as=0.44175 pd=3.67 ps=3.67" in deck
+    assert "W=1.67 L=0.15 nf=1 ad=0.47595 as=0.47595 pd=3.91 ps=3.91" in deck
 
 
 # ------------------------------------------------------------------------------

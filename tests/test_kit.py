@@ -99,7 +99,7 @@ def test_bins_file_is_current():
 # ------------------------------------------------------------------------------
 
 def test_finger_spans():
-    assert finger_spans(RULES) == {PFET: (0.42, 1.55), NFET: (0.42, 1.21),
+    assert finger_spans(RULES) == {PFET: (0.42, 1.67), NFET: (0.42, 1.33),
                                    SPECIAL_NFET: (0.36, 0.415)}
     assert RULES["devices"]["max_length"] == 1.0
 
@@ -107,12 +107,12 @@ def test_finger_spans():
 @pytest.mark.parametrize("entry, expected", [
     (Bin(PFET, 0.30, 0.425, 0.15, 0.18), True),
     (Bin(PFET, 0.30, 0.420, 0.15, 0.18), False),
-    (Bin(PFET, 1.55, 3.0, 0.15, 0.18), True),
-    (Bin(PFET, 1.555, 3.0, 0.15, 0.18), False),
+    (Bin(PFET, 1.67, 3.0, 0.15, 0.18), True),
+    (Bin(PFET, 1.675, 3.0, 0.15, 0.18), False),
     (Bin(NFET, 0.30, 0.425, 0.15, 0.18), True),
     (Bin(NFET, 0.30, 0.420, 0.15, 0.18), False),
-    (Bin(NFET, 1.21, 3.0, 0.15, 0.18), True),
-    (Bin(NFET, 1.215, 3.0, 0.15, 0.18), False),
+    (Bin(NFET, 1.33, 3.0, 0.15, 0.18), True),
+    (Bin(NFET, 1.335, 3.0, 0.15, 0.18), False),
     (Bin(SPECIAL_NFET, 0.30, 0.365, 0.15, 0.18), True),
     (Bin(SPECIAL_NFET, 0.30, 0.360, 0.15, 0.18), False),
     (Bin(SPECIAL_NFET, 0.415, 0.55, 0.15, 0.18), True),
@@ -134,7 +134,7 @@ def test_kit_usable_bins():
 
 
 @pytest.mark.parametrize("entry, expected", [
-    (Bin(PFET, 1.0, 3.0, 0.15, 0.18), (1.0, 1.275, 1.55)),
+    (Bin(PFET, 1.0, 3.0, 0.15, 0.18), (1.0, 1.335, 1.67)),
     (Bin(NFET, 0.42, 0.55, 0.15, 0.18), (0.42, 0.48, 0.545)),
     (Bin(SPECIAL_NFET, 0.39, 0.42, 0.15, 0.18), (0.39, 0.4, 0.415)),
     (Bin(SPECIAL_NFET, 0.30, 0.365, 0.15, 0.18), (0.36,)),
@@ -146,7 +146,7 @@ def test_widths_across_a_bin(entry, expected):
 
 def test_bin_without_a_drawable_width():
     with pytest.raises(RuleError, match="no finger width of the row"):
-        widths(Bin(PFET, 1.6, 3.0, 0.15, 0.18), RULES)
+        widths(Bin(PFET, 1.68, 3.0, 0.15, 0.18), RULES)
 
 
 def test_unset_kit_root(monkeypatch):

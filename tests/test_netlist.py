@@ -141,7 +141,9 @@ def test_command_line_fails(tmp_path, capsys):
     assert "co12t_none_1" in capsys.readouterr().err
 
 
-def test_xschemrc_follows_the_kit_variable(monkeypatch):
+# The output goes to the test's own folder, because a failed netlist removes
+# the one it would have written.
+def test_xschemrc_follows_the_kit_variable(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK", "nokit")
     with pytest.raises(NetlistError, match="nokit/libs.tech/xschem/xschemrc: kit xschemrc not found"):
-        netlist("co12t_inv_1")
+        netlist("co12t_inv_1", output=tmp_path)

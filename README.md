@@ -72,6 +72,7 @@ Each stage is a make target and prints its wall time.
 | `netlists` | build/spice/CELL.spice from cells/CELL/CELL.sch and sizes.toml, then the static check | xschem, Python |
 | `layouts` | build/gds/CELL.gds and build/lef/CELL.lef | gdstk |
 | `access` | build/access/N and FS with a pin-access database and the point counts of each, and build/doc/access.rst, and fails when a signal pin has fewer than two access points on a track crossing (`make access-doc` then copies the table to doc/access.rst) | OpenROAD |
+| `corners` | build/corners with the all-low corner of each sized cell's ranges and the largest sizing that draws toward the all-high one, passed through `signoff run --only drc,lvs` | gdstk, xschem, `signoff` |
 | `extract` | build/extracted/CELL.spice, then the input-pin, static and antenna checks | `signoff extract` |
 | `original` | a comparison of the cells without devices with every kit cell | gdstk |
 | `kit` | build/kit/CELL.gds and .spice for the kit cells of the comparison, then their extraction | gdstk, `signoff extract` |
@@ -189,20 +190,46 @@ each is served at the version pinned there.
 The XOR, XNOR and comparator cells are channel cells. Their devices sit in
 diffusion blocks under shared poly columns, every gate net owns one li1 track
 in the channel between the nfet and pfet rows, and each column is contacted on
-the track of its gate. Nets that join the two rows cross the channel on met1,
-and the LEF lists that met1 as an obstruction. The placement of each cell is a
-plan in `cotune/layout.py`.
+the track of its gate. The input inverters stand left of the core. The nets
+that join the two rows (An, Bn, the output, and GT of co12t_cmp1_1) cross the
+channel on met1, and the LEF lists that met1 as an obstruction. The placement
+of each cell is a plan in `cotune/layout.py`.
 
-Every signal pin is an li1 shape that holds a via on a site centre, with at
-least half a via of pin on both sides of that centre. The inverter's gate is
-placed on a site centre, and its input pin is centred on the first site. The
-tie co12t_conb_1 is three sites wide, like sky130_fd_sc_hd__conb_1. Its nfet
-has the source on the left and its pfet on the right, so HI runs down the left
-column to the nfet gate contact and LO up the right column to the pfet gate
-contact, and the two pins hold vias on the outer site centres. Every
-row number the generators use (site, track pitch, rails, wells, device rows and
-tap diffusion) is read from tech/co12t.toml, and kit rule values are kept in
-`cotune/layout.py`.
+The channel has seven tracks at the met1 pitch, and its first track lies on a
+met1 track of the platform (y = 0.17 + 0.34 k), at 0.85 um or 1.19 um,
+whichever lies nearer the middle of the room that the devices leave. A sizing
+that leaves no met1 track for it is refused with the cell and its sizes named.
+The nfets start at 0.28 um and the pfets end at 3.80 um, as near the rails as
+the li1 space to the rail allows. A router reaches an li1 pin only through an
+mcon from met1, so every signal pin must hold two access points: an mcon
+centred where a site centre crosses a met1 track, on the pin's li1, with the
+met1 landings of that mcon and of a via1 above it (0.32 um by 0.26 um) at
+0.14 um from every met1 shape of the cell. A pin line is stretched along its
+track over free site centres until it holds two, and a sizing that cannot get
+two is refused. `make access` places every row cell in N and FS orientation
+between taps and counts the access points that OpenROAD's pin access finds on
+track crossings, and doc/access.rst gives the counts of its last passing run.
+
+The inverter's gate is placed on a site centre, and its input pin is centred
+on the first site. The tie co12t_conb_1 is three sites wide, like
+sky130_fd_sc_hd__conb_1. Its nfet has the source on the left and its pfet on
+the right, so HI runs down the left column to the nfet gate contact and LO up
+the right column to the pfet gate contact, and the two pins hold vias on the
+outer site centres. Every row number the generators use (site, track pitch,
+tracks, rails, wells, device rows and tap diffusion) is read from
+tech/co12t.toml, and kit rule values are kept in `cotune/layout.py` and
+`cotune/pins.py`.
+
+The size ranges of a sized cell are one box, found together, in which every
+sizing draws with two access points on every signal pin. For the channel cells
+the box holds every pull-down up to 0.635 um and every pull-up up to 1.27 um,
+where the first track sits at 0.85 um, at any length from 0.15 to 0.995 um.
+Wider pull-downs need the first track at 1.19 um, which holds pull-ups only to
+0.93 um, so they stay out of the box. `make corners` draws the all-low corner
+of each sized cell's ranges and the largest sizing that draws on the line to
+the all-high corner, and passes both through `signoff run --only drc,lvs` on a
+configuration generated in build/corners. For every sized cell today that
+largest sizing is the all-high corner itself.
 
 ## 6. Evaluator
 
@@ -211,7 +238,10 @@ candidate sizing of a cell and measures it. The sizes not given keep their
 committed values in cells/CELL/sizes.toml, whose `[range]` table bounds each
 size name. A value off the 0.005 um grid, outside its range, or in a model
 bin that tech/bins.toml marks as stopping ngspice is refused with the cell and
-the size named. The candidate is named CELL_cNNN (`--number`), and its sizes,
+the size named, and so is a sizing that the generator cannot draw or whose LEF
+leaves a signal pin with fewer than two access points. A refused candidate is
+recorded with the status `refused` and is never simulated. One whose build,
+extraction or simulation fails is recorded as `failed`. The candidate is named CELL_cNNN (`--number`), and its sizes,
 schematic netlist, layout and LEF are written under DIR, with a generated
 sign-off configuration from which `signoff extract` runs. DIR must lie outside
 the project or below a subfolder of build/, so no committed file is written.
