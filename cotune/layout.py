@@ -187,7 +187,7 @@ def row_template(canvas, logic=True):
 def contact_stack(low, high, end):
     """Centres of licons spread over [low, high] with the given end enclosure."""
     room = high - low - 2 * end
-    count = int((room + LICON_SPACE) // (LICON + LICON_SPACE) + 1e-9)
+    count = int((room + LICON_SPACE) / (LICON + LICON_SPACE) + 1e-9)
     if count < 1:
         raise RuleError(f"no room for a contact between {low} and {high}")
     pitch = LICON + LICON_SPACE
@@ -686,12 +686,13 @@ def anchored_contacts(name, low, high, from_low):
 
 def check_pads(name, plan, columns):
     """Pads of neighbouring columns must sit two tracks apart."""
+    for column in columns:
+        if column.gate not in plan.gate_tracks:
+            raise RuleError(f"{name}: gate {column.gate} has no track")
     for first, second in zip(columns, columns[1:]):
         if second.x - first.x > PAD_WIDTH + POLY_SPACE - 1e-9:
             continue
-        tracks = [plan.gate_tracks.get(column.gate) for column in (first, second)]
-        if None in tracks:
-            continue
+        tracks = [plan.gate_tracks[column.gate] for column in (first, second)]
         if abs(tracks[0] - tracks[1]) < 2:
             raise RuleError(f"{name}: the pads of {first.gate} and {second.gate} on "
                             f"neighbouring columns need tracks two apart")
