@@ -142,6 +142,16 @@ def track_table(table, path):
                 raise RuleError(f"{where}: {axis}_offset must lie from 0 to below "
                                 f"{axis}_pitch")
 
+    # Pins are reached on the site centres and the channel runs at the met1
+    # pitch, so the row and the tracks must agree.
+    row = table["row"]
+    for layer, key, value in (("li1", "x", row["site_width"]), ("met1", "y", row["track_pitch"])):
+        entry = table["tracks"][layer]
+        if abs(entry[f"{key}_pitch"] - value) > 1e-9 or \
+                abs(entry[f"{key}_offset"] - value / 2) > 1e-9:
+            raise RuleError(f"{path} [tracks] {layer}: {key} tracks must run every "
+                            f"{value} um from {value / 2} um, as the row does")
+
 
 # ------------------------------------------------------------------------------
 # Cell table

@@ -361,6 +361,10 @@ def test_tie_missing_size_names_the_cell():
 def changed(section, key, value):
     rules = copy.deepcopy(RULES)
     rules[section][key] = value
+    if (section, key) == ("row", "site_width"):
+        rules["tracks"]["li1"].update(x_offset=value / 2, x_pitch=value)
+    if (section, key) == ("row", "track_pitch"):
+        rules["tracks"]["met1"].update(y_offset=value / 2, y_pitch=value)
     return rules
 
 
@@ -385,8 +389,7 @@ def test_inverter_gate_follows_the_site(site, gate):
 # runs from 0.845 um to 3.80 - 0.565 - 6 x 0.36 = 1.075 um, so the first track
 # takes 0.90 um. A runs on the second track at 1.26 um and B on the fifth.
 def test_channel_tracks_follow_the_table():
-    rules = copy.deepcopy(RULES)
-    rules["row"]["track_pitch"] = 0.36
+    rules = changed("row", "track_pitch", 0.36)
     canvas = layout.draw("co12t_xor2_1", rules, dict(XOR_SIZES))
     pins = {port: boxes(canvas, "li1.pin", port)[0] for port in ("A", "B")}
     assert (pins["A"][1] + pins["A"][3]) / 2 == pytest.approx(1.26)

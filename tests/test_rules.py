@@ -101,13 +101,13 @@ def test_bad_cell_table_fails(edit, message, tmp_path):
 # Tracks
 # ------------------------------------------------------------------------------
 
-# The li1 entry is replaced by one of made-up values, so that no test types
-# the platform's tracks.
+# The met3 entry is replaced by one of made-up values, so that no test types
+# the platform's tracks. The li1 and met1 entries must follow the row.
 def track(entry):
     def edit(text):
-        lines = [line for line in text.splitlines(keepends=True) if line.startswith("li1 ")]
+        lines = [line for line in text.splitlines(keepends=True) if line.startswith("met3 ")]
         assert len(lines) == 1
-        return text.replace(lines[0], f"li1  = {entry}\n" if entry else "")
+        return text.replace(lines[0], f"met3 = {entry}\n" if entry else "")
     return edit
 
 
@@ -126,14 +126,14 @@ def made_up(value="0.10", into="0.10", more=""):
 def test_tracks_at_their_limits_load(entry, loaded, tmp_path):
     path = tmp_path / "co12t.toml"
     path.write_text(track(entry)(RULES_PATH.read_text()))
-    assert tuple(load_rules(path)["tracks"]["li1"].values()) == loaded
+    assert tuple(load_rules(path)["tracks"]["met3"].values()) == loaded
 
 
 @pytest.mark.parametrize("entry, message", [
-    ("", "\\[tracks\\]: missing key 'li1'"),
-    ("0.10", "\\[tracks\\] li1 must be a table"),
-    ("{ x_offset = 0.10, x_pitch = 0.40, y_offset = 0.20 }", "li1: missing key 'y_pitch'"),
-    (made_up(more=", z_pitch = 0.30"), "li1: unknown key 'z_pitch'"),
+    ("", "\\[tracks\\]: missing key 'met3'"),
+    ("0.10", "\\[tracks\\] met3 must be a table"),
+    ("{ x_offset = 0.10, x_pitch = 0.40, y_offset = 0.20 }", "met3: missing key 'y_pitch'"),
+    (made_up(more=", z_pitch = 0.30"), "met3: unknown key 'z_pitch'"),
     (made_up("0.10", "0.40"), "x_offset must lie from 0 to below x_pitch"),
     (made_up("0.20", "-0.005"), "y_offset must lie from 0 to below y_pitch"),
     (made_up("0.30", "0"), "y_pitch must be above 0"),
@@ -145,6 +145,29 @@ def test_bad_tracks_fail(entry, message, tmp_path):
     path = tmp_path / "co12t.toml"
     path.write_text(track(entry)(RULES_PATH.read_text()))
     with pytest.raises(RuleError, match=message):
+        load_rules(path)
+
+
+# A row of made-up sites and pitches must bring its li1 and met1 tracks along.
+@pytest.mark.parametrize("old, new, message", [
+    ("site_width  = ", "site_width  = 0.5 #", "li1: x tracks must run every 0.5 um from 0.25 um"),
+])
+def test_tracks_follow_the_row(old, new, message, tmp_path):
+    text = RULES_PATH.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "co12t.toml"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(RuleError, match=message):
+        load_rules(path)
+
+
+def test_met1_tracks_follow_the_row(tmp_path):
+    text = RULES_PATH.read_text()
+    line = next(line for line in text.splitlines() if line.startswith("met1 "))
+    path = tmp_path / "co12t.toml"
+    path.write_text(text.replace(line, "met1 = { x_offset = 0.10, x_pitch = 0.40, "
+                                      "y_offset = 0.10, y_pitch = 0.40 }"))
+    with pytest.raises(RuleError, match="met1: y tracks must run every"):
         load_rules(path)
 
 
