@@ -8,7 +8,7 @@ co12t device leakage
 ====================
 
 :Generated: by ``python -m cotune.devicemap``, do not edit
-:Run: 2026-12-20, sources at commit 53d9bca
+:Run: 2026-12-20, sources at commit f28bfb0
 :Simulator: ngspice-45, kit sky130A
 
 1. Leakage study
@@ -184,29 +184,29 @@ The off currents of sky130_fd_pr__nfet_01v8 are given in the following table.
    0.55-1      0.5-1       0.77    0.5     ss      4.05        0          -2.58        -1.47
    0.55-1      0.5-1       0.995   0.5     ss      5.28        0          -3.48        -1.80
    1-3         0.15-0.18   1       0.15    tt      0.206       0          -0.205       -0.00104
-   1-3         0.15-0.18   1.105   0.15    tt      0.267       0          -0.266       -0.00116
-   1-3         0.15-0.18   1.21    0.15    tt      0.332       0          -0.330       -0.00128
+   1-3         0.15-0.18   1.165   0.15    tt      0.304       0          -0.302       -0.00122
+   1-3         0.15-0.18   1.33    0.15    tt      0.408       0          -0.407       -0.00142
    1-3         0.15-0.18   1       0.15    ss      3.77        0          -1.97        -1.80
-   1-3         0.15-0.18   1.105   0.15    ss      4.79        0          -2.83        -1.96
-   1-3         0.15-0.18   1.21    0.15    ss      5.92        0          -3.81        -2.11
+   1-3         0.15-0.18   1.165   0.15    ss      5.42        0          -3.38        -2.04
+   1-3         0.15-0.18   1.33    0.15    ss      7.34        0          -5.06        -2.28
    1-3         0.18-0.25   1       0.18    tt      0.0101      0          -0.00922     -8.94e-4
-   1-3         0.18-0.25   1.105   0.18    tt      0.0157      0          -0.0148      -9.72e-4
-   1-3         0.18-0.25   1.21    0.18    tt      0.0227      0          -0.0216      -0.00105
+   1-3         0.18-0.25   1.165   0.18    tt      0.0196      0          -0.0185      -0.00102
+   1-3         0.18-0.25   1.33    0.18    tt      0.0321      0          -0.0310      -0.00114
    1-3         0.18-0.25   1       0.18    ss      2.41        0          -0.602       -1.80
-   1-3         0.18-0.25   1.105   0.18    ss      2.87        0          -0.915       -1.96
-   1-3         0.18-0.25   1.21    0.18    ss      3.42        0          -1.31        -2.11
+   1-3         0.18-0.25   1.165   0.18    ss      3.18        0          -1.13        -2.04
+   1-3         0.18-0.25   1.33    0.18    ss      4.12        0          -1.84        -2.28
    1-3         0.25-0.5    1       0.25    tt      0.0311      0          -0.0302      -9.03e-4
-   1-3         0.25-0.5    1.105   0.25    tt      0.0399      0          -0.0389      -0.00100
-   1-3         0.25-0.5    1.21    0.25    tt      0.0499      0          -0.0488      -0.00110
+   1-3         0.25-0.5    1.165   0.25    tt      0.0455      0          -0.0444      -0.00106
+   1-3         0.25-0.5    1.33    0.25    tt      0.0624      0          -0.0612      -0.00120
    1-3         0.25-0.5    1       0.25    ss      3.26        0          -1.46        -1.80
-   1-3         0.25-0.5    1.105   0.25    ss      3.81        0          -1.86        -1.96
-   1-3         0.25-0.5    1.21    0.25    ss      4.40        0          -2.29        -2.11
+   1-3         0.25-0.5    1.165   0.25    ss      4.14        0          -2.10        -2.04
+   1-3         0.25-0.5    1.33    0.25    ss      5.10        0          -2.81        -2.28
    1-3         0.5-1       1       0.5     tt      0.108       0          -0.107       -9.54e-4
-   1-3         0.5-1       1.105   0.5     tt      0.112       0          -0.111       -0.00106
-   1-3         0.5-1       1.21    0.5     tt      0.116       0          -0.115       -0.00115
+   1-3         0.5-1       1.165   0.5     tt      0.114       0          -0.113       -0.00111
+   1-3         0.5-1       1.33    0.5     tt      0.122       0          -0.120       -0.00124
    1-3         0.5-1       1       0.5     ss      5.36        0          -3.55        -1.80
-   1-3         0.5-1       1.105   0.5     ss      5.80        0          -3.85        -1.96
-   1-3         0.5-1       1.21    0.5     ss      6.25        0          -4.14        -2.11
+   1-3         0.5-1       1.165   0.5     ss      6.06        0          -4.02        -2.04
+   1-3         0.5-1       1.33    0.5     ss      6.77        0          -4.49        -2.29
    ==========  ==========  ======  ======  ======  ==========  =========  ===========  =========
 
 2.2 sky130_fd_pr__pfet_01v8_hvt
@@ -266,29 +266,29 @@ The off currents of sky130_fd_pr__pfet_01v8_hvt are given in the following table
    0.55-1      0.5-1       0.77               0.5     ss      -1.58          0          0.00175      1.58
    0.55-1      0.5-1       0.995              0.5     ss      -1.78          0          0.00121      1.78
    1-3         0.15-0.18   1                  0.15    tt      -1.50          0          0.00457      1.50
-   1-3         0.15-0.18   1.275              0.15    tt      -1.43          0          0.00462      1.43
-   1-3         0.15-0.18   1.55               0.15    tt      -1.36          0          0.00475      1.36
+   1-3         0.15-0.18   1.335              0.15    tt      -1.42          0          0.00464      1.41
+   1-3         0.15-0.18   1.67               0.15    tt      -1.33          0          0.00483      1.32
    1-3         0.15-0.18   1                  0.15    ss      -2.38          0          0.434        1.95
-   1-3         0.15-0.18   1.275              0.15    ss      -2.75          0          0.493        2.25
-   1-3         0.15-0.18   1.55               0.15    ss      -3.12          0          0.559        2.56
+   1-3         0.15-0.18   1.335              0.15    ss      -2.83          0          0.507        2.32
+   1-3         0.15-0.18   1.67               0.15    ss      -3.29          0          0.590        2.70
    1-3         0.18-0.25   1                  0.18    tt      -0.330         0          8.29e-4      0.330
-   1-3         0.18-0.25   1.275              0.18    tt      -0.479         0          6.94e-4      0.478
-   1-3         0.18-0.25   1.55               0.18    tt      -0.628         0          6.73e-4      0.627
+   1-3         0.18-0.25   1.335              0.18    tt      -0.512         0          6.83e-4      0.511
+   1-3         0.18-0.25   1.67               0.18    tt      -0.693         0          6.83e-4      0.692
    1-3         0.18-0.25   1                  0.18    ss      -1.89          0          0.148        1.74
-   1-3         0.18-0.25   1.275              0.18    ss      -2.20          0          0.128        2.07
-   1-3         0.18-0.25   1.55               0.18    ss      -2.53          0          0.126        2.41
+   1-3         0.18-0.25   1.335              0.18    ss      -2.27          0          0.127        2.15
+   1-3         0.18-0.25   1.67               0.18    ss      -2.68          0          0.127        2.55
    1-3         0.25-0.5    1                  0.25    tt      -0.0217        0          6.85e-5      0.0216
-   1-3         0.25-0.5    1.275              0.25    tt      -0.0466        0          4.16e-5      0.0465
-   1-3         0.25-0.5    1.55               0.25    tt      -0.0794        0          3.47e-5      0.0793
+   1-3         0.25-0.5    1.335              0.25    tt      -0.0531        0          3.99e-5      0.0531
+   1-3         0.25-0.5    1.67               0.25    tt      -0.0957        0          3.30e-5      0.0957
    1-3         0.25-0.5    1                  0.25    ss      -1.72          0          0.0209       1.70
-   1-3         0.25-0.5    1.275              0.25    ss      -2.03          0          0.0165       2.01
-   1-3         0.25-0.5    1.55               0.25    ss      -2.34          0          0.0147       2.33
+   1-3         0.25-0.5    1.335              0.25    ss      -2.10          0          0.0159       2.08
+   1-3         0.25-0.5    1.67               0.25    ss      -2.48          0          0.0143       2.46
    1-3         0.5-1       1                  0.5     tt      -0.283         0          -8.67e-7     0.283
-   1-3         0.5-1       1.275              0.5     tt      -0.189         0          0            0.189
-   1-3         0.5-1       1.55               0.5     tt      -0.149         0          1.73e-6      0.149
+   1-3         0.5-1       1.335              0.5     tt      -0.178         0          1.73e-6      0.178
+   1-3         0.5-1       1.67               0.5     tt      -0.139         0          3.47e-6      0.139
    1-3         0.5-1       1                  0.5     ss      -1.78          0          0.00141      1.78
-   1-3         0.5-1       1.275              0.5     ss      -2.05          0          0.00154      2.05
-   1-3         0.5-1       1.55               0.5     ss      -2.35          0          0.00212      2.34
+   1-3         0.5-1       1.335              0.5     ss      -2.12          0          0.00166      2.11
+   1-3         0.5-1       1.67               0.5     ss      -2.48          0          0.00237      2.47
    ==========  ==========  =================  ======  ======  =============  =========  ===========  =========
 
 2.3 sky130_fd_pr__special_nfet_01v8
