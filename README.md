@@ -30,9 +30,11 @@ map are kept on one worker, which simulates it once.
 
 The following table gives the stage time of the tests in one process at
 bb500b5 and in workers at c54cb68, measured on a machine that other jobs
-shared (load average 2 to 5), and in a clean clone at 45846cc, whose suite
-holds the slower tests of growing windows and narrow pull-downs. On 8 cores the evaluator's batch test, about
-26 s alone, sets the floor.
+shared (load average 2 to 5), and in clean clones at 45846cc, whose suite
+holds the slower tests of growing windows and narrow pull-downs, and at
+1062b96, which adds the pin-access tests through OpenROAD and the range corners
+of the generator. On 8 cores the evaluator's batch test, about 26 s alone,
+sets the floor.
 
 | Run | Cores | Workers | Stage time |
 |---|---|---|---|
@@ -41,6 +43,7 @@ holds the slower tests of growing windows and narrow pull-downs. On 8 cores the 
 | `make test` at c54cb68, `taskset -c 0,1` | 2 | 2 | 56.2 s, 53.7 s, 55.7 s |
 | `make test` at c54cb68 | 8 | 8 | 32.4 s, 31.1 s, 31.7 s |
 | `make test` in `.ci/run` at 45846cc, `taskset -c 0,1`, 994 tests | 2 | 2 | 69.6 s |
+| `make test` in `.ci/run` at 1062b96, `taskset -c 0,1`, 1256 tests | 2 | 2 | 90.1 s |
 
 ## 2. Tools
 
