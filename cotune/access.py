@@ -13,7 +13,7 @@ import textwrap
 from dataclasses import dataclass
 from pathlib import Path
 
-from cotune import ROOT, shown, spice
+from cotune import ROOT, lef, shown, spice
 from cotune.kit import kit_path
 from cotune.rules import RuleError, load_cells, load_rules
 
@@ -49,20 +49,12 @@ class AccessError(Exception):
 def macro_size(path, name):
     """SIZE of the macro name in the LEF at path, in um."""
     try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise AccessError(f"{shown(path)}: file not found") from None
-    body = re.search(rf"^MACRO\s+{re.escape(name)}\s*$(.*?)^END\s+{re.escape(name)}\s*$",
-                     text, re.MULTILINE | re.DOTALL)
-    if not body:
+        macro = lef.read_macro(path)
+    except lef.LefError as error:
+        raise AccessError(str(error)) from None
+    if macro.name != name:
         raise AccessError(f"{shown(path)}: no macro {name}")
-    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", body.group(1), re.MULTILINE)
-    if not size:
-        raise AccessError(f"{shown(path)}: macro {name} has no SIZE")
-    try:
-        return float(size.group(1)), float(size.group(2))
-    except ValueError:
-        raise AccessError(f"{shown(path)}: macro {name} has a garbled SIZE") from None
+    return macro.width, macro.height
 
 
 # ------------------------------------------------------------------------------

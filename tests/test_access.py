@@ -105,7 +105,9 @@ def test_macro_size_without_size_fails(tmp_path):
     with pytest.raises(AccessError, match="has no SIZE"):
         access.macro_size(path, "case_one")
     with pytest.raises(AccessError, match="no macro case_two"):
-        access.macro_size(path, "case_two")
+        access.macro_size(CASES / "case_one.lef", "case_two")
+    with pytest.raises(AccessError, match="gone.lef"):
+        access.macro_size(tmp_path / "gone.lef", "case_one")
 
 
 # ------------------------------------------------------------------------------
