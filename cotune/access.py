@@ -15,6 +15,7 @@ from pathlib import Path
 
 from cotune import ROOT, lef, shown, spice
 from cotune.kit import kit_path
+from cotune.pins import LEAST_POINTS
 from cotune.rules import RuleError, load_cells, load_rules
 
 LEF = ROOT / "build" / "lef"
@@ -30,9 +31,6 @@ ORIENTATIONS = ("N", "FS")
 COLUMNS = ("instance", "master", "orientation", "pin", "on_track", "total")
 DATABASE = "access.odb"
 COUNTS = "counts.csv"
-
-# Two points leave the router a choice when a neighbour's route takes one.
-LEAST_POINTS = 2
 
 # OpenROAD runs on one thread, as every ngspice run does.
 THREADS = 1

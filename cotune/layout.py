@@ -34,7 +34,7 @@ LICON_TAP_END = 0.12
 LI_END = 0.08
 LI_SPACE = 0.17
 LI_WIDTH = 0.17
-MCON = 0.17
+MCON = pins.MCON
 POLY_END = 0.13
 POLY_DIFF_SPACE = 0.075
 POLY_SPACE = 0.21
@@ -512,7 +512,7 @@ MCON_SIDE = pins.MCON_SIDE
 MCON_END = pins.MCON_END
 PAD_WIDTH = LICON + 2 * LICON_POLY_SIDE
 PAD_HEIGHT = LICON + 2 * LICON_POLY_END
-LEAST_ACCESS = 2
+LEAST_ACCESS = pins.LEAST_POINTS
 
 
 @dataclass
@@ -805,8 +805,6 @@ def draw_plan(canvas, plan, sizes, ports):
 
     reach = LICON / 2 + LI_END
     for column in columns:
-        if column.gate not in plan.gate_tracks:
-            raise RuleError(f"{name}: gate {column.gate} has no track")
         widen(column.gate, plan.gate_tracks[column.gate], column.x - reach, column.x + reach)
 
     owned = {(net, track) for net, track, _ in plan.lines}

@@ -16,6 +16,9 @@ VIA1_SIDE   = 0.085
 VIA1_END    = 0.055
 MET1_SPACE  = 0.14
 
+# Two points leave the router a choice when a neighbour's route takes one.
+LEAST_POINTS = 2
+
 LANDING_WIDTH  = max(MCON + 2 * MCON_SIDE, VIA1 + 2 * VIA1_SIDE)
 LANDING_HEIGHT = max(MCON + 2 * MCON_END, VIA1 + 2 * VIA1_END)
 
