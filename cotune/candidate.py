@@ -91,6 +91,26 @@ def size_names(devices):
     return used
 
 
+def size_range(cell, name, limits, key, grid):
+    """(least, greatest, step) of a size name, as Decimals.
+
+    The step is the move of the sizing loop. It lies on the grid (a whole
+    count for fingers), and the range spans a whole number of steps.
+    """
+    ends = [decimal(end) for end in limits] if isinstance(limits, list) else []
+    if len(ends) != 3 or None in ends:
+        raise CandidateError(f"{cell}: {name} has no range [least, greatest, step] in "
+                             f"sizes.toml")
+    least, greatest, step = ends
+    quantum = Decimal(1) if key == "nf" else grid
+    if least > greatest or step <= 0 or any(value % quantum for value in ends) \
+            or (greatest - least) % step:
+        raise CandidateError(f"{cell}: {name} has no range [least, greatest, step] in "
+                             f"sizes.toml with ends on the {quantum} grid and a whole "
+                             f"count of steps between them")
+    return least, greatest, step
+
+
 def checked_value(cell, name, value, key, limits, grid):
     number = decimal(value)
     if number is None:
@@ -102,10 +122,7 @@ def checked_value(cell, name, value, key, limits, grid):
     elif number % grid:
         raise Refused(f"{cell}: {name} = {value} um is off the {grid} um grid")
 
-    ends = [decimal(end) for end in limits] if isinstance(limits, list) else []
-    if len(ends) != 2 or None in ends or ends[0] > ends[1]:
-        raise CandidateError(f"{cell}: {name} has no range [low, high] in sizes.toml")
-    low, high = ends
+    low, high, _ = size_range(cell, name, limits, key, grid)
     if not low <= number <= high:
         raise Refused(f"{cell}: {name} = {value} lies outside its range {low} to {high}")
     return int(number) if key == "nf" else float(number)

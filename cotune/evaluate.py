@@ -385,7 +385,7 @@ def variations(cell, count=BENCH_VARIATIONS, seed=BENCH_SEED, steps=BENCH_STEPS,
             for name, value in sizes.items():
                 if name not in ranges:
                     continue
-                low, high = (Decimal(str(end)) for end in ranges[name])
+                low, high = (Decimal(str(end)) for end in ranges[name][:2])
                 moved = Decimal(str(value)) + generator.randint(-steps, steps) * grid
                 settings[name] = str(min(max(moved, low), high))
             try:

@@ -169,7 +169,7 @@ def test_bin_edge_below_the_stop():
 def test_size_unused_by_the_schematic(tmp_path):
     cells = copied_cell(tmp_path, "co12t_xor2_1", lambda text: text
                         .replace("[size]\n", "[size]\nwx = 0.5\n")
-                        .replace("[range]\n", "[range]\nwx = [0.36, 0.635]\n"))
+                        .replace("[range]\n", "[range]\nwx = [0.36, 0.635, 0.025]\n"))
     assert candidate_sizes("co12t_xor2_1", {}, cells=cells)["wx"] == 0.5
     with pytest.raises(CandidateError, match="co12t_xor2_1: size wx is not used by "
                                              "co12t_xor2_1.sch"):
@@ -180,18 +180,26 @@ def replaced(old, new):
     return lambda text: text.replace(old, new)
 
 
-RANGE = "wn     = [0.36, 0.635]"
+RANGE = "wn     = [0.36, 0.635, 0.025]"
 
 
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.split("\n[range]")[0], "has no [range] table"),
-    (replaced(RANGE, "wn     = [0.635]"), "wn has no range"),
-    (replaced(RANGE, "wn     = [0.635, 0.36]"), "wn has no range"),
-    (replaced(RANGE, 'wn     = [0.36, "x"]'), "wn has no range"),
+    (replaced(RANGE, "wn     = [0.635, 0.025]"), "wn has no range"),
+    (replaced(RANGE, "wn     = [0.36, 0.635]"), "wn has no range"),
+    (replaced(RANGE, "wn     = [0.635, 0.36, 0.025]"), "wn has no range"),
+    (replaced(RANGE, 'wn     = [0.36, "x", 0.025]'), "wn has no range"),
+    (replaced(RANGE, "wn     = [0.36, 0.635, 0]"), "wn has no range"),
+    (replaced(RANGE, "wn     = [0.36, 0.635, -0.025]"), "wn has no range"),
+    (replaced(RANGE, "wn     = [0.36, 0.635, 0.0125]"), "wn has no range"),
+    (replaced(RANGE, "wn     = [0.36, 0.635, 0.05]"), "wn has no range"),
+    (replaced(RANGE, "wn     = [0.36, 0.6355, 0.025]"), "wn has no range"),
     (replaced(RANGE + "\n", ""), "wn has no range"),
     (replaced(RANGE, "wn     = [0.36, 0.635"), "is garbled"),
     (replaced("wn     = 0.52", "wn     = 0.64"), "wn = 0.64 lies outside"),
-], ids=["no_table", "one_end", "reversed", "text_end", "no_entry", "garbled", "default_outside"])
+], ids=["no_table", "two_values", "no_step", "reversed", "text_end", "zero_step",
+        "negative_step", "step_off_grid", "step_past_the_end", "end_off_grid", "no_entry",
+        "garbled", "default_outside"])
 def test_garbled_table(tmp_path, edit, message):
     cells = copied_cell(tmp_path, "co12t_xor2_1", edit)
     with pytest.raises(CandidateError) as error:
@@ -221,7 +229,7 @@ def range_corner(table, pick):
     sizes = dict(table["size"])
     for name, ends in table["range"].items():
         if not name.startswith("nf"):
-            sizes[name] = pick(name, ends)
+            sizes[name] = pick(name, ends[:2])
     return sizes
 
 
@@ -244,7 +252,7 @@ def test_ranges_are_one_box_that_draws(cell):
                   if device.model == PULL_DOWN}
     assert pull_downs and pull_downs <= set(table["range"])
     maximum = Decimal(str(RULES["devices"]["max_length"]))
-    for name, (low, high) in table["range"].items():
+    for name, (low, high, _) in table["range"].items():
         if name.startswith("nf"):
             assert low == high == table["size"][name] == 1
         elif name in pull_downs:

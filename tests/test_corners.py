@@ -40,7 +40,7 @@ def test_committed_ranges_draw_at_both_corners(cell):
     (low, first, lowest), (high, step, highest) = corners.corners(cell, RULES)
     assert (low, first, high, step) == ("low", 0, "high", corners.STEPS)
     for name, ends in ranges.items():
-        assert (lowest[name], highest[name]) == tuple(ends), name
+        assert (lowest[name], highest[name]) == tuple(ends[:2]), name
 
 
 # With pull-downs allowed up to 0.975 um the all-high corner leaves no met1
@@ -48,8 +48,8 @@ def test_committed_ranges_draw_at_both_corners(cell):
 # 1.19 um, which holds pull-ups to 0.93 um: 0.42 + 121 / 200 x 0.85 = 0.934 um
 # goes down to 0.93 um, and step 122 gives 0.935 um.
 def test_largest_sizing_on_the_line_is_taken(tmp_path):
-    cells = copied(tmp_path, "co12t_xor2_1", "wn     = [0.36, 0.635]",
-                   "wn     = [0.36, 0.975]")
+    cells = copied(tmp_path, "co12t_xor2_1", "wn     = [0.36, 0.635, 0.025]",
+                   "wn     = [0.36, 0.975, 0.005]")
     (_, _, _), (kind, step, sizes) = corners.corners("co12t_xor2_1", RULES, cells=cells)
     assert (kind, step) == ("high", 121)
     assert (sizes["wn"], sizes["wp"]) == (0.73, 0.93)
@@ -60,8 +60,8 @@ def test_largest_sizing_on_the_line_is_taken(tmp_path):
 
 
 def test_refused_low_corner_fails(tmp_path):
-    cells = copied(tmp_path, "co12t_xor2_1", "wn_inv = [0.36, 0.635]",
-                   "wn_inv = [0.415, 0.635]")
+    cells = copied(tmp_path, "co12t_xor2_1", "wn_inv = [0.36, 0.635, 0.025]",
+                   "wn_inv = [0.415, 0.615, 0.025]")
     with pytest.raises(corners.CornerError, match="all-low corner of its ranges is refused"):
         corners.corners("co12t_xor2_1", RULES, cells=cells)
 

@@ -765,7 +765,9 @@ def table_once(monkeypatch):
 
 
 def range_box(name):
-    return read_toml(ROOT / "cells" / name / "sizes.toml")["range"]
+    """{size name: [least, greatest]} of a cell's ranges."""
+    return {key: entry[:2] for key, entry in
+            read_toml(ROOT / "cells" / name / "sizes.toml")["range"].items()}
 
 
 def corners(box):
