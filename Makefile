@@ -22,9 +22,19 @@ ARCED := co12t_inv_1 co12t_xor2_1 co12t_xnor2_1 co12t_cmp1_1
 # Cells whose sizes.toml gives size ranges
 SIZED := co12t_inv_1 co12t_xor2_1 co12t_xnor2_1 co12t_cmp1_1
 
+# Cells of the sizing loop, and its counts. COUNT is the number of candidates
+# tried per cell, the default not counted, and ROUND the number per round.
+LOOPED        := co12t_xor2_1 co12t_xnor2_1 co12t_cmp1_1
+SIZING_SEED   := 16
+SIZING_SAMPLE := 64
+SIZING_COUNT  := 240
+SIZING_ROUND  := 24
+SMOKE_COUNT   := 4
+
 .PHONY: library check test devicemap netlists layouts access access-doc extract original kit \
         leakage arcs comparison views signoff crosscheck pending liberty sizing block gatesim \
-        routes bench-evaluate steps corners clean
+        routes bench-evaluate steps corners sizing-run sizing-doc sizing-smoke sizing-check \
+        clean
 
 library: extract original
 
@@ -101,6 +111,30 @@ arcs: leakage
 corners: $(VENV)/installed
 	@$(STAGE) corners $(PYTHON) -m cotune.corners $(SIZED)
 
+# The sizing loop writes cells/CELL/sizing.csv and sizes.toml, then
+# doc/sizing.rst. It follows the arcs stage, whose kit figures the document
+# gives as ratios.
+sizing: sizing-run
+	@$(MAKE) --no-print-directory sizing-doc
+
+sizing-run: arcs
+	@$(STAGE) sizing $(PYTHON) -m cotune.sizing $(LOOPED) --seed $(SIZING_SEED) \
+	    --sample $(SIZING_SAMPLE) --count $(SIZING_COUNT) --round $(SIZING_ROUND)
+
+sizing-doc:
+	@$(STAGE) sizing-doc $(PYTHON) -m cotune.sizingdoc $(LOOPED)
+
+# Four candidates of co12t_xor2_1 and no rounds, into build/sizing-smoke
+sizing-smoke: $(VENV)/installed
+	@$(STAGE) sizing-smoke $(PYTHON) -m cotune.sizing co12t_xor2_1 --seed $(SIZING_SEED) \
+	    --sample $(SMOKE_COUNT) --count $(SMOKE_COUNT) --round 0 \
+	    --folder build/sizing-smoke/work --records build/sizing-smoke
+
+# The committed sizings of the ordinary flow against their sizing.csv and
+# against their defaults, rebuilt in build/sizing-check
+sizing-check: arcs
+	@$(STAGE) sizing-check $(PYTHON) -m cotune.sizingcheck $(LOOPED)
+
 # Nine candidates of co12t_xor2_1 on the pool, printed and not gated
 bench-evaluate: $(VENV)/installed
 	@$(STAGE) bench-evaluate $(PYTHON) -m cotune.evaluate --bench
@@ -145,7 +179,7 @@ routes: $(VENV)/routes
 # Stages not built yet
 # ------------------------------------------------------------------------------
 
-liberty sizing block gatesim:
+liberty block gatesim:
 	@echo "make $@: this stage is not built yet (see signoff/pending)" >&2
 	@exit 1
 

@@ -292,6 +292,9 @@ class Loop:
                     record.outcome = outcome
                     record.status = outcome.status
                     record.error = outcome.error or ""
+                    if not record.measured:
+                        self.echo(f"{record.name}: {record.status}: "
+                                  f"{record.error.splitlines()[0][:300]}")
                 self.progress()
 
         with ThreadPoolExecutor(max_workers=self.workers) as threads:
@@ -426,7 +429,8 @@ def signed(cell, record, folder, rules, signoff="signoff"):
     if folder.exists():
         shutil.rmtree(folder)
     table = load_cells()
-    candidate.write_views(cell, record.name, settings(record.sizing), folder)
+    sizes = candidate.candidate_sizes(cell, settings(record.sizing))
+    candidate.write_views(cell, record.name, sizes, folder)
     lef.write_site(rules, folder / "lef" / "site.lef")
     tap = corners.write_tap(folder, rules, table)
     ports = {record.name: " ".join(table[cell].ports), tap: " ".join(table[tap].ports)}
@@ -608,21 +612,28 @@ def run_cell(cell, counts, folder, records, rules, run, jobs=None, signoff="sign
     work = Path(folder) / cell
     if work.exists():
         shutil.rmtree(work)
-    loop = Loop(cell, counts, work, jobs=jobs, signoff=signoff)
+    pool = jobs or spice.workers()
+    loop = Loop(cell, counts, work, jobs=pool, signoff=signoff)
+    start = datetime.datetime.now()
     loop.run()
+    minutes = (datetime.datetime.now() - start).total_seconds() / 60
     record, choice = loop.choose(rules)
 
     target = Path(records) / cell
     target.mkdir(parents=True, exist_ok=True)
     candidate.write_text(target / RECORDS, records_text(loop, run))
-    comment = [f"Written by make sizing (cotune.sizing) from the run at {run}, its point",
-               f"{record.name} of {RECORDS}. The hand-sized default is in {DEFAULT}."]
+    comment = [f"Written by make sizing (cotune.sizing): point {record.name} of",
+               f"{RECORDS}, from the run at {run}. The hand-sized default is in",
+               f"{DEFAULT}."]
     write_sizes(target / SIZES, record.sizing, comment, source=CELLS_DIR / cell / SIZES)
     print(f"{cell}: chosen {record.name}. {choice.reason}")
     print(f"{cell}: {loop.tried()} candidates tried in {loop.rounds} rounds, "
           f"{loop.tally('measured') - 1} measured, {loop.tally('failed')} failed, "
           f"{loop.tally('refused')} refused, {loop.tally('skipped')} skipped; "
           f"{loop.ended}; records in {shown(target / RECORDS)}")
+    print(f"{cell}: {loop.tried() + 1} candidates, the default included, in "
+          f"{minutes:.1f} min on {pool} cores: {(loop.tried() + 1) / (minutes * pool):.2f} "
+          f"candidates per core-minute")
     return loop, record
 
 
