@@ -292,6 +292,11 @@ class Loop:
                     record.outcome = outcome
                     record.status = outcome.status
                     record.error = outcome.error or ""
+                    if record.measured:
+                        try:
+                            pareto.checked(point(record))
+                        except ParetoError as error:
+                            record.status, record.error = "failed", str(error)
                     if not record.measured:
                         self.echo(f"{record.name}: {record.status}: "
                                   f"{record.error.splitlines()[0][:300]}")
