@@ -341,7 +341,8 @@ class Loop:
             raise SizingError(f"{self.cell}: the default of {DEFAULT} failed to measure, so "
                               f"nothing can be judged: {record.error}")
 
-    def sample(self):
+    def sampled(self):
+        """Records of the seeded sample still to be evaluated."""
         wanted = min(self.counts.sample, self.counts.count)
         pending = []
         for _ in range(DRAWS * wanted):
@@ -350,18 +351,20 @@ class Loop:
             record = self.propose(draw(self.space, self.generator), "sample")
             if record is not None and record.status != "skipped":
                 pending.append(record)
-        self.evaluate(pending)
+        return pending
 
-    def round(self):
-        """One round of moves around the Pareto points, or False when none is left."""
+    def moved(self):
+        """Records of the next round still to be evaluated, at the largest move that gives any."""
         wanted = min(self.counts.round, self.counts.count - self.tried())
         if wanted <= 0:
-            return False
+            return []
         default = self.reference()
         while True:
             front = ranked(pareto.front(self.points()), default)
             pending = []
             for found in front:
+                if len(pending) >= wanted:
+                    break
                 record = next(item for item in self.records if item.name == found.name)
                 for sizing in neighbours(self.space, record.sizing, self.move,
                                          self.generator):
@@ -371,10 +374,15 @@ class Loop:
                     if made is not None and made.status != "skipped":
                         pending.append(made)
             if pending or self.move == 1:
-                break
+                return pending
             self.move //= 2
+
+    def round(self):
+        """One round of moves around the Pareto points, or False when none is left."""
+        pending = self.moved()
         if not pending:
-            self.ended = "no untried neighbour of a Pareto point was left"
+            if self.tried() < self.counts.count:
+                self.ended = "no untried neighbour of a Pareto point was left"
             return False
         self.rounds += 1
         before = self.best().point.name
@@ -385,7 +393,7 @@ class Loop:
 
     def run(self):
         self.measure_default()
-        self.sample()
+        self.evaluate(self.sampled())
         while self.counts.round and self.tried() < self.counts.count:
             if not self.round():
                 break
