@@ -218,7 +218,7 @@ class Counts:
 
 class Loop:
     def __init__(self, cell, counts, folder, corners=None, signoff="signoff",
-                 cells=CELLS_DIR, jobs=None, echo=print):
+                 cells=CELLS_DIR, jobs=None, echo=None):
         self.cell = cell
         self.counts = counts
         self.folder = candidate.checked_folder(folder)
@@ -234,7 +234,7 @@ class Loop:
         self.ended = ""
         pool = jobs or spice.workers()
         self.workers = evaluate.batch_count(pool, len(self.corners), pool)
-        self.echo = echo
+        self.echo = echo or (lambda text: print(text, flush=True))
         self.lock = threading.Lock()
 
     # counts
