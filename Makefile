@@ -40,7 +40,7 @@ library: extract original
 
 check: $(VENV)/installed
 	@$(STAGE) total $(MAKE) --no-print-directory test devicemap library access corners leakage \
-	    arcs signoff crosscheck
+	    arcs sizing-smoke sizing-check signoff crosscheck
 
 # ------------------------------------------------------------------------------
 # Stages
