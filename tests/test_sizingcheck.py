@@ -9,7 +9,7 @@ from decimal import Decimal
 
 import pytest
 
-from cotune import ROOT, arcs, pareto, sizing, sizingcheck
+from cotune import ROOT, arcs, pareto, sizing, sizingcheck, spice
 from cotune.arcs import Arc, Result
 from cotune.evaluate import AtCorner, Outcome
 from cotune.lef import Macro
@@ -20,6 +20,7 @@ CELL = "co12t_xor2_1"
 OTHER = "co12t_xnor2_1"
 CORNERS = ("tt", "ss")
 SITE = 0.46
+TT_SS = [spice.Corner("tt", "tt", 1.8, 25.0), spice.Corner("ss", "ss", 1.6, 100.0)]
 
 # Figures of the chosen row co12t_xor2_1_c002 of the case
 RECORDED = {"tt": {"delay": 8.5e-11, "energy": 1.2e-14, "capacitance": 1.5e-15,
@@ -420,6 +421,17 @@ def test_misses_of_every_cell_are_listed(tmp_path, capsys):
     assert f"sizing-check: {OTHER}: " in output.err and "2 rows are marked chosen" \
         in output.err
     assert "sizing-check: 2 of 2 cells failed" in output.err
+
+
+def test_missing_default_fails_to_measure(tmp_path):
+    with pytest.raises(CheckError, match=f"{CELL}: the default failed to measure: "
+                                         f"{CELL}: .*default.toml not found"):
+        sizingcheck.measure_default(CELL, tmp_path / "work", TT_SS, cells=tmp_path)
+
+
+def test_default_folder_outside_build_fails():
+    with pytest.raises(CheckError, match="must lie below build/"):
+        sizingcheck.measure_default(CELL, ROOT / "nowhere", TT_SS)
 
 
 def test_defaults_run_on_the_pool():
