@@ -58,7 +58,7 @@ pointing at a folder that holds `sky130A`.
 | KLayout | DRC, run by `signoff` |
 | ngspice | simulation |
 | OpenROAD | pin access of the row cells |
-| Python 3.11 | the `cotune` package (gdstk, numpy, pytest, pytest-xdist) |
+| Python 3.11 | the `cotune` package (gdstk, matplotlib, numpy, pytest, pytest-xdist) |
 
 Sign-off is the command `signoff`, configured in `signoff/cotune.toml`. Only
 its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every
@@ -84,6 +84,9 @@ Each stage is a make target and prints its wall time.
 | `bench-evaluate` | nine candidates of co12t_xor2_1 in build/bench-evaluate, and the rate printed | xschem, gdstk, `signoff extract`, ngspice |
 | `steps` | build/steps/steps.csv, the worst arcs at each maximum step against 0.1 ps, and fails when the bench's step is not the largest that holds | ngspice |
 | `comparison` | doc/comparison.rst from the last leakage and arc runs | Python |
+| `sizing` | the sizing loop of section 8 into cells/CELL/sizing.csv and sizes.toml, then doc/sizing.rst and build/doc/sizing_CELL.png (`sizing-run` and `sizing-doc` apart) | xschem, gdstk, `signoff extract`, ngspice, `signoff run`, matplotlib |
+| `sizing-smoke` | the loop on four candidates of co12t_xor2_1 without rounds, into build/sizing-smoke | as `sizing` |
+| `sizing-check` | nothing, it holds each looped cell's committed sizing, as built by the stages before, to its sizing.csv and to its default rebuilt in build/sizing-check | ngspice, `signoff extract` |
 | `views` | copies of the built LEF files into lef/ | make |
 | `signoff` | build/signoff/cotune/report.json | `signoff run` |
 | `crosscheck` | nothing, it holds the bench rows of the last sign-off run to second simulations | ngspice |
@@ -160,7 +163,7 @@ and `conb_1_dc.sp` loads each output of co12t_conb_1 in both directions.
 simulation written apart from its deck (doc/benches.rst), and fails when one
 differs by more than 1 %.
 
-The targets `liberty`, `sizing`, `block` and `gatesim` are not built yet and
+The targets `liberty`, `block` and `gatesim` are not built yet and
 stop with a message. The cells drawn so far are listed in `CELLS` in the
 Makefile, and every other cell stands on the pending list.
 
@@ -172,7 +175,7 @@ The repository is laid out as follows.
 |---|---|
 | cotune/ | the Python package |
 | tech/ | the rule table `co12t.toml`, the cell table `cells.toml` and the generated model bins `bins.toml` |
-| cells/CELL/ | xschem schematic and symbol, and `sizes.toml` |
+| cells/CELL/ | xschem schematic and symbol, and `sizes.toml`, and for the looped cells the hand-sized `default.toml` and the loop's record `sizing.csv` |
 | lef/ | committed LEF views and the site, equal to the built ones |
 | benches/ | ngspice decks that sign-off runs as [[bench]] entries |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
