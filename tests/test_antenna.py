@@ -32,9 +32,11 @@ def test_inverter_hand_figures():
     assert "ANTENNADIFFAREA 0.410600 ;" in text.split("END A")[1].split("END Y")[0]
 
 
-# Core pair 0.52 and 0.84 um, inverter pair 0.42 and 0.42 um, all 0.15 um long.
+# Core pair 0.52 and 0.84 um, inverter pair 0.42 and 0.42 um, all 0.15 um long,
+# as the hand-sized default has them.
 def test_xor_input_drives_core_and_inverter():
-    canvas = layout.draw("co12t_xor2_1", RULES)
+    default = ROOT / "cells" / "co12t_xor2_1" / "default.toml"
+    canvas = layout.draw("co12t_xor2_1", RULES, layout.load_sizes("co12t_xor2_1", default))
     found = areas(canvas)
     assert found["A"] == (pytest.approx((0.52 + 0.84 + 0.42 + 0.42) * 0.15), 0.0)
     assert found["B"] == found["A"]

@@ -129,7 +129,8 @@ def test_inside_a_range(cell, settings, expected):
     ("co12t_inv_1", {"nfp": 2}, "nfp = 2 lies outside its range 1 to 1"),
     ("co12t_inv_1", {"nfp": "1.5"}, "nfp = 1.5 is not a finger count"),
     ("co12t_cmp1_1", {"lp_gt": 0.5, "wp_gt": 0.42}, "wp_gt = 0.42, lp_gt = 0.5: XMP"),
-    ("co12t_xor2_1", {"lp_inv": "0.5"}, "wp_inv = 0.42, lp_inv = 0.5: XMPIA finger W=0.42 "
+    ("co12t_xor2_1", {"wp_inv": "0.42", "lp_inv": "0.5"}, "wp_inv = 0.42, lp_inv = 0.5: XMPIA "
+     "finger W=0.42 "
      "L=0.5 um lies in bin sky130_fd_pr__pfet_01v8_hvt W 0.42-0.55 L 0.5-1 um of "
      "tech/bins.toml, which stops ngspice at ss"),
     ("co12t_xor2_1", {"wn": 0.4, "ln": 0.2}, "wn = 0.4, ln = 0.2: XMN1 finger W=0.4 L=0.2 um "
@@ -196,7 +197,8 @@ RANGE = "wn     = [0.36, 0.635, 0.025]"
     (replaced(RANGE, "wn     = [0.36, 0.6355, 0.025]"), "wn has no range"),
     (replaced(RANGE + "\n", ""), "wn has no range"),
     (replaced(RANGE, "wn     = [0.36, 0.635"), "is garbled"),
-    (replaced("wn     = 0.52", "wn     = 0.64"), "wn = 0.64 lies outside"),
+    (lambda text: re.sub(r"^wn     = .*$", "wn     = 0.64", text, count=1, flags=re.M),
+     "wn = 0.64 lies outside"),
 ], ids=["no_table", "two_values", "no_step", "reversed", "text_end", "zero_step",
         "negative_step", "step_off_grid", "step_past_the_end", "end_off_grid", "no_entry",
         "garbled", "default_outside"])

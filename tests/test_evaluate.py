@@ -173,7 +173,8 @@ def test_batch_count(pool, corners, candidates, expected):
     ("co12t_inv_1", {"wx": "0.5"}, "co12t_inv_1: 'wx' is not a size", "failed"),
     ("co12t_inv_1", {"wn": "0.523"}, "co12t_inv_1: wn = 0.523", "refused"),
     ("co12t_inv_1", {"wn": "2.0"}, "co12t_inv_1: wn = 2.0", "refused"),
-    ("co12t_xor2_1", {"lp_inv": "0.5"}, "co12t_xor2_1: wp_inv = 0.42, lp_inv = 0.5", "refused"),
+    ("co12t_xor2_1", {"wp_inv": "0.42", "lp_inv": "0.5"}, "co12t_xor2_1: wp_inv = 0.42, "
+     "lp_inv = 0.5", "refused"),
 ])
 def test_refused_sizes_are_recorded_with_the_cell(tmp_path, cell, settings, message, status):
     outcomes, _ = evaluate.evaluate(cell, [Candidate(f"{cell}_c000", settings)],
@@ -340,10 +341,10 @@ def test_every_variation_passes_the_candidate_check():
         evaluate.candidate.candidate_sizes(evaluate.BENCH_CELL, settings)
 
 
-# With the bench's seed the third variation first draws wn_inv = 0.415 um,
+# With the bench's seed a variation first draws a pull-down of 0.415 um,
 # which is refused, so one draw is not enough.
 def test_a_refused_draw_is_drawn_again():
-    with pytest.raises(EvaluateError, match="variation 3 was refused in each of 1 draw, "
+    with pytest.raises(EvaluateError, match=r"variation \d+ was refused in each of 1 draw, "
                                             "last: .*sizing:narrow_pull_down"):
         evaluate.variations(evaluate.BENCH_CELL, draws=1)
     assert len(evaluate.variations(evaluate.BENCH_CELL, draws=2)) == evaluate.BENCH_VARIATIONS

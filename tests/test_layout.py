@@ -456,7 +456,8 @@ def with_plan(monkeypatch, name, change):
     ("co12t_xor2_1", 8), ("co12t_xnor2_1", 8), ("co12t_cmp1_1", 12),
 ])
 def test_channel_cell_width(name, sites):
-    assert layout.draw(name, RULES).sites == sites
+    default = layout.load_sizes(name, ROOT / "cells" / name / "default.toml")
+    assert layout.draw(name, RULES, default).sites == sites
 
 
 @pytest.mark.parametrize("name", CHANNEL)

@@ -4,6 +4,7 @@
 
 import math
 import random
+import re
 import shutil
 import tomllib
 from decimal import Decimal
@@ -386,7 +387,7 @@ def test_sizes_toml_gets_the_sizing_and_keeps_its_ranges(tmp_path):
 
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.replace("[size]", "[sizes]"), "no \\[size\\] table"),
-    (lambda text: text.replace("lp_inv = 0.15\n", ""), "names"),
+    (lambda text: re.sub(r"^lp_inv = .*\n", "", text, count=1, flags=re.M), "names"),
 ])
 def test_garbled_sizes_toml_is_not_written(tmp_path, edit, message):
     cells = copied_cells(tmp_path)
