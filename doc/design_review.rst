@@ -154,8 +154,12 @@ on the pending list.
        middle one loaded with 1 nF so that its output never crosses 50 %. The
        first and third are recorded with their figures, the middle one as
        failed with the measure that failed, and the run folders show the
-       shared session and one session each. Measuring the default first and
-       alone is part of the loop, which is not built yet (``sizing:loop``).
+       shared session and one session each. In ``tests/test_sizing.py``,
+       ``test_default_is_measured_first_and_alone``,
+       ``test_default_that_fails_stops_the_loop`` and
+       ``test_failed_candidate_is_recorded_and_takes_no_part`` hold the loop
+       to it. The sizing run at 08feea5 recorded each candidate that failed
+       alone with its error in sizing.csv and measured the rest of its batch.
    * - L2
      - The default's worst arc is 228 ps and the loop records its chosen
        point at 1.1996 times it. The acceptance check re-measures it at 1.202
@@ -165,16 +169,23 @@ on the pending list.
      - A candidate is eligible only with delay at most 1.2/1.02 times the
        default's and leakage at most the default's divided by 1.02, at tt and
        at ss. The default is chosen when no Pareto point is eligible.
-     - Not built yet (``sizing:loop``). Selector tests at and just past
-       1.2/1.02 at both corners, and the acceptance check at both corners.
+     - ``tests/test_pareto.py``: a candidate at exactly 1.2/1.02 times the
+       default's delay is eligible and one just past it is not, at tt and at
+       ss apart, and one whose ss leakage lies just above the default's
+       divided by 1.02 is not. ``make sizing-check`` in CI holds each chosen
+       point, rebuilt through the ordinary flow, within 2 % of its record and
+       to the default rebuilt in the same run, at tt and at ss, and
+       ``tests/test_sizingcheck.py`` tests it just inside and just past each
+       limit.
    * - L3
      - A first run writes a chosen point into sizes.toml, and a second run
        takes it as its default, so the bounds drift from the hand sizing.
      - medium
      - The hand-sized default is kept in cells/CELL/default.toml, which the
        loop never writes, and it is measured in the same run.
-     - Not built yet (``sizing:loop``). A test that a second run still
-       judges against default.toml.
+     - ``test_second_run_still_judges_against_default_toml`` and
+       ``test_loop_writer_refuses_default_toml`` in ``tests/test_sizing.py``.
+       ``make sizing-check`` rebuilds default.toml in the same run.
    * - L4
      - co12t_cmp1_1 moves to another family, and the port-swap patch still
        edits the schematic that is no longer netlisted, so the fault's build
@@ -190,8 +201,12 @@ on the pending list.
      - medium
      - One total candidate count per cell, given in the Makefile, ends the
        rounds, and the smoke run is four candidates.
-     - Not built yet (``sizing:loop``). The rate of ``make bench-evaluate``
-       (README, section on the evaluator) is measured and fixes the counts.
+     - ``test_rounds_end_at_the_count`` and
+       ``test_smoke_run_is_the_sample_alone`` in ``tests/test_sizing.py``.
+       The counts stand in the Makefile (a sample of 64 and 240 candidates a
+       cell in rounds of 24, and 4 candidates without rounds for the smoke
+       run). The sizing run at 08feea5 and the stage time of the smoke run in
+       CI are given in the README, section on the sizing loop.
    * - F1
      - The pull-down ranges started at 0.42 um, because every narrower
        pull-down was thought to be extracted as nfet_01v8, which has no bin
