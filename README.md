@@ -241,8 +241,9 @@ largest sizing is the all-high corner itself.
 
 `python -m cotune.evaluate CELL --set NAME=VALUE ... --folder DIR` builds one
 candidate sizing of a cell and measures it. The sizes not given keep their
-committed values in cells/CELL/sizes.toml, whose `[range]` table bounds each
-size name. A value off the 0.005 um grid, outside its range, or in a model
+committed values in cells/CELL/sizes.toml, whose `[range]` table gives each
+size name its least and greatest value and the step of the sizing loop, all on
+the 0.005 um grid. A value off the 0.005 um grid, outside its range, or in a model
 bin that tech/bins.toml marks as stopping ngspice is refused with the cell and
 the size named, and so is a sizing that the generator cannot draw or whose LEF
 leaves a signal pin with fewer than two access points. A refused candidate is
