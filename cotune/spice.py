@@ -54,9 +54,13 @@ CHECKING = re.compile(r"^Checking parameters for BSIM [\d.]+ model \S+$")
 MODEL_WARNING = re.compile(r"^Warning: \w+ = \S+ is (negative|not positive|larger than|smaller than)\b.*$")
 
 # Where Newton fails from the first guess, ngspice steps gmin down and then
-# solves once more without it, so a completed stepping leaves the same
-# operating point. A stepping that does not complete is a failure.
-STEPPING = ("Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed")
+# solves once more without it. When dynamic gmin stepping fails it goes on to
+# true gmin stepping and then to source stepping, and each of them that
+# completes leaves a converged operating point. A chain whose last stepping
+# does not complete is a failure.
+STEPPINGS = ("dynamic gmin stepping", "true gmin stepping", "spice3 gmin stepping",
+             "source stepping")
+STARTING  = re.compile(rf"^Note: Starting ({'|'.join(STEPPINGS)})$", re.IGNORECASE)
 
 
 class SpiceError(Exception):
@@ -154,23 +158,35 @@ class Job:
 def check_errors(errors, deck):
     """Fails on any stderr line but the kit's model warnings and completed steppings."""
     where = shown(deck)
-    checking = stepping = False
+    checking = False
+    stepping = failed = None
     for line in errors.splitlines():
         line = line.strip()
         if not line:
             continue
         if stepping:
-            if line != STEPPING[1]:
-                raise SpiceError(f"{where}: ngspice said: {STEPPING[0]}, then: {line}")
-            stepping = False
-        elif line == STEPPING[0]:
-            stepping = True
+            if line.lower() == f"note: {stepping} completed":
+                stepping = None
+            elif line.lower() == f"warning: {stepping} failed":
+                stepping, failed = None, line
+            else:
+                raise SpiceError(f"{where}: ngspice said: Note: Starting {stepping}, then: "
+                                 f"{line}")
+            continue
+        started = STARTING.match(line)
+        if started:
+            stepping, failed = started.group(1).lower(), None
+        elif failed:
+            raise SpiceError(f"{where}: ngspice said: {failed}, then: {line}")
         elif CHECKING.match(line):
             checking = True
         elif not (checking and MODEL_WARNING.match(line)):
             raise SpiceError(f"{where}: ngspice said: {line}")
     if stepping:
-        raise SpiceError(f"{where}: ngspice said: {STEPPING[0]}, and it did not complete")
+        raise SpiceError(f"{where}: ngspice said: Note: Starting {stepping}, and it did "
+                         f"not complete")
+    if failed:
+        raise SpiceError(f"{where}: ngspice said: {failed}, and no other stepping completed")
 
 
 def parse(text, errors, job, deck):

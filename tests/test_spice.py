@@ -165,10 +165,34 @@ def test_completed_gmin_stepping_passes():
     assert parsed("cotune x 1\n", errors) == {"x": 1.0}
 
 
+# The chain that the leakage study of every drawn cell met at fed7436: the
+# first operating point at gmin 1e-18 came only through source stepping.
+def test_source_stepping_after_failed_gmin_steppings_passes():
+    errors = ("Note: Starting dynamic gmin stepping\n"
+              "Warning: Dynamic gmin stepping failed\n"
+              "Note: Starting true gmin stepping\n"
+              "Warning: True gmin stepping failed\n"
+              "Note: Starting source stepping\n"
+              "Note: Source stepping completed\n"
+              "Checking parameters for BSIM 4.5 model x1:nshort_model.48\n"
+              "Warning: Eta0 = -0.0286127 is negative.\n")
+    assert parsed("cotune x 1\n", errors) == {"x": 1.0}
+
+
 @pytest.mark.parametrize("errors", [
     "Note: Starting dynamic gmin stepping\n",
+    "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n",
     "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
     "Note: Starting true gmin stepping\n",
+    "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+    "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+    "Note: Starting source stepping\nWarning: source stepping failed\n",
+    "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+    "Warning: Eta0 = -0.0286127 is negative.\n",
+    "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+    "Note: Starting true gmin stepping\nNote: Source stepping completed\n",
+    "Warning: Dynamic gmin stepping failed\n",
+    "Note: Starting source stepping\nNote: Dynamic gmin stepping completed\n",
     "Note: Starting dynamic gmin stepping\nWarning: Eta0 = -0.0286127 is negative.\n"
     "Note: Dynamic gmin stepping completed\n",
     "Note: Dynamic gmin stepping completed\n",
