@@ -26,8 +26,8 @@ SIZED := co12t_inv_1 co12t_xor2_1 co12t_xnor2_1 co12t_cmp1_1
 # tried per cell, the default not counted, and ROUND the number per round.
 LOOPED        := co12t_xor2_1 co12t_xnor2_1 co12t_cmp1_1
 SIZING_SEED   := 16
-SIZING_SAMPLE := 64
-SIZING_COUNT  := 240
+SIZING_SAMPLE := 32
+SIZING_COUNT  := 400
 SIZING_ROUND  := 24
 SMOKE_COUNT   := 4
 
