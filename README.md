@@ -329,3 +329,51 @@ Every step holds, so the bench runs at 5 ps. Steps above 5 ps were not
 measured. The two sessions of each step took 234.6 s at 0.1 ps, 57.6 s at
 0.5 ps, 35.0 s at 1 ps, 26.3 s at 2 ps and 19.9 s at 5 ps, each session with
 about 8 s of model loading.
+
+## 8. Sizing loop
+
+`make sizing` sizes co12t_xor2_1, co12t_xnor2_1 and co12t_cmp1_1. Each keeps
+its hand-sized default in cells/CELL/default.toml, which the loop never
+writes, and the `[range]` table of sizes.toml gives every size name its least
+and greatest value and its step. The core pull-ups and pull-downs, the input
+inverters' devices and the GT block of co12t_cmp1_1 have names of their own,
+with widths on a step of 0.025 um and lengths on a step of 0.005 um, pull-up
+lengths included. Every sizing inside the ranges draws (section 5).
+
+The loop first rebuilds and measures the default alone and stops if it fails.
+It then draws a seeded sample on the steps of the ranges, and goes on in
+rounds that move one size name at a time around the Pareto points, eligible
+points first by leakage and the others by how far they lie past the bounds.
+The first round moves each name by four steps, and a round that leaves the
+chosen point where it was halves the move, down to one step. A combination
+with a device in a model bin that tech/bins.toml marks as stopping ngspice is
+skipped and counted. The seed, the sample, the total count per cell (the
+default not counted) and the round size are set in the Makefile. Candidates
+run through the evaluator in batches of up to eight, one folder per worker in
+build/sizing/CELL/wN, on as many workers as the pool (`COTUNE_JOBS` or the
+processors) holds pairs of corner sessions. A candidate whose build,
+extraction or simulation fails is recorded with its error and takes no part
+in the Pareto set.
+
+The Pareto set (`cotune.pareto`) holds every measured candidate that no other
+is at least as good as on worst-arc delay, mean switching energy, worst-state
+leakage (all at tt) and width in sites, and better than on one. A candidate is
+eligible when at tt and at ss its worst-arc delay is at most 1.2/1.02 times the
+default's and its worst-state leakage at most the default's divided by 1.02.
+The chosen point has the least worst-state leakage at tt among the eligible
+Pareto points, ties going to less energy and then to fewer sites, and it is
+the default when none is eligible. It must pass `signoff run --only drc,lvs`
+on a configuration generated in build/sizing/CELL/chosen before the loop
+writes it into sizes.toml. A point that fails is recorded as failed and the
+next is chosen. cells/CELL/sizing.csv holds every candidate with its origin,
+status, Pareto and eligibility flags, figures at tt and ss, sizes and error,
+and marks the default and the chosen point. `make sizing-doc` writes
+doc/sizing.rst and a plot of leakage against delay for each cell in build/doc.
+
+`make sizing-check`, in CI, holds each looped cell's committed sizing, as the
+stages before have built and measured it, within 2 % of every figure that
+sizing.csv records for the chosen point, and to its default, rebuilt by the
+evaluator in the same run: worst-state leakage at most the default's and
+worst-arc delay at most 1.2 times the default's, at tt and at ss.
+`make sizing-smoke`, also in CI, runs the loop on four candidates of
+co12t_xor2_1 without rounds into build/sizing-smoke.
