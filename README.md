@@ -356,8 +356,9 @@ extraction or simulation fails is recorded with its error and takes no part
 in the Pareto set.
 
 The Pareto set (`cotune.pareto`) holds every measured candidate that no other
-is at least as good as on worst-arc delay, mean switching energy, worst-state
-leakage (all at tt) and width in sites, and better than on one. A candidate is
+candidate dominates, that is, matches or beats on all four of worst-arc delay,
+mean switching energy, worst-state leakage (all at tt) and width in sites, and
+beats on one. A candidate is
 eligible when at tt and at ss its worst-arc delay is at most 1.2/1.02 times the
 default's and its worst-state leakage at most the default's divided by 1.02.
 The chosen point has the least worst-state leakage at tt among the eligible
