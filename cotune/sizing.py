@@ -298,8 +298,8 @@ class Loop:
                         except ParetoError as error:
                             record.status, record.error = "failed", str(error)
                     if not record.measured:
-                        self.echo(f"{record.name}: {record.status}: "
-                                  f"{record.error.splitlines()[0][:300]}")
+                        first = (record.error or "no error given").splitlines()[0]
+                        self.echo(f"{record.name}: {record.status}: {first[:300]}")
                 self.progress()
 
         with ThreadPoolExecutor(max_workers=self.workers) as threads:
