@@ -159,7 +159,8 @@ on the pending list.
        ``test_default_that_fails_stops_the_loop`` and
        ``test_failed_candidate_is_recorded_and_takes_no_part`` hold the loop
        to it. The sizing run at 08feea5 recorded each candidate that failed
-       alone with its error in sizing.csv and measured the rest of its batch.
+       alone with its error in sizing.csv and measured the rest of its batch,
+       and so did the run at dc09ec8.
    * - L2
      - The default's worst arc is 228 ps and the loop records its chosen
        point at 1.1996 times it. The acceptance check re-measures it at 1.202
@@ -203,10 +204,11 @@ on the pending list.
        rounds, and the smoke run is four candidates.
      - ``test_rounds_end_at_the_count`` and
        ``test_smoke_run_is_the_sample_alone`` in ``tests/test_sizing.py``.
-       The counts stand in the Makefile (a sample of 64 and 240 candidates a
+       The counts stand in the Makefile (a sample of 32 and 400 candidates a
        cell in rounds of 24, and 4 candidates without rounds for the smoke
-       run). The sizing run at 08feea5 and the stage time of the smoke run in
-       CI are given in the README, section on the sizing loop.
+       run). The sizing runs at 08feea5 and dc09ec8 and the stage times of
+       the smoke run and the acceptance check in CI are given in the README,
+       section on the sizing loop.
    * - F1
      - The pull-down ranges started at 0.42 um, because every narrower
        pull-down was thought to be extracted as nfet_01v8, which has no bin
