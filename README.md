@@ -378,3 +378,32 @@ evaluator in the same run: worst-state leakage at most the default's and
 worst-arc delay at most 1.2 times the default's, at tt and at ss.
 `make sizing-smoke`, also in CI, runs the loop on four candidates of
 co12t_xor2_1 without rounds into build/sizing-smoke.
+
+The following table gives the two sizing runs, both with `COTUNE_JOBS=7` on an
+8-core machine and seed 16. The run at 08feea5 took 240 candidates a cell, 64
+of them in its sample. Its chosen points still improved in every round when
+the count ended it, so the count was raised to 400 with a sample of 32 for the
+run at dc09ec8, whose chosen points are committed. Measured counts leave out
+the default, and skipped combinations are not counted as tried. The rate
+counts the default in and takes the wall time of the cell on all 7 cores.
+
+| Run | Cell | Tried | Measured | Failed | Skipped | Rounds | Wall time | Candidates per core-minute |
+|---|---|---|---|---|---|---|---|---|
+| 08feea5 | co12t_xor2_1 | 240 | 236 | 4 | 83 | 8 | 16.0 min | 2.15 |
+| 08feea5 | co12t_xnor2_1 | 240 | 237 | 3 | 83 | 8 | 15.6 min | 2.21 |
+| 08feea5 | co12t_cmp1_1 | 240 | 238 | 2 | 169 | 8 | 26.3 min | 1.31 |
+| dc09ec8 | co12t_xor2_1 | 400 | 398 | 2 | 51 | 16 | 19.1 min | 3.01 |
+| dc09ec8 | co12t_xnor2_1 | 400 | 399 | 1 | 51 | 16 | 17.6 min | 3.26 |
+| dc09ec8 | co12t_cmp1_1 | 400 | 398 | 2 | 83 | 16 | 30.3 min | 1.89 |
+
+The sample is slow to measure, because most of its sizings hold long gates
+whose edges need longer windows, and it gave no eligible point in either run.
+The following table gives the chosen points of the run at dc09ec8, each
+figure with its ratio to the default in parentheses. doc/sizing.rst sets them
+against sky130_fd_sc_hd.
+
+| Cell | Chosen | Sites | Leakage tt (pW) | Leakage ss (pW) | Delay tt (ps) | Delay ss (ps) |
+|---|---|---|---|---|---|---|
+| co12t_xor2_1 | c449 | 9 (8) | 0.4708 (0.06) | 13.02 (0.96) | 268.8 (1.13) | 413.4 (1.16) |
+| co12t_xnor2_1 | c446 | 9 (8) | 2.992 (0.32) | 12.02 (0.96) | 235.4 (1.06) | 363.8 (1.03) |
+| co12t_cmp1_1 | c479 | 13 (12) | 7.645 (0.56) | 16.59 (0.91) | 280.5 (0.97) | 429.1 (0.90) |
