@@ -836,12 +836,11 @@ def test_pin_line_stretches_past_a_blocked_site_centre(monkeypatch):
 
 
 # At the hand-sized default a second GT vertical at position 9 (x 4.355 um)
-# covers the site centre at
-# 4.37 um, and 4.83 and 5.29 um lie beside or under the vertical at position
-# 11. The line stretches left over 3.91 um, whose landing keeps exactly
-# 0.14 um from the new vertical, but not over 3.45 um, where it would run into
-# EQ on the same track. GT holds one access point, so the cell is refused
-# although the plan joins every strap.
+# covers the site centre at 4.37 um, and 4.83 and 5.29 um lie beside or under
+# the vertical at position 11. The line stretches left over 3.91 um, whose
+# landing keeps exactly 0.14 um from the new vertical, but not over 3.45 um,
+# where it would run into EQ on the same track. GT holds one access point, so
+# the cell is refused although the plan joins every strap.
 def test_pin_held_to_one_access_point_is_refused(monkeypatch):
     with_plan(monkeypatch, "co12t_cmp1_1", lambda plan: plan.verticals.append(("GT", 9, [6])))
     sizes = layout.load_sizes("co12t_cmp1_1", ROOT / "cells" / "co12t_cmp1_1" / "default.toml")
