@@ -223,7 +223,7 @@ def plot(found, records, kit, rules, path):
     """Worst-state leakage against worst-arc delay at tt, Pareto set and kit marked."""
     import matplotlib
     matplotlib.use("Agg")
-    from matplotlib import pyplot
+    from matplotlib import pyplot, ticker
 
     measured = [row_figures(row, rules, found.cell) for row in records.rows
                 if row["status"] == "measured"]
@@ -247,8 +247,10 @@ def plot(found, records, kit, rules, path):
     axes.set_yscale("log")
     axes.set_xlabel("worst-arc delay at tt (ps)")
     axes.set_ylabel("worst-state leakage at tt (pW)")
+    axes.xaxis.set_minor_formatter(ticker.NullFormatter())
     axes.set_title(f"{found.cell}, {records.meta['run']}")
     axes.legend(fontsize="small")
+    figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=120)
     pyplot.close(figure)

@@ -8,7 +8,7 @@ Pin access
 ==========
 
 :Generated: by ``make access`` (cotune.access), do not edit
-:Run: 2026-12-20, sources at commit f28bfb0, OpenROAD 26Q2
+:Run: 2026-12-21, sources at commit 2ed2a9c, OpenROAD 26Q2
 
 1. Method
 =========
@@ -39,14 +39,14 @@ co12t_inv_1    A    5           5      5            5       pass
 co12t_inv_1    Y    10          10     10           10      pass
 co12t_conb_1   HI   8           8      8            8       pass
 co12t_conb_1   LO   8           8      8            8       pass
-co12t_xor2_1   A    4           4      4            4       pass
-co12t_xor2_1   B    2           4      2            4       pass
-co12t_xor2_1   X    4           4      4            4       pass
-co12t_xnor2_1  A    3           3      3            3       pass
+co12t_xor2_1   A    2           6      2            6       pass
+co12t_xor2_1   B    2           5      2            5       pass
+co12t_xor2_1   X    3           3      3            3       pass
+co12t_xnor2_1  A    2           5      2            5       pass
 co12t_xnor2_1  B    2           4      2            4       pass
-co12t_xnor2_1  Y    4           4      4            4       pass
-co12t_cmp1_1   A    5           5      5            5       pass
-co12t_cmp1_1   B    6           6      6            6       pass
+co12t_xnor2_1  Y    2           6      2            6       pass
+co12t_cmp1_1   A    4           4      4            4       pass
+co12t_cmp1_1   B    5           5      5            5       pass
 co12t_cmp1_1   GT   2           4      2            4       pass
-co12t_cmp1_1   EQ   4           4      4            4       pass
+co12t_cmp1_1   EQ   2           6      2            6       pass
 =============  ===  ==========  =====  ===========  ======  =======
