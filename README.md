@@ -31,9 +31,9 @@ map are kept on one worker, which simulates it once.
 The following table gives the stage time of the tests in one process at
 bb500b5 and in workers at c54cb68, measured on a machine that other jobs
 shared (load average 2 to 5), and in clean clones at 45846cc, whose suite
-holds the slower tests of growing windows and narrow pull-downs, and at
-1062b96, which adds the pin-access tests through OpenROAD and the range corners
-of the generator. On 8 cores the evaluator's batch test, about 26 s alone,
+holds the slower tests of growing windows and narrow pull-downs, at 1062b96,
+which adds the pin-access tests through OpenROAD and the range corners of the
+generator, and at bc91e8a, which adds the tests of the sizing loop. On 8 cores the evaluator's batch test, about 26 s alone,
 sets the floor.
 
 | Run | Cores | Workers | Stage time |
@@ -44,6 +44,7 @@ sets the floor.
 | `make test` at c54cb68 | 8 | 8 | 32.4 s, 31.1 s, 31.7 s |
 | `make test` in `.ci/run` at 45846cc, `taskset -c 0,1`, 994 tests | 2 | 2 | 69.6 s |
 | `make test` in `.ci/run` at 1062b96, `taskset -c 0,1`, 1256 tests | 2 | 2 | 90.1 s |
+| `make test` in `.ci/run` at bc91e8a, `taskset -c 0,1`, 1511 tests | 2 | 2 | 111.0 s |
 
 ## 2. Tools
 
@@ -377,7 +378,10 @@ sizing.csv records for the chosen point, and to its default, rebuilt by the
 evaluator in the same run: worst-state leakage at most the default's and
 worst-arc delay at most 1.2 times the default's, at tt and at ss.
 `make sizing-smoke`, also in CI, runs the loop on four candidates of
-co12t_xor2_1 without rounds into build/sizing-smoke.
+co12t_xor2_1 without rounds into build/sizing-smoke. In `.ci/run` on a clean
+clone of bc91e8a with `taskset -c 0,1` the smoke run took 105.5 s and the
+acceptance check 29.0 s, against the 5 minutes that the plan gives both, and
+`make check` took 374.5 s in all.
 
 The following table gives the two sizing runs, both with `COTUNE_JOBS=7` on an
 8-core machine and seed 16. The run at 08feea5 took 240 candidates a cell, 64
