@@ -160,35 +160,22 @@ def rank(point, order):
     return (point.leakage[CORNER], point.energy[CORNER], point.width, order)
 
 
-def choose(points, default, excluded=()):
+def choose(points, default):
     judged(default)
     points = sequence(points)
     found = listed(points)
     for point in found:
         checked(point)
     order = {point.name: index for index, point in enumerate(points)}
-
-    # names of points that failed their sign-off after an earlier choice
-    if isinstance(excluded, str):
-        raise ParetoError(f"excluded '{excluded}' is a name, not a list of names")
-    excluded = set(excluded)
-    unknown = sorted(excluded - order.keys())
-    if unknown:
-        raise ParetoError(f"excluded {', '.join(unknown)} not among the points")
-    if default.name in excluded:
-        raise ParetoError(f"the default {default.name} is excluded, so no point is left "
-                          f"to fall back on")
     if default.name in order and points[order[default.name]] != default:
         raise ParetoError(f"the default {default.name} differs from the point of that name")
 
-    ranked = sorted((point for point in front(points)
-                     if point.name not in excluded and eligible(point, default)),
+    ranked = sorted((point for point in front(points) if eligible(point, default)),
                     key=lambda point: rank(point, order[point.name]))
     if not ranked:
-        others = f" other than {', '.join(sorted(excluded))}" if excluded else ""
         return Choice(default, True,
-                      f"No Pareto point{others} met the delay and leakage bounds at tt "
-                      f"and ss, so the default {default.name} is kept.")
+                      f"No Pareto point met the delay and leakage bounds at tt and ss, so "
+                      f"the default {default.name} is kept.")
     return Choice(ranked[0], False, reason(ranked, order))
 
 

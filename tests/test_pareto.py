@@ -293,7 +293,8 @@ def test_eligible_point_outside_the_pareto_set_is_never_chosen():
     assert not pareto.eligible(dominant, HAND)
     assert names(pareto.front(points)) == ["hand", "dominant", "other"]
     assert pareto.choose(points, HAND).point is other
-    assert pareto.choose(points, HAND, excluded=["other"]).fallback
+    failed = point("other", delay=205e-12, leakage=8e-12, error="signoff drc,lvs failed")
+    assert pareto.choose([HAND, eligible, dominant, failed], HAND).fallback
 
 
 def test_failed_point_is_never_chosen():
@@ -302,7 +303,9 @@ def test_failed_point_is_never_chosen():
     assert choice.point.name == "measured"
 
 
-EXCLUDED = [
+# A point that fails its drc and lvs after it was chosen is marked failed, so
+# the next one is taken.
+FAILED = [
     ((), "first"),
     (["first"], "second"),
     (("first", "second"), "third"),
@@ -310,30 +313,24 @@ EXCLUDED = [
 ]
 
 
-@pytest.mark.parametrize("excluded, chosen", EXCLUDED)
-def test_excluded_points_are_skipped(excluded, chosen):
-    points = [HAND, point("first", delay=230e-12, leakage=6e-12),
-              point("second", delay=220e-12, leakage=7e-12),
-              point("third", delay=210e-12, leakage=8e-12)]
-    assert pareto.choose(points, HAND, excluded).point.name == chosen
+def ranked_points(failed):
+    made = [point("first", delay=230e-12, leakage=6e-12),
+            point("second", delay=220e-12, leakage=7e-12),
+            point("third", delay=210e-12, leakage=8e-12)]
+    return [HAND] + [point(item.name, delay=item.delay["tt"], leakage=item.leakage["tt"],
+                           error="signoff drc,lvs failed") if item.name in failed else item
+                     for item in made]
 
 
-def test_every_eligible_point_excluded_keeps_the_default():
-    points = [HAND, point("first", delay=230e-12, leakage=6e-12),
-              point("second", delay=220e-12, leakage=7e-12)]
-    choice = pareto.choose(points, HAND, excluded=["second", "first"])
+@pytest.mark.parametrize("failed, chosen", FAILED)
+def test_failed_points_give_way_to_the_next(failed, chosen):
+    assert pareto.choose(ranked_points(failed), HAND).point.name == chosen
+
+
+def test_every_eligible_point_failed_keeps_the_default():
+    choice = pareto.choose(ranked_points(["second", "first", "third"]), HAND)
     assert choice.point is HAND and choice.fallback
-    assert choice.reason.startswith("No Pareto point other than first, second met")
-
-
-@pytest.mark.parametrize("excluded, message", [
-    (["nokit"], "excluded nokit not among the points"),
-    ("first", "is a name, not a list of names"),
-    (["hand"], "the default hand is excluded"),
-])
-def test_garbled_exclusion_fails(excluded, message):
-    with pytest.raises(ParetoError, match=message):
-        pareto.choose([HAND, point("first")], HAND, excluded)
+    assert choice.reason.startswith("No Pareto point met")
 
 
 def test_default_that_differs_from_its_point_fails():
