@@ -87,6 +87,11 @@ def read_default(cell, cells=CELLS_DIR):
     sizes = table.get("size")
     if not isinstance(sizes, dict) or not sizes:
         raise SizingError(f"{cell}: {shown(path)} has no [size] table")
+    return decimal_sizes(cell, path, sizes)
+
+
+def decimal_sizes(cell, path, sizes):
+    """{size name: Decimal} of a [size] table read from path."""
     found = {}
     for name, value in sizes.items():
         number = candidate.decimal(value)

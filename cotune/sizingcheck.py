@@ -172,15 +172,9 @@ def committed_sizes(cell, cells):
     """{size name: Decimal} of the [size] table of a cell's sizes.toml."""
     try:
         path, table, _ = candidate.read_table(cell, cells)
-    except CandidateError as error:
+        return sizing.decimal_sizes(cell, path, table)
+    except (CandidateError, SizingError) as error:
         raise CheckError(str(error)) from None
-    found = {}
-    for size, setting in table.items():
-        number = candidate.decimal(setting)
-        if number is None:
-            raise CheckError(f"{cell}: {shown(path)}: {size} = {setting!r} is not a number")
-        found[size] = number
-    return found
 
 
 def held_sizes(cell, chosen, committed):
